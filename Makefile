@@ -1,0 +1,35 @@
+PYTHON ?= python3
+KIT ?= sky130 sg13g2
+CELL ?=
+PACKAGES = klayout.db, gdstk, numpy, scipy, spicelib, jinja2, pytest
+CONFIGS = sky130 sg13g2
+
+.PHONY: all setup deps cells views test signoff
+
+all: cells
+
+setup:
+	$(PYTHON) -m pip install -e '.[test]'
+
+deps:
+	@$(PYTHON) -c "import $(PACKAGES), divvy_cells" 2>/dev/null || $(MAKE) setup
+
+cells: deps
+	$(PYTHON) -m divvy_cells.build $(addprefix --kit ,$(KIT)) $(addprefix --cell ,$(CELL))
+
+views: cells
+	for kit in $(KIT); do \
+	  mkdir -p views/$$kit/spice views/$$kit/lef; \
+	  cp build/$$kit/spice/*.spice views/$$kit/spice/; \
+	  cp build/$$kit/lef/*.lef views/$$kit/lef/; \
+	done
+
+test: deps
+	$(PYTHON) -m pytest -q
+
+signoff:
+	status=0; \
+	for config in $(CONFIGS); do \
+	  signoff run signoff/divvy_$$config.toml || status=1; \
+	done; \
+	exit $$status

@@ -1,0 +1,1 @@
+"""Compact analog layout primitives for SKY130 and IHP SG13G2."""

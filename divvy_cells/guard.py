@@ -1,0 +1,104 @@
+from dataclasses import dataclass
+
+from .row import device_implant, device_implant_enc, even
+
+
+@dataclass
+class Ring:
+    outer: tuple
+    inner: tuple
+    width: int
+    sides: list
+
+
+def _grow(box, by):
+    return (box[0] - by, box[1] - by, box[2] + by, box[3] + by)
+
+
+def _union(boxes):
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes),
+            max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+def _extent(canvas, layer):
+    boxes = canvas.boxes(layer)
+    return _union(boxes) if boxes else None
+
+
+def ring_implant(kit, polarity):
+    layer = "pplus" if polarity == "n" else "nplus"
+    return layer if layer in kit.layers else None
+
+
+def ring_width(kit):
+    r = kit.rules
+    width = max(r["tap_width"], r["cont_size"] + 2 * r["cont_tap_enc"],
+                r["via1_size"] + 2 * max(r["met1_via1_enc"], r.get("met1_via1_enc_end", 0)))
+    if kit.has_li:
+        width = max(width, r["mcon_size"] + 2 * r["met1_mcon_enc"])
+    return even(kit, width)
+
+
+def inner_box(canvas, kit, polarity):
+    """Smallest hole for the ring that keeps every rule to what is already drawn inside."""
+    r = kit.rules
+    diff_space = r["tap_ndiff_space"] if polarity == "n" else r["tap_pdiff_space"]
+    spaces = [diff_space]
+    inside = device_implant(kit, polarity)
+    outside = ring_implant(kit, polarity)
+    inside_enc = device_implant_enc(kit, polarity)
+    if inside and outside:
+        spaces.append(inside_enc + r["implant_tap_enc"])
+    if outside:
+        gate = kit.optional("implant_ngate_space") if polarity == "n" else 0
+        spaces.append(r["implant_tap_enc"] + max(r["implant_opposite_diff_space"], gate))
+    if inside:
+        tap = r["implant_opposite_diff_space"] if outside else kit.optional("implant_ntap_space")
+        spaces.append(inside_enc + tap)
+    needs = [("diff", max(spaces)), ("poly", r["poly_tap_space"]), ("met1", r["met1_space"])]
+    if polarity == "n" and "hvntm" in kit.layers:
+        needs.append(("hvntm", r["hvntm_pdiff_space"]))
+    if polarity == "n" and kit.optional("polycont_pdiff_space"):
+        needs.append(("cont", kit.optional("polycont_pdiff_space")))
+    if kit.has_li:
+        needs.append(("li", r["li_space"]))
+        needs.append(("npc", r.get("npc_tap_space", 0)))
+    boxes = []
+    for layer, space in needs:
+        extent = _extent(canvas, layer)
+        if extent is not None:
+            boxes.append(_grow(extent, kit.snap(space)))
+    return _union(boxes)
+
+
+def draw_ring(canvas, kit, polarity, inner):
+    """A closed tap ring around inner: tap, implant, contacts, local interconnect and metal 1."""
+    r = kit.rules
+    width = ring_width(kit)
+    outer = _grow(inner, width)
+    x0, y0, x1, y1 = outer
+    sides = [
+        (x0, y0, x1, y0 + width),
+        (x0, y1 - width, x1, y1),
+        (x0, y0 + width, x0 + width, y1 - width),
+        (x1 - width, y0 + width, x1, y1 - width),
+    ]
+    canvas.ring("tap", outer, width)
+    implant = ring_implant(kit, polarity)
+    if implant:
+        enc = r["implant_tap_enc"]
+        canvas.ring(implant, _grow(outer, enc), width + 2 * enc)
+
+    cont = r["cont_size"]
+    along = max(r["cont_tap_enc"], r["cont_space"] - r["cont_tap_enc"])
+    for index, side in enumerate(sides):
+        margin = (r["cont_tap_enc"] + width, r["cont_tap_enc"]) if index < 2 else (r["cont_tap_enc"], along)
+        canvas.cuts("cont", side, cont, r["cont_space"], margin)
+    if kit.has_li:
+        canvas.ring("li", outer, width)
+        along = max(r["li_mcon_enc"], r["mcon_space"])
+        for index, side in enumerate(sides):
+            margin = (r["li_mcon_enc"] + width, r["li_mcon_enc"]) if index < 2 else (r["li_mcon_enc"], along)
+            canvas.cuts("mcon", side, r["mcon_size"], r["mcon_space"], margin)
+    canvas.ring("met1", outer, width)
+    return Ring(outer=outer, inner=inner, width=width, sides=sides)

@@ -1,0 +1,17 @@
+from ..row import Device
+from .base import Primitive
+
+
+class GuardRing(Primitive):
+    """One transistor whose body reaches its rail only through the tap ring."""
+
+    kind = "guard_ring"
+
+    def ports(self):
+        return ["D", "G", "S", self.body]
+
+    def devices(self):
+        return {"A": Device("D", "G", "S")}
+
+    def pattern(self):
+        return "d" + "A" * self.fingers + "d"

@@ -1,0 +1,54 @@
+import hashlib
+from pathlib import Path
+
+import pytest
+
+from divvy_cells.build import build
+from divvy_cells.kit import load_kit
+from divvy_cells.primitives import cell_names, make
+from divvy_cells.views import spice
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.mark.parametrize("cell", cell_names())
+def test_dummies_are_tied_in_every_netlist(kit, cell):
+    netlist = make(kit, cell).netlist()
+    dummies = [i for i in netlist.instances if i.dummy]
+    assert len(dummies) >= 2
+    for dummy in dummies:
+        assert dummy.drain == dummy.gate == dummy.source
+    real = {(i.drain, i.source) for i in netlist.instances if not i.dummy}
+    ends = {net for pair in real for net in pair}
+    assert {d.gate for d in dummies} <= ends
+
+
+def test_spice_view_matches_the_expected_file():
+    kit = load_kit("sky130")
+    text = spice.render(kit, make(kit, "simple_mirror_n_m"))
+    assert text == (CASES / "simple_mirror_n_m.sky130.spice").read_text()
+
+
+def test_two_builds_give_the_same_gds(tmp_path, kit):
+    digests = []
+    for run in ("one", "two"):
+        build(kit.name, ["simple_mirror_p_m"], tmp_path / run)
+        gds = tmp_path / run / kit.name / "gds" / "simple_mirror_p_m.gds"
+        digests.append(hashlib.sha256(gds.read_bytes()).hexdigest())
+    assert digests[0] == digests[1]
+
+
+def test_small_size_is_the_kit_minimum(kit):
+    for cell in ("simple_mirror_n_s", "simple_mirror_p_s", "guard_ring_n_s", "guard_ring_p_s"):
+        primitive = make(kit, cell)
+        assert primitive.fingers == 2
+        assert primitive.length == kit.gate_length_min(primitive.polarity)
+        assert primitive.width == kit.rules["gate_width_min"]
+
+
+@pytest.mark.parametrize("kind", ["simple_mirror", "guard_ring"])
+@pytest.mark.parametrize("polarity", ["n", "p"])
+def test_large_size_has_four_times_the_gate_area(kit, kind, polarity):
+    m = make(kit, f"{kind}_{polarity}_m")
+    l = make(kit, f"{kind}_{polarity}_l")
+    assert l.width * l.length * l.fingers >= 4 * m.width * m.length * m.fingers

@@ -1,0 +1,38 @@
+# divvy-cells
+
+divvy-cells is a Python library of compact analog layout primitives for the SKY130 and IHP SG13G2
+process kits. The same Python source draws every cell on both kits with the thick-oxide devices
+(`sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5`, `sg13_hv_nmos` and
+`sg13_hv_pmos`) at one 3.3 V supply, and writes each cell as GDS, a SPICE subcircuit and LEF. The
+library is proved by the blocks built from it, starting with a fully differential second-generation
+current conveyor (FDCCII) whose Z outputs use improved active-feedback cascode current mirrors.
+
+The cells, their device sizes and their areas are listed in [doc/cells.rst](doc/cells.rst).
+
+## Set-up and use
+
+Two commands do all the set-up on a fresh machine. Each installs the Python dependencies first when
+one of them is missing.
+
+| command | what it does |
+|---|---|
+| `make` | builds every cell of both kits into `build/<kit>/gds`, `build/<kit>/spice` and `build/<kit>/lef` |
+| `make test` | runs the tests |
+
+`make cells KIT=sky130 CELL=simple_mirror_n_m` builds one cell on one kit, `make views` copies the
+built SPICE and LEF views to the committed copies under `views/`, and `make setup` installs the
+package with its test dependencies (`python3 -m pip install -e '.[test]'`). The kits are taken from
+`$PDK_ROOT` (sky130A and ihp-sg13g2).
+
+## Sign-off
+
+The project needs the `signoff` command, which judges DRC, LVS, extraction, LEF, the committed
+views, the specification and the planted faults. `make signoff` runs it on
+`signoff/divvy_sky130.toml` and `signoff/divvy_sg13g2.toml`. Only a run whose last line is
+SIGNOFF PASS is signed off. Everything that is not met or not built yet is listed in
+`signoff/pending`, which CI prints.
+
+## Python packages
+
+The package needs klayout, gdstk, numpy, scipy, spicelib and jinja2, and pytest for the tests. All
+are served from PyPI under these names.

@@ -33,7 +33,7 @@ def ring_implant(kit, polarity):
 def ring_width(kit):
     r = kit.rules
     width = max(r["tap_width"], r["cont_size"] + 2 * r["cont_tap_enc"],
-                r["via1_size"] + 2 * max(r["met1_via1_enc"], r.get("met1_via1_enc_end", 0)))
+                r["via1_size"] + 2 * r["met1_via1_enc"])
     if kit.has_li:
         width = max(width, r["mcon_size"] + 2 * r["met1_mcon_enc"])
     return even(kit, width)

@@ -243,7 +243,6 @@ def draw_row(canvas, kit, polarity, width, length, segments, order, y_base=0):
     y1 = y_base + width
     y_head = y1 + d.head_gap
     head_top = y_head + cont + d.poly_enc_end
-    track_base = head_top + r["met2_space"]
 
     nets = [net for net in order]
     for segment in segments:
@@ -251,6 +250,9 @@ def draw_row(canvas, kit, polarity, width, length, segments, order, y_base=0):
             for net in (finger.left, finger.gate, finger.right):
                 if net not in nets:
                     nets.append(net)
+    # the channel lies over the diffusion where it fits, else above the gate heads
+    channel = len(nets) * d.track_pitch - r["met2_space"]
+    track_base = y1 - channel if channel <= width else head_top + r["met2_space"]
     track_y = {net: track_base + k * d.track_pitch for k, net in enumerate(nets)}
 
     lines = []
@@ -273,7 +275,8 @@ def draw_row(canvas, kit, polarity, width, length, segments, order, y_base=0):
                 li = canvas.rect("li", lx, low - r["li_cont_enc_end"], lx + d.li, high + r["li_cont_enc_end"])
                 mcons = canvas.cuts("mcon", li, r["mcon_size"], r["mcon_space"], (0, r["li_mcon_enc"]))
                 low = min(c[1] for c in mcons)
-            lines.append((net, centre2, low - d.m1_enc_end))
+                high = max(c[3] for c in mcons)
+            lines.append((net, centre2, low - d.m1_enc_end, high + d.m1_enc_end))
         for index, finger in enumerate(segment):
             gx = x + d.sd + index * d.pitch
             centre2 = 2 * gx + length
@@ -287,20 +290,22 @@ def draw_row(canvas, kit, polarity, width, length, segments, order, y_base=0):
                 canvas.rect("li", lx, y_head - r["li_cont_enc_end"], lx + d.li, y_head + cont + r["li_cont_enc_end"])
                 mx = _centred(kit, centre2, r["mcon_size"])
                 canvas.rect("mcon", mx, y_head, mx + r["mcon_size"], y_head + r["mcon_size"])
-            lines.append((finger.gate, centre2, y_head - d.m1_enc_end))
+            lines.append((finger.gate, centre2, y_head - d.m1_enc_end, y_head + cont + d.m1_enc_end))
         x = x_end + d.segment_gap
 
     drawn = []
-    for net, centre2, bottom in lines:
+    for net, centre2, low, high in lines:
         via_y = track_y[net] + (d.track - d.via) // 2
         lx = _centred(kit, centre2, d.line)
-        drawn.append((net, canvas.rect("met1", lx, bottom, lx + d.line, via_y + d.via + d.via_enc_end)))
+        bottom = min(low, via_y - d.via_enc_end)
+        top = max(high, via_y + d.via + d.via_enc_end)
+        drawn.append((net, canvas.rect("met1", lx, bottom, lx + d.line, top)))
         vx = _centred(kit, centre2, d.via)
         canvas.rect("via1", vx, via_y, vx + d.via, via_y + d.via)
 
     tracks = {}
-    left = min(_centred(kit, c, d.via) for _, c, _ in lines) - d.track_enc_end
-    right = max(_centred(kit, c, d.via) for _, c, _ in lines) + d.via + d.track_enc_end
+    left = min(_centred(kit, line[1], d.via) for line in lines) - d.track_enc_end
+    right = max(_centred(kit, line[1], d.via) for line in lines) + d.via + d.track_enc_end
     for net in nets:
         tracks[net] = canvas.rect("met2", left, track_y[net], right, track_y[net] + d.track)
 

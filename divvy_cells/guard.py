@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from .row import device_implant, device_implant_enc, even
+from .row import device_implant, even
 
 
 @dataclass
@@ -43,32 +43,36 @@ def inner_box(canvas, kit, polarity):
     """Smallest hole for the ring that keeps every rule to what is already drawn inside."""
     r = kit.rules
     diff_space = r["tap_ndiff_space"] if polarity == "n" else r["tap_pdiff_space"]
-    spaces = [diff_space]
+    needs = [("diff", diff_space), ("poly", r["poly_tap_space"]), ("met1", r["met1_space"])]
     inside = device_implant(kit, polarity)
     outside = ring_implant(kit, polarity)
-    inside_enc = device_implant_enc(kit, polarity)
-    if inside and outside:
-        spaces.append(inside_enc + r["implant_tap_enc"])
-    if outside:
-        gate = kit.optional("implant_ngate_space") if polarity == "n" else 0
-        spaces.append(r["implant_tap_enc"] + max(r["implant_opposite_diff_space"], gate))
     if inside:
-        tap = r["implant_opposite_diff_space"] if outside else kit.optional("implant_ntap_space")
-        spaces.append(inside_enc + tap)
-    needs = [("diff", max(spaces)), ("poly", r["poly_tap_space"]), ("met1", r["met1_space"])]
+        space = max(r["implant_tap_enc"], r["implant_opposite_diff_space"]) if outside \
+            else kit.optional("implant_ntap_space")
+        needs.append((inside, space))
+    if outside:
+        needs.append(("diff", r["implant_tap_enc"] + r["implant_opposite_diff_space"]))
+        if polarity == "n":
+            needs.append(("gate", r["implant_tap_enc"] + kit.optional("implant_ngate_space")))
     if polarity == "n" and "hvntm" in kit.layers:
         needs.append(("hvntm", r["hvntm_pdiff_space"]))
     if polarity == "n" and kit.optional("polycont_pdiff_space"):
         needs.append(("cont", kit.optional("polycont_pdiff_space")))
     if kit.has_li:
         needs.append(("li", r["li_space"]))
-        needs.append(("npc", r.get("npc_tap_space", 0)))
     boxes = []
     for layer, space in needs:
-        extent = _extent(canvas, layer)
+        extent = gate_extent(canvas) if layer == "gate" else _extent(canvas, layer)
         if extent is not None:
             boxes.append(_grow(extent, kit.snap(space)))
     return _union(boxes)
+
+
+def gate_extent(canvas):
+    """Box of every gate: the poly's x extent over the diffusion's y extent."""
+    poly = _extent(canvas, "poly")
+    diff = _extent(canvas, "diff")
+    return (poly[0], diff[1], poly[2], diff[3])
 
 
 def draw_ring(canvas, kit, polarity, inner):

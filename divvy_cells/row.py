@@ -212,11 +212,15 @@ def device_implant(kit, polarity):
     return layer if layer in kit.layers else None
 
 
-def device_implant_enc(kit, polarity):
+def device_implant_enc(kit, polarity, end_region):
+    """Implant enclosure of the diffusion across and along the gates.
+
+    Where the kit asks the implant to enclose a PMOS gate, the outer gates sit end_region inside
+    the diffusion's ends, so less is needed there than across the gates.
+    """
     enc = kit.rules["implant_diff_enc"]
-    if polarity == "p":
-        enc = max(enc, kit.optional("implant_pgate_enc"))
-    return enc
+    gate = kit.optional("implant_pgate_enc") if polarity == "p" else 0
+    return kit.snap(max(enc, gate - end_region)), kit.snap(max(enc, gate))
 
 
 @dataclass
@@ -312,8 +316,8 @@ def draw_row(canvas, kit, polarity, width, length, segments, order, y_base=0):
     diff_box = (diffusion[0][0], y0, diffusion[-1][2], y1)
     implant = device_implant(kit, polarity)
     if implant:
-        enc = device_implant_enc(kit, polarity)
-        canvas.rect(implant, diff_box[0] - enc, y0 - enc, diff_box[2] + enc, y1 + enc)
+        enc_x, enc_y = device_implant_enc(kit, polarity, d.sd)
+        canvas.rect(implant, diff_box[0] - enc_x, y0 - enc_y, diff_box[2] + enc_x, y1 + enc_y)
     if kit.has_li:
         heads = canvas.boxes("cont")
         head_cuts = [b for b in heads if b[1] == y_head]

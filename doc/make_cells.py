@@ -1,5 +1,7 @@
 import argparse
+import importlib.util
 import json
+import tempfile
 from pathlib import Path
 
 from divvy_cells.kit import load_kit
@@ -56,6 +58,38 @@ def table(kit_name, title, report):
     return "\n".join(lines) + "\n"
 
 
+COMPARISON = """\
+Against the kits' own generators
+--------------------------------
+
+The ``guard_ring`` cells at size ``m`` hold one device of two 2 um fingers at L = 1 um, the size
+that Magic's device generators of both kits draw with a guard ring as well. The kit figures are the
+bounding boxes of the GDS that Magic writes for its generated device with ``nf 2 guard 1``, from
+``python3 studies/kit_generator_area.py``. The kit generators draw no dummies and put the gate
+contacts above and below the device, where each divvy-cells row has a tied dummy at both ends and a
+metal 2 track for every net.
+"""
+
+
+def comparison(reports):
+    spec = importlib.util.spec_from_file_location("kit_generator_area",
+                                                  Path(__file__).parent.parent / "studies" / "kit_generator_area.py")
+    study = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(study)
+    lines = [COMPARISON, ".. list-table:: Two fingers of 2 um at L = 1 um with a tap ring", "   :header-rows: 1", "",
+             "   * - kit", "     - polarity", "     - kit generator (um2)", "     - divvy-cells (um2)",
+             "     - ratio"]
+    with tempfile.TemporaryDirectory() as folder:
+        for kit_name, _ in KITS:
+            figures = json.loads(Path(reports[kit_name]).read_text())["figures"]
+            for polarity in ("n", "p"):
+                _, width, height = study.measure(kit_name, polarity, 2, 1, Path(folder))
+                ours = figures[f"guard_ring_{polarity}_m.area_um2"]
+                lines += [f"   * - {kit_name}", f"     - {polarity.upper()}", f"     - {width * height:.2f}",
+                          f"     - {ours:.2f}", f"     - {ours / (width * height):.2f}"]
+    return "\n".join(lines) + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--commit", required=True)
@@ -64,9 +98,10 @@ def main():
     args = parser.parse_args()
     parts = [INTRO, "Sizes and areas\n---------------\n",
              f"The areas are the ``CELL.area_um2`` figures of ``make signoff`` at commit {args.commit}.\n"]
+    reports = {kit: Path(args.build) / "signoff" / f"divvy_{kit}" / "report.json" for kit, _ in KITS}
     for kit_name, title in KITS:
-        report = Path(args.build) / "signoff" / f"divvy_{kit_name}" / "report.json"
-        parts.append(table(kit_name, title, report))
+        parts.append(table(kit_name, title, reports[kit_name]))
+    parts.append(comparison(reports))
     Path(args.out).write_text("\n".join(parts))
 
 

@@ -67,7 +67,8 @@ that Magic's device generators of both kits draw with a guard ring as well. The 
 bounding boxes of the GDS that Magic writes for its generated device with ``nf 2 guard 1``, from
 ``python3 studies/kit_generator_area.py``. The kit generators draw no dummies and put the gate
 contacts above and below the device, where each divvy-cells row has a tied dummy at both ends and a
-metal 2 track for every net.
+metal 2 track for every net. The two dummies alone widen the cell by two gate pitches, 2.58 um on
+SKY130 and 2.78 um on SG13G2 at L = 1 um.
 """
 
 

@@ -144,7 +144,7 @@ case is held as a rule for the part and as a pending row.
        ``release-0.3:sqnr-window``
 
 Case 4 was run on an ideal second-order 1-bit modulator with a tone of amplitude 0.5 on a prime
-bin and an oversampling ratio of 64 (``python3 studies/ideal_dsm_sqnr.py``).
+bin and an oversampling ratio of 64 (``python3 studies/ideal_dsm_sqnr.py`` at commit cafa877).
 
 .. list-table::
    :header-rows: 1

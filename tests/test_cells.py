@@ -3,9 +3,11 @@ from pathlib import Path
 
 import pytest
 
-from divvy_cells.build import build
+from divvy_cells.build import build, main
 from divvy_cells.kit import load_kit
-from divvy_cells.primitives import cell_names, make
+from divvy_cells.primitives import SizeError, cell_names, load_sizes, make
+from divvy_cells.primitives.guard_ring import GuardRing
+from divvy_cells.primitives.simple_mirror import SimpleMirror
 from divvy_cells.views import spice
 
 CASES = Path(__file__).parent / "cases"
@@ -52,3 +54,31 @@ def test_large_size_has_four_times_the_gate_area(kit, kind, polarity):
     m = make(kit, f"{kind}_{polarity}_m")
     l = make(kit, f"{kind}_{polarity}_l")
     assert l.width * l.length * l.fingers >= 4 * m.width * m.length * m.fingers
+
+
+@pytest.mark.parametrize("argv, words", [
+    (["--kit", "sky130", "--cell", "simple_mirror_x_m"], "no cell 'simple_mirror_x_m'"),
+    (["--kit", "sky130", "--cell", "cascode_mirror_n_m"], "no cell 'cascode_mirror_n_m'"),
+])
+def test_build_refuses_an_unknown_cell(tmp_path, capsys, argv, words):
+    assert main(argv + ["--out", str(tmp_path)]) == 1
+    assert words in capsys.readouterr().err
+
+
+def test_build_refuses_an_unknown_kit(tmp_path):
+    with pytest.raises(SystemExit):
+        main(["--kit", "nokit", "--out", str(tmp_path)])
+
+
+def test_size_that_breaks_a_rule_is_refused(kit):
+    sizes = load_sizes()
+    sizes["guard_ring"]["n"][kit.name]["s"]["l"] = (kit.gate_length_min("n") - kit.grid) / 1000
+    with pytest.raises(SizeError, match="gate_length_min"):
+        GuardRing(kit, "n", "s", sizes)
+
+
+def test_mirror_with_an_odd_finger_count_is_refused(kit):
+    sizes = load_sizes()
+    sizes["simple_mirror"]["n"][kit.name]["m"]["fingers"] = 3
+    with pytest.raises(SizeError, match="even number"):
+        SimpleMirror(kit, "n", "m", sizes).pattern()

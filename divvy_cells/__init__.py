@@ -1,1 +1,0 @@
-"""Compact analog layout primitives for SKY130 and IHP SG13G2."""

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from ..draw import Canvas
 from ..guard import draw_ring, inner_box
-from ..row import Device, RowError, check_size, draw_row, resolve
+from ..row import RowError, check_size, draw_row, resolve
 
 SIZES_FILE = Path(__file__).parent.parent / "sizes.toml"
 

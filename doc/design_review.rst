@@ -56,7 +56,7 @@ Findings R1 to R13
      - Each ``guard_ring`` cell holds one transistor whose body reaches its rail only through the
        ring.
      - the ``lvs`` items of the six ``guard_ring`` cells in both configurations, and
-       ``test_dummies_are_tied_in_every_netlist``
+       ``test_guard_ring_cell_holds_one_device_on_the_ring_net``
    * - R7
      - End dummies on a drain stay in LVS as extra devices.
      - high

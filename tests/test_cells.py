@@ -82,3 +82,12 @@ def test_mirror_with_an_odd_finger_count_is_refused(kit):
     sizes["simple_mirror"]["n"][kit.name]["m"]["fingers"] = 3
     with pytest.raises(SizeError, match="even number"):
         SimpleMirror(kit, "n", "m", sizes).pattern()
+
+
+@pytest.mark.parametrize("polarity, body", [("n", "VSS"), ("p", "VDD")])
+def test_guard_ring_cell_holds_one_device_on_the_ring_net(kit, polarity, body):
+    netlist = make(kit, f"guard_ring_{polarity}_m").netlist()
+    real = [i for i in netlist.instances if not i.dummy]
+    assert {(i.drain, i.gate, i.source) for i in real} == {("D", "G", "S")}
+    assert {i.body for i in netlist.instances} == {body}
+    assert body in netlist.ports and "S" in netlist.ports

@@ -38,8 +38,9 @@ the N-well around PMOS, and every row of gate fingers ends in a tied dummy at bo
      - D G S VDD
      - one transistor (``dAAd``) whose body reaches VSS or the N-well net only through the ring
 
-The ports are labelled on metal 2 tracks above the row, one track a net. The body net is labelled
-on the ring's metal 1 where no track carries it.
+The ports are labelled on metal 2 tracks, one track a net, which lie over the diffusion where
+they fit and above the gate heads where they do not. The body net is labelled on the ring's metal
+1 where no track carries it.
 """
 
 

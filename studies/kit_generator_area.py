@@ -37,6 +37,8 @@ def measure(kit, polarity, width, length, folder):
     layout = db.Layout()
     layout.read(str(gds))
     box = layout.top_cell().dbbox()
+    if box.empty() or box.width() <= 0 or box.height() <= 0:
+        raise RuntimeError(f"magic wrote an empty {device} into {gds}")
     return device, box.width(), box.height()
 
 

@@ -67,3 +67,14 @@ def test_tone_gain_against_its_input(reference, expected):
 def test_tone_gain_needs_a_positive_amplitude():
     with pytest.raises(SpectrumError, match="positive"):
         tone_gain_db(tones(4096, (11, 0.5)), 11, 0.0)
+
+
+@pytest.mark.parametrize("tone_bin", [0, 1, 2, 2049])
+def test_tone_gain_refuses_a_bin_off_the_spectrum(tone_bin):
+    with pytest.raises(SpectrumError, match="between"):
+        tone_gain_db(tones(4096, (11, 0.5)), tone_bin, 0.5)
+
+
+def test_tone_gain_refuses_a_garbled_record():
+    with pytest.raises(SpectrumError, match="finite"):
+        tone_gain_db([0.0, math.nan] * 64, 11, 0.5)

@@ -58,10 +58,13 @@ def parse(pattern, devices):
         for char in segment:
             if char != DUMMY and char not in devices:
                 raise RowError(f"pattern '{pattern}' names '{char}', which is no device of the cell")
-        if segment[0] != DUMMY or segment[-1] != DUMMY:
-            raise RowError(f"pattern '{pattern}': every diffusion must end in a dummy at both sides")
         if segment.strip(DUMMY) == "":
             raise RowError(f"pattern '{pattern}' has a diffusion with dummies only")
+    if len(set(pattern) - {DUMMY, BREAK}) > 1:
+        for segment in segments:
+            if segment[0] != DUMMY or segment[-1] != DUMMY:
+                raise RowError(f"pattern '{pattern}': a row of two or more devices must end every "
+                               "diffusion in a dummy at both sides")
     for name in devices:
         if name not in pattern:
             raise RowError(f"pattern '{pattern}' places no finger of device '{name}'")

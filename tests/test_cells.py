@@ -8,13 +8,14 @@ from divvy_cells.kit import load_kit
 from divvy_cells.primitives import SizeError, cell_names, load_sizes, make
 from divvy_cells.primitives.guard_ring import GuardRing
 from divvy_cells.primitives.simple_mirror import SimpleMirror
+from divvy_cells.row import resolve
 from divvy_cells.views import spice
 
 CASES = Path(__file__).parent / "cases"
 
 
-@pytest.mark.parametrize("cell", cell_names())
-def test_dummies_are_tied_in_every_netlist(kit, cell):
+@pytest.mark.parametrize("cell", [c for c in cell_names() if not c.startswith("guard_ring")])
+def test_dummies_are_tied_in_every_matched_netlist(kit, cell):
     netlist = make(kit, cell).netlist()
     dummies = [i for i in netlist.instances if i.dummy]
     assert len(dummies) >= 2
@@ -23,6 +24,34 @@ def test_dummies_are_tied_in_every_netlist(kit, cell):
     real = {(i.drain, i.source) for i in netlist.instances if not i.dummy}
     ends = {net for pair in real for net in pair}
     assert {d.gate for d in dummies} <= ends
+
+
+@pytest.mark.parametrize("size", ["s", "m", "l"])
+@pytest.mark.parametrize("polarity", ["n", "p"])
+def test_guard_ring_cell_has_no_dummies(kit, polarity, size):
+    netlist = make(kit, f"guard_ring_{polarity}_{size}").netlist()
+    assert [i for i in netlist.instances if i.dummy] == []
+    assert len(netlist.instances) == make(kit, f"guard_ring_{polarity}_{size}").fingers
+
+
+def centroid(fingers, device):
+    places = [index for index, finger in enumerate(fingers) if finger.device == device]
+    return sum(places) / len(places)
+
+
+@pytest.mark.parametrize("size", ["s", "m", "l"])
+@pytest.mark.parametrize("polarity", ["n", "p"])
+def test_mirror_row_is_common_centroid(kit, polarity, size):
+    (segment,) = make(kit, f"simple_mirror_{polarity}_{size}").fingers_resolved()
+    assert centroid(segment, "A") == centroid(segment, "B")
+    assert sum(f.device == "A" for f in segment) == sum(f.device == "B" for f in segment)
+
+
+def test_centroid_tells_an_unbalanced_row():
+    mirror = make(load_kit("sky130"), "simple_mirror_n_m")
+    devices = mirror.devices()
+    (segment,) = resolve("dAABBd", devices)
+    assert centroid(segment, "A") != centroid(segment, "B")
 
 
 def test_spice_view_matches_the_expected_file():

@@ -81,6 +81,19 @@ def test_dummies_are_tied_to_the_net_they_share():
     assert {segment[0].gate, segment[-1].gate} == {"S", "D"}
 
 
+def test_lone_device_needs_no_dummies():
+    devices = {"A": Device("D", "G", "S")}
+    (segment,) = resolve("AA", devices)
+    assert [f.device for f in segment] == ["A", "A"]
+    assert [segment[0].left, segment[0].right, segment[1].right] == ["S", "D", "S"]
+
+
+def test_mirror_row_ends_in_dummies_on_the_input():
+    (segment,) = resolve("dABBAd", MIRROR)
+    regions = [segment[0].left] + [finger.right for finger in segment]
+    assert regions == ["IN", "IN", "VSS", "OUT", "VSS", "IN", "IN"]
+
+
 def test_devices_that_share_no_net_get_a_break():
     devices = {"A": Device("X", "G1", "Y"), "B": Device("P", "G2", "Q")}
     segments = resolve("dAABBd", devices)
@@ -92,6 +105,8 @@ def test_devices_that_share_no_net_get_a_break():
 @pytest.mark.parametrize("pattern, words", [
     ("", "empty"),
     ("AABB", "dummy"),
+    ("dAABB", "dummy"),
+    ("AABBd", "dummy"),
     ("dAABBx", "names 'x'"),
     ("dAAd||dBBd", "empty segment"),
     ("dAAd", "no finger of device 'B'"),

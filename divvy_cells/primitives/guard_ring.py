@@ -3,7 +3,7 @@ from .base import Primitive
 
 
 class GuardRing(Primitive):
-    """One transistor whose body reaches its rail only through the tap ring."""
+    """One transistor whose body reaches its rail only through the tap ring, without dummies."""
 
     kind = "guard_ring"
 
@@ -14,4 +14,4 @@ class GuardRing(Primitive):
         return {"A": Device("D", "G", "S")}
 
     def pattern(self):
-        return "d" + "A" * self.fingers + "d"
+        return "A" * self.fingers

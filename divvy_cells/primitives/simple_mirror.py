@@ -3,7 +3,7 @@ from .base import Primitive, SizeError
 
 
 class SimpleMirror(Primitive):
-    """Diode-connected input A and output B at 1:1, interdigitated in pairs of fingers."""
+    """Diode-connected input A and output B at 1:1 on a common-centroid row (ABBA and its repeats)."""
 
     kind = "simple_mirror"
 
@@ -17,6 +17,4 @@ class SimpleMirror(Primitive):
     def pattern(self):
         if self.fingers % 2:
             raise SizeError(f"{self.name}: a mirror device needs an even number of fingers")
-        units = "".join("AB" if k % 2 == 0 else "BA" for k in range(self.fingers // 2))
-        units = units.replace("A", "AA").replace("B", "BB")
-        return "d" + units + "d"
+        return "d" + "ABBA" * (self.fingers // 2) + "d"

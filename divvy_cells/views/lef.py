@@ -11,27 +11,98 @@ def _rect(box):
     return " ".join(_um(v) for v in box)
 
 
+def _touches(a, b):
+    """Overlap or a shared edge of some length; a bare corner does not connect."""
+    dx = min(a[2], b[2]) - max(a[0], b[0])
+    dy = min(a[3], b[3]) - max(a[1], b[1])
+    return dx >= 0 and dy >= 0 and (dx > 0 or dy > 0)
+
+
+def _inside(a, b):
+    return b[0] <= a[0] and b[1] <= a[1] and a[2] <= b[2] and a[3] <= b[3]
+
+
+def _claim(cell, metal, pin_boxes, boxes):
+    """Give each pin every shape connected to its metal, and return the shapes left over."""
+    pinned = [box for rects in pin_boxes.values() for box in rects]
+    shapes = list(dict.fromkeys(boxes + pinned))
+    parent = list(range(len(shapes)))
+
+    def root(k):
+        while parent[k] != k:
+            parent[k] = parent[parent[k]]
+            k = parent[k]
+        return k
+
+    # connected shapes
+    for a in range(len(shapes)):
+        for b in range(a + 1, len(shapes)):
+            if _touches(shapes[a], shapes[b]):
+                parent[root(a)] = root(b)
+
+    # one net for each group
+    nets = {}
+    for net, rects in pin_boxes.items():
+        for box in rects:
+            nets.setdefault(root(shapes.index(box)), set()).add(net)
+    for group in nets.values():
+        if len(group) > 1:
+            raise ValueError(f"{cell}: {metal} metal joins pins {' and '.join(sorted(group))}")
+
+    extra = {net: [] for net in pin_boxes}
+    rest = []
+    for k, box in enumerate(shapes):
+        group = nets.get(root(k))
+        if group is None:
+            rest.append(box)
+            continue
+        (net,) = group
+        if not any(_inside(box, r) for r in pin_boxes[net]):
+            extra[net].append(box)
+    for net, rects in extra.items():
+        extra[net] = [box for box in rects
+                      if not any(other != box and _inside(box, other) for other in rects)]
+    return extra, rest
+
+
 def render(kit, primitive, canvas):
     names = kit.lef
     x0, y0, x1, y1 = canvas.boundary
-    pins = []
-    pinned = set()
-    for net in primitive.ports():
-        layers = []
-        for pin_net, metal, box in canvas.pins:
-            if pin_net == net:
-                layers.append((names.get(metal, metal), [_rect(box)]))
-                pinned.add((metal, box))
-        if layers:
-            use = "GROUND" if net == "VSS" else "POWER" if net == "VDD" else "SIGNAL"
-            pins.append({"net": net, "use": use, "layers": layers})
+    nets = [net for net in primitive.ports() if any(pin[0] == net for pin in canvas.pins)]
+
+    # pin boxes by layer
+    drawn = {}
+    for net, metal, box in canvas.pins:
+        if net in nets:
+            drawn.setdefault(metal, {}).setdefault(net, [])
+            if box not in drawn[metal][net]:
+                drawn[metal][net].append(box)
+
+    # shapes joined to a pin, and obstructions
+    ports = {net: {} for net in nets}
     obstructions = []
     for metal in LEF_LAYERS:
         if metal not in kit.layers:
             continue
-        rects = [_rect(box) for box in canvas.boxes(metal) if (metal, box) not in pinned]
-        if rects:
-            obstructions.append((names.get(metal, metal), rects))
+        boxes = list(dict.fromkeys(canvas.boxes(metal)))
+        pin_boxes = drawn.get(metal, {})
+        extra, rest = _claim(primitive.name, metal, pin_boxes, boxes)
+        for net, rects in pin_boxes.items():
+            ports[net][metal] = rects + extra[net]
+        if rest:
+            obstructions.append((names.get(metal, metal), [_rect(box) for box in rest]))
+
+    # pins on layers outside the list keep their drawn boxes
+    for metal, pin_boxes in drawn.items():
+        for net, rects in pin_boxes.items():
+            ports[net].setdefault(metal, rects)
+
+    pins = []
+    for net in nets:
+        layers = [(names.get(metal, metal), [_rect(box) for box in rects])
+                  for metal, rects in ports[net].items()]
+        use = "GROUND" if net == "VSS" else "POWER" if net == "VDD" else "SIGNAL"
+        pins.append({"net": net, "use": use, "layers": layers})
     return TEMPLATES.get_template("cell.lef.j2").render(
         kit=kit.name, name=primitive.name, width=_um(x1 - x0), height=_um(y1 - y0),
         pins=pins, obstructions=obstructions)

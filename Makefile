@@ -4,9 +4,9 @@ CELL ?=
 PACKAGES = klayout.db, gdstk, numpy, scipy, spicelib, jinja2, pytest
 CONFIGS = sky130 sg13g2
 
-.PHONY: all setup deps cells views test signoff
+.PHONY: all setup deps cells check-layout views test signoff
 
-all: cells
+all: cells check-layout
 
 setup:
 	$(PYTHON) -m pip install -e '.[test]'
@@ -16,6 +16,9 @@ deps:
 
 cells: deps
 	$(PYTHON) -m divvy_cells.build $(addprefix --kit ,$(KIT)) $(addprefix --cell ,$(CELL))
+
+check-layout: deps
+	$(PYTHON) -m divvy_cells.checks.layout $(addprefix --kit ,$(KIT)) $(addprefix --cell ,$(CELL))
 
 views: cells
 	for kit in $(KIT); do \

@@ -1,5 +1,5 @@
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 KIT_DIR = Path(__file__).parent / "kits"
@@ -25,6 +25,7 @@ class Kit:
     rules: dict
     extra: dict
     lef: dict
+    check: dict = field(default_factory=dict)
 
     @property
     def has_li(self):
@@ -89,4 +90,5 @@ def load_kit(name, path=None):
     return Kit(
         name=data["name"], signoff_kit=data["signoff_kit"], grid=grid, devices=data["devices"],
         layers=data["layers"], rules=data["rules"], extra=data.get("extra", {}), lef=data.get("lef", {}),
+        check=data.get("check", {}),
     )

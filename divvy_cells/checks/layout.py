@@ -1,0 +1,424 @@
+import argparse
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import gdstk
+import numpy as np
+from scipy import ndimage
+
+from ..kit import KITS, KitError, load_kit
+from ..primitives import cell_names
+
+FOUR = ndimage.generate_binary_structure(2, 1)
+
+
+class CheckError(Exception):
+    """The check cannot judge the cell."""
+
+
+@dataclass
+class Finger:
+    index: int
+    centre: tuple
+    gate: int
+    sides: tuple
+    strip: int
+    horizontal: bool
+
+    @property
+    def tied(self):
+        return len(self.sides) == 2 and self.sides[0] == self.sides[1] == self.gate
+
+
+class Shapes:
+    """Polygons of one flat cell by the kit's layer names, in integer nm."""
+
+    def __init__(self, kit, path):
+        path = Path(path)
+        if not path.is_file():
+            raise CheckError(f"{path} is missing")
+        try:
+            library = gdstk.read_gds(str(path))
+        except Exception as error:
+            raise CheckError(f"{path} cannot be read as GDS: {error}") from None
+        tops = library.top_level()
+        if len(tops) != 1:
+            raise CheckError(f"{path} has {len(tops)} top cells, not one")
+        top = tops[0]
+        self.name = top.name
+        scale = library.unit / 1e-9
+        names = {}
+        for name, number in kit.layers.items():
+            names.setdefault(tuple(number), []).append(name)
+        self.polygons = {}
+        count = 0
+        for polygon in top.get_polygons():
+            count += 1
+            points = np.rint(polygon.points * scale).astype(np.int64)
+            for name in names.get((polygon.layer, polygon.datatype), []):
+                self.polygons.setdefault(name, []).append(points)
+        if count == 0:
+            raise CheckError(f"{path}: cell {top.name} is empty")
+        self.labels = []
+        for label in top.get_labels():
+            for name in names.get((label.layer, label.texttype), []):
+                x, y = label.origin
+                self.labels.append((name, label.text, round(x * scale), round(y * scale)))
+
+    def get(self, name):
+        return self.polygons.get(name, [])
+
+
+def _grown(points, by):
+    x0, y0 = points.min(axis=0)
+    x1, y1 = points.max(axis=0)
+    return np.array([[x0 - by, y0 - by], [x1 + by, y0 - by], [x1 + by, y1 + by], [x0 - by, y1 + by]])
+
+
+class Raster:
+    """Every layer on one grid whose lines are the shapes' own edges, so that no gap is lost."""
+
+    def __init__(self, polygon_lists):
+        xs = set()
+        ys = set()
+        for polygons in polygon_lists:
+            for points in polygons:
+                xs.update(points[:, 0].tolist())
+                ys.update(points[:, 1].tolist())
+        if not xs:
+            raise CheckError("no shapes to check")
+        # frame of one empty cell all round, so that the outside is one region
+        xs.update((min(xs) - 1000, max(xs) + 1000))
+        ys.update((min(ys) - 1000, max(ys) + 1000))
+        self.xs = np.array(sorted(xs))
+        self.ys = np.array(sorted(ys))
+        self.shape = (len(self.xs) - 1, len(self.ys) - 1)
+
+    def mask(self, polygons):
+        result = np.zeros(self.shape, dtype=bool)
+        for points in polygons:
+            x0, y0 = points.min(axis=0)
+            x1, y1 = points.max(axis=0)
+            i0, i1 = np.searchsorted(self.xs, [x0, x1])
+            j0, j1 = np.searchsorted(self.ys, [y0, y1])
+            if len(points) == 4 or (len(points) == 5 and (points[0] == points[-1]).all()):
+                if len(np.unique(points[:, 0])) == 2 and len(np.unique(points[:, 1])) == 2:
+                    result[i0:i1, j0:j1] = True
+                    continue
+            cx = (self.xs[i0:i1] + self.xs[i0 + 1:i1 + 1]) / 2
+            cy = (self.ys[j0:j1] + self.ys[j0 + 1:j1 + 1]) / 2
+            grid_x, grid_y = np.meshgrid(cx, cy, indexing="ij")
+            centres = np.column_stack([grid_x.ravel(), grid_y.ravel()])
+            inside = np.array(gdstk.inside(centres, [gdstk.Polygon(points)]), dtype=bool)
+            result[i0:i1, j0:j1] |= inside.reshape(grid_x.shape)
+        return result
+
+    def where(self, cells):
+        """Centre of a set of cells, in um, for messages."""
+        i, j = np.nonzero(cells)
+        x = (self.xs[i.min()] + self.xs[i.max() + 1]) / 2000
+        y = (self.ys[j.min()] + self.ys[j.max() + 1]) / 2000
+        return f"({x:.3f}, {y:.3f}) um"
+
+    def cell_at(self, x, y):
+        i = np.searchsorted(self.xs, x, side="right") - 1
+        j = np.searchsorted(self.ys, y, side="right") - 1
+        return int(i), int(j)
+
+
+def enclosed(mask, cells):
+    """True when cells lie in a hole of mask, cut off from the outside; a shape under the mask is not."""
+    free = cells & ~mask
+    if not free.any():
+        return False
+    return bool(ndimage.binary_fill_holes(mask, structure=FOUR)[free].all())
+
+
+class LayoutCheck:
+    """Guard rings and end dummies of one cell, from its GDS alone."""
+
+    def __init__(self, kit, path):
+        self.kit = kit
+        self.check = kit.check
+        if not self.check:
+            raise CheckError(f"kit {kit.name} has no [check] table")
+        self.shapes = Shapes(kit, path)
+        self.name = self.shapes.name
+        self.failures = []
+
+        dilated = {}
+        for cut in self.check["ring_cuts"]:
+            reach = self._cut_reach(cut)
+            dilated[cut] = [_grown(points, reach) for points in self.shapes.get(cut)]
+        layers = [self.shapes.get(name) for name in self.kit.layers]
+        self.raster = Raster(layers + list(dilated.values()))
+        self.masks = {name: self.raster.mask(self.shapes.get(name)) for name in self.kit.layers}
+        self.dilated = {cut: self.raster.mask(boxes) for cut, boxes in dilated.items()}
+
+    def _cut_reach(self, cut):
+        """Cuts closer than one missing cut (two spaces and a cut) join into one chain."""
+        size = self.kit.rule(f"{cut}_size")
+        space = self.kit.rule(f"{cut}_space")
+        return (2 * space + size) // 2 - self.kit.grid
+
+    def layer(self, name):
+        if name not in self.masks:
+            raise CheckError(f"kit {self.kit.name} has no layer '{name}'")
+        return self.masks[name]
+
+    def fail(self, message):
+        self.failures.append(message)
+
+    def run(self):
+        self.front()
+        if not self.gate_count:
+            raise CheckError(f"{self.name} holds no gate, so there is no ring or row to check")
+        self.nets()
+        fingers = self.fingers()
+        self.rings(fingers)
+        self.rows(fingers)
+        return self.failures
+
+    # front end
+    def front(self):
+        diff = self.layer("diff")
+        poly = self.layer("poly")
+        active = diff | self.layer("tap")
+        gate_mask = poly & diff
+        self.gates, count = ndimage.label(gate_mask, structure=FOUR)
+        self.gate_count = count
+        self.strips, _ = ndimage.label(diff, structure=FOUR)
+        with_gates = np.unique(self.strips[gate_mask])
+        device_active = np.isin(self.strips, with_gates[with_gates > 0])
+        if self.kit.layer("tap") == self.kit.layer("diff"):
+            self.tap = diff & ~device_active & ~poly
+        else:
+            self.tap = self.layer("tap") & ~poly
+        self.regions, _ = ndimage.label(active & ~poly, structure=FOUR)
+        self.polys, _ = ndimage.label(poly, structure=FOUR)
+        self.well = self.masks.get("nwell", np.zeros(self.raster.shape, dtype=bool))
+
+    def body_type(self, cells):
+        return "n" if self.well[cells].any() else "p"
+
+    def implant_ok(self, kind):
+        """Cells whose implant makes a tap of the given type, and cells of the opposite implant."""
+        pplus = self.masks.get("pplus")
+        nplus = self.masks.get("nplus")
+        if pplus is None:
+            raise CheckError(f"kit {self.kit.name} has no pplus layer")
+        if kind == "p":
+            opposite = nplus if nplus is not None else np.zeros_like(pplus)
+            return pplus & ~opposite, opposite
+        own = nplus if nplus is not None else ~pplus
+        return own & ~pplus, pplus
+
+    # nets
+    def nets(self):
+        parent = {}
+
+        def find(key):
+            while parent.setdefault(key, key) != key:
+                parent[key] = parent[parent[key]]
+                key = parent[key]
+            return key
+
+        def join(a, b):
+            parent[find(a)] = find(b)
+
+        labels = {"front": None}
+        for name in self.check["conductors"]:
+            labels[name], _ = ndimage.label(self.layer(name), structure=FOUR)
+        for cut, lower, upper in self.check["cuts"]:
+            cuts, _ = ndimage.label(self.layer(cut), structure=FOUR)
+            for index, box in enumerate(ndimage.find_objects(cuts), start=1):
+                cells = cuts[box] == index
+                ends = []
+                for side in (lower, upper):
+                    if side == "front":
+                        found = [("region", int(v)) for v in np.unique(self.regions[box][cells]) if v]
+                        found += [("poly", int(v)) for v in np.unique(self.polys[box][cells]) if v]
+                    else:
+                        found = [(side, int(v)) for v in np.unique(labels[side][box][cells]) if v]
+                    ends.append(found)
+                keys = ends[0] + ends[1]
+                if len(ends[0]) and len(ends[1]):
+                    for key in keys[1:]:
+                        join(keys[0], key)
+        self._find = find
+        self.net_names = {}
+        for layer, text, x, y in self.shapes.labels:
+            metal = self.check["labels"].get(layer)
+            if metal is None:
+                continue
+            i, j = self.raster.cell_at(x, y)
+            if 0 <= i < self.raster.shape[0] and 0 <= j < self.raster.shape[1] and labels[metal][i, j]:
+                self.net_names.setdefault(find((metal, int(labels[metal][i, j]))), text)
+
+    def net(self, key):
+        return self._find(key)
+
+    def net_name(self, net):
+        return self.net_names.get(net, f"unnamed net {net[0]} {net[1]}")
+
+    # fingers
+    def fingers(self):
+        result = []
+        objects = ndimage.find_objects(self.gates)
+        for index, box in enumerate(objects, start=1):
+            cells = self.gates == index
+            poly = np.unique(self.polys[cells])
+            gate_net = self.net(("poly", int(poly[poly > 0][0])))
+            i0, i1 = box[0].start, box[0].stop
+            j0, j1 = box[1].start, box[1].stop
+            left = self._side(self.regions[i0 - 1, j0:j1])
+            right = self._side(self.regions[i1, j0:j1])
+            below = self._side(self.regions[i0:i1, j0 - 1])
+            above = self._side(self.regions[i0:i1, j1])
+            horizontal = bool(left and right)
+            if horizontal:
+                sides = (left, right)
+            elif below and above:
+                sides = (below, above)
+            else:
+                sides = tuple(v for v in (left, right, below, above) if v)
+            nets = tuple(self.net(("region", region)) for region in sides)
+            x = (self.raster.xs[i0] + self.raster.xs[i1]) / 2
+            y = (self.raster.ys[j0] + self.raster.ys[j1]) / 2
+            strip = int(np.unique(self.strips[cells])[0])
+            result.append(Finger(index, (x, y), gate_net, nets, strip, horizontal))
+        return result
+
+    @staticmethod
+    def _side(line):
+        values = np.unique(line[line > 0])
+        return int(values[0]) if len(values) == 1 else None
+
+    # rings
+    def rings(self, fingers):
+        tap_parts, count = ndimage.label(self.tap, structure=FOUR)
+        filled = [ndimage.binary_fill_holes(tap_parts == part, structure=FOUR) for part in range(1, count + 1)]
+        judged = {}
+        for finger in fingers:
+            cells = self.gates == finger.index
+            place = self.raster.where(cells)
+            kind = self.body_type(cells)
+            parts = tuple(part for part in range(1, count + 1) if filled[part - 1][cells].all())
+            if not parts:
+                self.fail(f"gate at {place} is not inside a closed ring of tap diffusion")
+                continue
+            if (parts, kind) in judged:
+                self.failures.extend(f"{message} (gate at {place})" for message in judged[parts, kind])
+                continue
+            before = len(self.failures)
+            self.ring(np.isin(tap_parts, parts), kind)
+            judged[parts, kind] = self.failures[before:]
+            self.failures[before:] = [f"{message} (gate at {place})" for message in judged[parts, kind]]
+
+    def ring(self, ring, kind):
+        own, opposite = self.implant_ok(kind)
+        if (ring & opposite).any():
+            self.fail(f"ring tap carries the opposite implant at {self.raster.where(ring & opposite)}")
+        elif (ring & ~own).any():
+            self.fail(f"ring tap lacks the {kind}-type body implant at {self.raster.where(ring & ~own)}")
+        inside = ndimage.binary_fill_holes(ring, structure=FOUR) & ~ring
+        for layer, mask in self.ring_layers(kind):
+            parts, _ = ndimage.label(mask, structure=FOUR)
+            touching = np.unique(parts[ring & mask])
+            on_ring = np.isin(parts, touching[touching > 0])
+            if not enclosed(on_ring, inside & ~on_ring):
+                self.fail(f"ring has a gap on {layer}")
+
+    def ring_layers(self, kind):
+        layers = []
+        implant = "pplus" if kind == "p" else "nplus"
+        if implant in self.masks and self.shapes.get(implant):
+            layers.append((implant, self.masks[implant]))
+        for cut in self.check["ring_cuts"]:
+            layers.append((cut, self.dilated[cut]))
+        for metal in self.check["ring_metals"]:
+            layers.append((metal, self.layer(metal)))
+        return layers
+
+    # rows
+    def rows(self, fingers):
+        strips = {}
+        for finger in fingers:
+            strips.setdefault(finger.strip, []).append(finger)
+        bands = []
+        for strip, members in strips.items():
+            cells = self.strips == strip
+            horizontal = all(f.horizontal for f in members)
+            j = np.nonzero(cells.any(axis=0 if horizontal else 1))[0]
+            span = (horizontal, int(j.min()), int(j.max()))
+            for band in bands:
+                if band["horizontal"] == horizontal and span[1] <= band["high"] and span[2] >= band["low"]:
+                    band["strips"].append(strip)
+                    band["low"] = min(band["low"], span[1])
+                    band["high"] = max(band["high"], span[2])
+                    break
+            else:
+                bands.append({"horizontal": horizontal, "low": span[1], "high": span[2], "strips": [strip]})
+        for band in bands:
+            members = [f for strip in band["strips"] for f in strips[strip]]
+            devices = {(f.gate, frozenset(f.sides)) for f in members if not f.tied}
+            if len(devices) < 2:
+                continue
+            axis = 0 if band["horizontal"] else 1
+            for strip in band["strips"]:
+                ordered = sorted(strips[strip], key=lambda f: f.centre[axis])
+                for end, finger in (("first", ordered[0]), ("last", ordered[-1])):
+                    if not finger.tied:
+                        self.fail(f"row at {self.raster.where(self.strips == strip)} holds {len(devices)} devices "
+                                  f"and its {end} finger (gate {self.net_name(finger.gate)}) is not a tied dummy")
+
+
+def check_cell(kit, path):
+    """Failures of one cell; raises CheckError when the cell cannot be judged."""
+    return LayoutCheck(kit, path).run()
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m divvy_cells.checks.layout")
+    parser.add_argument("--kit", action="append", required=True)
+    parser.add_argument("--cell", action="append")
+    parser.add_argument("--build", default="build")
+    parser.add_argument("gds", nargs="*")
+    args = parser.parse_args(argv)
+
+    failed = 0
+    checked = 0
+    for kit_name in args.kit:
+        try:
+            if kit_name not in KITS:
+                raise KitError(f"unknown kit '{kit_name}' (known: {', '.join(KITS)})")
+            kit = load_kit(kit_name)
+        except KitError as error:
+            print(f"FAIL {kit_name}: {error}")
+            failed += 1
+            continue
+        if args.gds:
+            paths = [Path(p) for p in args.gds]
+        else:
+            paths = [Path(args.build) / kit_name / "gds" / f"{cell}.gds" for cell in args.cell or cell_names()]
+        for path in paths:
+            checked += 1
+            try:
+                failures = check_cell(kit, path)
+            except CheckError as error:
+                print(f"FAIL {kit_name} {path.stem}: {error}")
+                failed += 1
+                continue
+            for message in failures:
+                print(f"FAIL {kit_name} {path.stem}: {message}")
+            if failures:
+                failed += 1
+            else:
+                print(f"pass {kit_name} {path.stem}")
+    print(f"layout check: {checked - failed} passed, {failed} failed")
+    return 1 if failed or not checked else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

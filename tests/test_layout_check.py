@@ -1,0 +1,317 @@
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from divvy_cells.build import build
+from divvy_cells.checks.layout import CheckError, check_cell, main
+from divvy_cells.guard import ring_width
+from divvy_cells.kit import KITS, load_kit
+from divvy_cells.primitives import cell_names, make
+
+SIDES = ("bottom", "top", "left", "right")
+MIRRORS = [f"simple_mirror_{p}_{s}" for p in "np" for s in "sml"]
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("cells")
+    for kit_name in KITS:
+        build(kit_name, cell_names(), out)
+    return out
+
+
+def gds(built, kit, cell):
+    return built / kit.name / "gds" / f"{cell}.gds"
+
+
+def ring_box(kit, path):
+    """Outer box of the tap ring and its width, in nm."""
+    number, datatype = kit.layer("tap")
+    library = gdstk.read_gds(str(path))
+    boxes = [p.bounding_box() for p in library.top_level()[0].polygons
+             if (p.layer, p.datatype) == (number, datatype)]
+    x0 = min(b[0][0] for b in boxes)
+    y0 = min(b[0][1] for b in boxes)
+    x1 = max(b[1][0] for b in boxes)
+    y1 = max(b[1][1] for b in boxes)
+    return [round(v * 1000) for v in (x0, y0, x1, y1)], ring_width(kit)
+
+
+def side_box(outer, width, side):
+    x0, y0, x1, y1 = outer
+    return {
+        "bottom": (x0, y0, x1, y0 + width),
+        "top": (x0, y1 - width, x1, y1),
+        "left": (x0, y0, x0 + width, y1),
+        "right": (x1 - width, y0, x1, y1),
+    }[side]
+
+
+def grow(box, by):
+    return (box[0] - by, box[1] - by, box[2] + by, box[3] + by)
+
+
+def mutate(kit, source, target, cuts=(), adds=()):
+    """Copy a cell, cutting each (layer, box) out of that layer and adding each (layer, box); boxes in nm."""
+    library = gdstk.read_gds(str(source))
+    cell = library.top_level()[0]
+    for layer, box in cuts:
+        number, datatype = kit.layer(layer)
+        hole = gdstk.rectangle((box[0] / 1000, box[1] / 1000), (box[2] / 1000, box[3] / 1000))
+        keep = []
+        for polygon in list(cell.polygons):
+            if (polygon.layer, polygon.datatype) != (number, datatype):
+                continue
+            cell.remove(polygon)
+            keep += gdstk.boolean(polygon, hole, "not", layer=number, datatype=datatype)
+        cell.add(*keep)
+    for layer, box in adds:
+        number, datatype = kit.layer(layer)
+        cell.add(gdstk.rectangle((box[0] / 1000, box[1] / 1000), (box[2] / 1000, box[3] / 1000),
+                                 layer=number, datatype=datatype))
+    library.write_gds(str(target))
+    return target
+
+
+def ring_layers(kit, polarity):
+    layers = ["tap", "cont", "met1"] + (["li", "mcon"] if kit.has_li else [])
+    implant = "pplus" if polarity == "n" else "nplus"
+    return layers + ([implant] if implant in kit.layers else [])
+
+
+def implant_reach(kit):
+    return kit.rules["implant_tap_enc"]
+
+
+def cut_side(kit, built, tmp_path, cell, side, layers):
+    source = gds(built, kit, cell)
+    outer, width = ring_box(kit, source)
+    box = side_box(outer, width, side)
+    cuts = [(layer, grow(box, implant_reach(kit)) if layer in ("pplus", "nplus") else box) for layer in layers]
+    return check_cell(kit, mutate(kit, source, tmp_path / f"{cell}.gds", cuts))
+
+
+def said(failures, words):
+    return any(words in message for message in failures)
+
+
+@pytest.mark.parametrize("cell", cell_names())
+def test_clean_cell_passes(kit, built, cell):
+    assert check_cell(kit, gds(built, kit, cell)) == []
+
+
+@pytest.mark.parametrize("side", SIDES)
+@pytest.mark.parametrize("cell", ["guard_ring_n_m", "guard_ring_p_m", "simple_mirror_n_m", "simple_mirror_p_s"])
+def test_ring_side_deleted_on_every_layer_fails(kit, built, tmp_path, cell, side):
+    polarity = cell.split("_")[-2]
+    failures = cut_side(kit, built, tmp_path, cell, side, ring_layers(kit, polarity))
+    assert said(failures, "not inside a closed ring of tap diffusion")
+
+
+@pytest.mark.parametrize("cell", ["guard_ring_p_m", "guard_ring_n_s", "simple_mirror_p_l"])
+def test_ring_tap_alone_deleted_on_one_side_fails(kit, built, tmp_path, cell):
+    failures = cut_side(kit, built, tmp_path, cell, "left", ["tap"])
+    assert said(failures, "not inside a closed ring of tap diffusion")
+
+
+@pytest.mark.parametrize("cell", ["simple_mirror_n_m", "guard_ring_n_l"])
+def test_ring_implant_deleted_on_one_side_of_an_n_cell_fails(kit, built, tmp_path, cell):
+    failures = cut_side(kit, built, tmp_path, cell, "right", ["pplus"])
+    assert said(failures, "lacks the p-type body implant")
+
+
+def test_ring_implant_deleted_on_one_side_of_a_p_cell_fails(built, tmp_path):
+    kit = load_kit("sky130")
+    failures = cut_side(kit, built, tmp_path, "guard_ring_p_m", "top", ["nplus"])
+    assert said(failures, "lacks the n-type body implant")
+
+
+@pytest.mark.parametrize("cell", ["guard_ring_p_m", "simple_mirror_p_m"])
+def test_opposite_implant_on_a_p_cell_ring_fails(kit, built, tmp_path, cell):
+    source = gds(built, kit, cell)
+    outer, width = ring_box(kit, source)
+    box = grow(side_box(outer, width, "bottom"), implant_reach(kit))
+    failures = check_cell(kit, mutate(kit, source, tmp_path / f"{cell}.gds", adds=[("pplus", box)]))
+    assert said(failures, "carries the opposite implant")
+
+
+def one_step_gap(kit, built, tmp_path, cell, side, layer):
+    source = gds(built, kit, cell)
+    outer, width = ring_box(kit, source)
+    x0, y0, x1, y1 = side_box(outer, width, side)
+    step = kit.grid
+    if side in ("left", "right"):
+        middle = (y0 + y1) // 2 // step * step
+        box = (x0 - step, middle, x1 + step, middle + step)
+    else:
+        middle = (x0 + x1) // 2 // step * step
+        box = (middle, y0 - step, middle + step, y1 + step)
+    return check_cell(kit, mutate(kit, source, tmp_path / f"{cell}.gds", [(layer, box)]))
+
+
+@pytest.mark.parametrize("side", ["left", "top"])
+@pytest.mark.parametrize("cell", ["guard_ring_n_m", "simple_mirror_p_m"])
+def test_one_step_gap_in_the_tap_fails(kit, built, tmp_path, cell, side):
+    failures = one_step_gap(kit, built, tmp_path, cell, side, "tap")
+    assert said(failures, "not inside a closed ring of tap diffusion")
+
+
+@pytest.mark.parametrize("side", ["right", "bottom"])
+@pytest.mark.parametrize("cell", ["guard_ring_p_s", "simple_mirror_n_m"])
+def test_one_step_gap_in_metal_1_fails(kit, built, tmp_path, cell, side):
+    failures = one_step_gap(kit, built, tmp_path, cell, side, "met1")
+    assert said(failures, "gap on met1")
+
+
+def test_one_step_gap_in_local_interconnect_fails(built, tmp_path):
+    failures = one_step_gap(load_kit("sky130"), built, tmp_path, "guard_ring_n_m", "left", "li")
+    assert said(failures, "gap on li")
+
+
+def test_one_step_gap_in_the_implant_fails(built, tmp_path):
+    kit = load_kit("sky130")
+    source = gds(built, kit, "guard_ring_n_m")
+    outer, width = ring_box(kit, source)
+    x0, y0, x1, y1 = grow(side_box(outer, width, "left"), implant_reach(kit))
+    middle = (y0 + y1) // 2 // kit.grid * kit.grid
+    cut = ("pplus", (x0 - kit.grid, middle, x1 + kit.grid, middle + kit.grid))
+    failures = check_cell(kit, mutate(kit, source, tmp_path / "cell.gds", [cut]))
+    assert said(failures, "lacks the p-type body implant")
+    assert said(failures, "gap on pplus")
+
+
+def ring_cuts_on(kit, path, box):
+    number, datatype = kit.layer("cont")
+    library = gdstk.read_gds(str(path))
+    found = []
+    for polygon in library.top_level()[0].polygons:
+        (a, b), (c, d) = polygon.bounding_box()
+        cut = tuple(round(v * 1000) for v in (a, b, c, d))
+        if (polygon.layer, polygon.datatype) == (number, datatype) and \
+                box[0] <= cut[0] and cut[2] <= box[2] and box[1] <= cut[1] and cut[3] <= box[3]:
+            found.append(cut)
+    return sorted(found)
+
+
+@pytest.mark.parametrize("cell", ["guard_ring_n_l", "simple_mirror_p_m"])
+def test_one_missing_ring_contact_fails(kit, built, tmp_path, cell):
+    source = gds(built, kit, cell)
+    outer, width = ring_box(kit, source)
+    cuts = ring_cuts_on(kit, source, side_box(outer, width, "bottom"))
+    assert len(cuts) >= 3
+    middle = cuts[len(cuts) // 2]
+    failures = check_cell(kit, mutate(kit, source, tmp_path / f"{cell}.gds", [("cont", grow(middle, kit.grid))]))
+    assert said(failures, "gap on cont")
+
+
+def end_gates(kit, path):
+    """The poly shapes of the leftmost and of the rightmost gate finger."""
+    number, datatype = kit.layer("poly")
+    library = gdstk.read_gds(str(path))
+    polys = [p for p in library.top_level()[0].polygons if (p.layer, p.datatype) == (number, datatype)]
+    lefts = sorted({round(p.bounding_box()[0][0] * 1000) for p in polys})
+    return lefts[0], lefts[-1]
+
+
+def drop_end_finger(kit, built, tmp_path, cell, end):
+    source = gds(built, kit, cell)
+    first, last = end_gates(kit, source)
+    x = first if end == "first" else last
+    length = make(kit, cell).length
+    outer, width = ring_box(kit, source)
+    margin = kit.rules["poly_space"] // 2
+    box = (x - margin, outer[1] + width, x + length + margin, outer[3] - width)
+    cuts = [("poly", box)]
+    return check_cell(kit, mutate(kit, source, tmp_path / f"{cell}.gds", cuts))
+
+
+@pytest.mark.parametrize("end", ["first", "last"])
+@pytest.mark.parametrize("cell", MIRRORS)
+def test_missing_end_dummy_fails(kit, built, tmp_path, cell, end):
+    failures = drop_end_finger(kit, built, tmp_path, cell, end)
+    assert said(failures, f"its {end} finger")
+    assert said(failures, "is not a tied dummy")
+    other = "last" if end == "first" else "first"
+    assert not said(failures, f"its {other} finger")
+
+
+def undummied(kit, cell):
+    """The cell drawn with every dummy left out of its rows."""
+    primitive = make(kit, cell)
+    segments = [[finger for finger in segment if not finger.dummy] for segment in primitive.fingers_resolved()]
+    primitive.fingers_resolved = lambda: segments
+    return primitive.layout()
+
+
+@pytest.mark.parametrize("cell", ["simple_mirror_n_m", "simple_mirror_p_l"])
+def test_two_device_row_without_dummies_fails(kit, tmp_path, cell):
+    canvas = undummied(kit, cell)
+    path = tmp_path / f"{cell}.gds"
+    canvas.write_gds(path)
+    failures = check_cell(kit, path)
+    assert said(failures, "first finger")
+    assert said(failures, "last finger")
+
+
+@pytest.mark.parametrize("size", ["s", "m", "l"])
+@pytest.mark.parametrize("polarity", ["n", "p"])
+def test_lone_device_without_dummies_passes(kit, built, polarity, size):
+    cell = f"guard_ring_{polarity}_{size}"
+    assert not any(finger.dummy for segment in make(kit, cell).fingers_resolved() for finger in segment)
+    assert check_cell(kit, gds(built, kit, cell)) == []
+
+
+def test_gate_without_any_ring_fails(kit, built, tmp_path):
+    source = gds(built, kit, "guard_ring_n_m")
+    outer, width = ring_box(kit, source)
+    cuts = [(layer, grow(side_box(outer, width, side), implant_reach(kit)))
+            for side in SIDES for layer in ring_layers(kit, "n")]
+    failures = check_cell(kit, mutate(kit, source, tmp_path / "cell.gds", cuts))
+    assert said(failures, "not inside a closed ring of tap diffusion")
+
+
+def test_missing_file_fails(kit, tmp_path):
+    with pytest.raises(CheckError, match="missing"):
+        check_cell(kit, tmp_path / "absent.gds")
+
+
+def test_unreadable_gds_fails(kit, tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"not a stream file at all")
+    with pytest.raises(CheckError, match="cannot be read"):
+        check_cell(kit, path)
+
+
+def test_empty_cell_fails(kit, tmp_path):
+    library = gdstk.Library()
+    library.new_cell("empty")
+    path = tmp_path / "empty.gds"
+    library.write_gds(str(path))
+    with pytest.raises(CheckError, match="empty"):
+        check_cell(kit, path)
+
+
+def test_cell_without_a_gate_fails(kit, built, tmp_path):
+    source = gds(built, kit, "guard_ring_n_m")
+    outer, _ = ring_box(kit, source)
+    path = mutate(kit, source, tmp_path / "cell.gds", [("poly", grow(outer, 5000))])
+    with pytest.raises(CheckError, match="no gate"):
+        check_cell(kit, path)
+
+
+def test_unknown_kit_fails(built, capsys):
+    assert main(["--kit", "nokit", "--build", str(built)]) == 1
+    assert "unknown kit 'nokit'" in capsys.readouterr().out
+
+
+def test_command_passes_clean_cells_and_fails_a_missing_one(built, tmp_path, capsys):
+    assert main(["--kit", "sky130", "--build", str(built)]) == 0
+    assert "12 passed, 0 failed" in capsys.readouterr().out
+    assert main(["--kit", "sg13g2", "--build", str(built), "--cell", "guard_ring_n_q"]) == 1
+    assert "is missing" in capsys.readouterr().out
+
+
+def test_command_with_no_cell_fails(tmp_path, capsys):
+    assert main(["--kit", "sky130", str(tmp_path / "none.gds")]) == 1
+    assert "missing" in capsys.readouterr().out

@@ -16,10 +16,13 @@ one of them is missing.
 
 | command | what it does |
 |---|---|
-| `make` | builds every cell of both kits into `build/<kit>/gds`, `build/<kit>/spice` and `build/<kit>/lef` |
+| `make` | builds every cell of both kits into `build/<kit>/gds`, `build/<kit>/spice` and `build/<kit>/lef`, then runs the layout check on them |
 | `make test` | runs the tests |
 
-`make cells KIT=sky130 CELL=simple_mirror_n_m` builds one cell on one kit, `make views` copies the
+`make cells KIT=sky130 CELL=simple_mirror_n_m` builds one cell on one kit, and `make check-layout`
+with the same variables checks what was built. The layout check reads each GDS on its own and fails
+a cell whose gates do not sit inside a closed tap ring of the body's type, unbroken on every layer of
+the ring, or whose row of two or more devices lacks a tied dummy at either end. `make views` copies the
 built SPICE and LEF views to the committed copies under `views/`, and `make setup` installs the
 package with its test dependencies (`python3 -m pip install -e '.[test]'`). The kits are taken from
 `$PDK_ROOT` (sky130A and ihp-sg13g2).

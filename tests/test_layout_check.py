@@ -1,3 +1,4 @@
+import dataclasses
 from pathlib import Path
 
 import gdstk
@@ -315,3 +316,27 @@ def test_command_passes_clean_cells_and_fails_a_missing_one(built, tmp_path, cap
 def test_command_with_no_cell_fails(tmp_path, capsys):
     assert main(["--kit", "sky130", str(tmp_path / "none.gds")]) == 1
     assert "missing" in capsys.readouterr().out
+
+
+def test_missing_ring_mcon_fails(built, tmp_path):
+    kit = load_kit("sky130")
+    source = gds(built, kit, "guard_ring_p_l")
+    outer, width = ring_box(kit, source)
+    failures = check_cell(kit, mutate(kit, source, tmp_path / "cell.gds",
+                                      [("mcon", side_box(outer, width, "right"))]))
+    assert said(failures, "gap on mcon")
+
+
+@pytest.mark.parametrize("end", [0, -1])
+def test_end_dummy_with_its_gate_on_another_net_fails(kit, tmp_path, end):
+    primitive = make(kit, "simple_mirror_n_m")
+    (segment,) = primitive.fingers_resolved()
+    segment = list(segment)
+    dummy = segment[end]
+    segment[end] = dataclasses.replace(dummy, gate="VSS")
+    primitive.fingers_resolved = lambda: [segment]
+    path = tmp_path / "cell.gds"
+    primitive.layout().write_gds(path)
+    failures = check_cell(kit, path)
+    assert said(failures, "first finger" if end == 0 else "last finger")
+    assert len(failures) == 1

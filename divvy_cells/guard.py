@@ -8,6 +8,7 @@ class Ring:
     outer: tuple
     inner: tuple
     width: int
+    metal: int
     sides: list
 
 
@@ -39,11 +40,24 @@ def ring_width(kit):
     return even(kit, width)
 
 
+def ring_metal(kit):
+    """Width of the ring's metal 1, drawn from the outer edge just far enough to cover the cuts."""
+    r = kit.rules
+    width = ring_width(kit)
+    if kit.has_li:
+        cover = (width + r["mcon_size"]) // 2 + r["met1_mcon_enc"]
+    else:
+        cover = (width + r["cont_size"]) // 2 + r["met1_cont_enc"]
+    return min(width, kit.snap(max(cover, r["met1_width"], r["via1_size"] + 2 * r["met1_via1_enc"])))
+
+
 def inner_box(canvas, kit, polarity):
     """Smallest hole for the ring that keeps every rule to what is already drawn inside."""
     r = kit.rules
     diff_space = r["tap_ndiff_space"] if polarity == "n" else r["tap_pdiff_space"]
-    needs = [("diff", diff_space), ("poly", r["poly_tap_space"]), ("met1", r["met1_space"])]
+    inset = ring_width(kit) - ring_metal(kit)
+    needs = [("diff", diff_space), ("poly", r["poly_tap_space"]), ("cont", r["polycont_diff_space"]),
+             ("met1", r["met1_space"] - inset)]
     inside = device_implant(kit, polarity)
     outside = ring_implant(kit, polarity)
     if inside:
@@ -104,5 +118,6 @@ def draw_ring(canvas, kit, polarity, inner):
         for index, side in enumerate(sides):
             margin = (r["li_mcon_enc"] + width, r["li_mcon_enc"]) if index < 2 else (r["li_mcon_enc"], along)
             canvas.cuts("mcon", side, r["mcon_size"], r["mcon_space"], margin)
-    canvas.ring("met1", outer, width)
-    return Ring(outer=outer, inner=inner, width=width, sides=sides)
+    metal = ring_metal(kit)
+    canvas.ring("met1", outer, metal)
+    return Ring(outer=outer, inner=inner, width=width, metal=metal, sides=sides)

@@ -189,9 +189,30 @@ class Dimensions:
         )
         if kit.has_li:
             sd = max(sd, 2 * (self.li + r["li_space"]) - length)
-        self.sd = even(kit, sd + kit.grid)
+        # an odd gate length leaves gate-centred shapes half a grid step off centre
+        slack = length % (2 * kit.grid)
+        self.sd = even(kit, sd + slack)
         self.length = length
         self.pitch = self.sd + length
+
+        # metal 1 pad on each head cut, wide enough to take the end enclosure sideways
+        if kit.has_li:
+            cut, enc, enc_end = r["mcon_size"], r["met1_mcon_enc"], _rule(kit, "met1_mcon_enc_end", 0)
+        else:
+            cut, enc, enc_end = self.cont, r["met1_cont_enc"], _rule(kit, "met1_cont_enc_end", 0)
+        pad = even(kit, cut + 2 * max(enc, enc_end))
+        self.pad = pad if self.pitch >= pad + self.line + 2 * r["met1_space"] + slack else 0
+        self.head_cut = cut
+        self.pad_enc = enc
+
+        # end regions keep their contact beside the outer gate, and only the diffusion's enclosure beyond it
+        reach = max(2 * (self.line + r["met1_space"]), 2 * (self.via + r["via1_space"]))
+        if kit.has_li:
+            reach = max(reach, 2 * (self.li + r["li_space"]))
+        if self.pad:
+            reach = max(reach, pad + self.line + 2 * r["met1_space"])
+        self.end_space = kit.snap(max(r["cont_gate_space"], -(-(reach - self.cont - length + slack) // 2)))
+        self.end = kit.snap(max(r["sd_ext"], r["cont_diff_enc"] + self.cont + self.end_space))
         self.diff_y_enc = _rule(kit, "cont_diff_enc_end", r["cont_diff_enc"])
         self.poly_enc_end = max(r["cont_poly_enc"], _rule(kit, "cont_poly_enc_end", r["cont_poly_enc"]))
         gap = max(r["polycont_diff_space"], r["poly_diff_space"] + self.poly_enc_end)
@@ -200,8 +221,13 @@ class Dimensions:
         if polarity == "p":
             gap = max(gap, kit.optional("polycont_pdiff_space"))
         self.head_gap = kit.snap(gap)
-        self.segment_gap = kit.snap(max(r["diff_space"], r["met1_space"] + self.line - self.sd,
-                                        r["poly_space"] + self.head - self.sd))
+        outer = 2 * (self.end - self.end_space) - self.cont
+        gap = max(r["diff_space"], r["met1_space"] + self.line - outer, r["via1_space"] + self.via - outer,
+                  r["poly_space"] + self.head - length - 2 * self.end,
+                  r["met1_space"] + max(self.pad, self.line) - length - 2 * self.end)
+        if kit.has_li:
+            gap = max(gap, r["li_space"] + self.li - outer)
+        self.segment_gap = kit.snap(gap)
         if kit.has_li:
             self.m1_enc_end = max(r["met1_mcon_enc"], _rule(kit, "met1_mcon_enc_end", r["met1_mcon_enc"]))
         else:
@@ -267,13 +293,18 @@ def draw_row(canvas, kit, polarity, width, length, segments, order, y_base=0):
     x = 0
     for segment in segments:
         count = len(segment)
-        x_end = x + (count + 1) * d.sd + count * length
+        x_end = x + 2 * d.end + (count - 1) * d.sd + count * length
         diffusion.append(canvas.rect("diff", x, y0, x_end, y1))
         for index in range(count + 1):
-            rx = x + index * d.pitch
-            centre2 = 2 * rx + d.sd
+            if index == 0:
+                cx = x + d.end - d.end_space - cont
+            elif index == count:
+                cx = x_end - d.end + d.end_space
+            else:
+                cx = _centred(kit, 2 * (x + d.end + index * length) + (2 * index - 1) * d.sd, cont)
+            centre2 = 2 * cx + cont
             net = segment[index].left if index < count else segment[-1].right
-            column = (_centred(kit, centre2, cont), y0, _centred(kit, centre2, cont) + cont, y1)
+            column = (cx, y0, cx + cont, y1)
             cuts = canvas.cuts("cont", column, cont, r["cont_space"], (0, d.diff_y_enc))
             low = min(c[1] for c in cuts)
             high = max(c[3] for c in cuts)
@@ -285,7 +316,7 @@ def draw_row(canvas, kit, polarity, width, length, segments, order, y_base=0):
                 high = max(c[3] for c in mcons)
             lines.append((net, centre2, low - d.m1_enc_end, high + d.m1_enc_end))
         for index, finger in enumerate(segment):
-            gx = x + d.sd + index * d.pitch
+            gx = x + d.end + index * d.pitch
             centre2 = 2 * gx + length
             canvas.rect("poly", gx, y0 - r["poly_endcap"], gx + length, head_top)
             hx = _centred(kit, centre2, d.head)
@@ -297,7 +328,13 @@ def draw_row(canvas, kit, polarity, width, length, segments, order, y_base=0):
                 canvas.rect("li", lx, y_head - r["li_cont_enc_end"], lx + d.li, y_head + cont + r["li_cont_enc_end"])
                 mx = _centred(kit, centre2, r["mcon_size"])
                 canvas.rect("mcon", mx, y_head, mx + r["mcon_size"], y_head + r["mcon_size"])
-            lines.append((finger.gate, centre2, y_head - d.m1_enc_end, y_head + cont + d.m1_enc_end))
+            if d.pad:
+                px = _centred(kit, centre2, d.pad)
+                low, high = y_head - d.pad_enc, y_head + d.head_cut + d.pad_enc
+                canvas.rect("met1", px, low, px + d.pad, high)
+                lines.append((finger.gate, centre2, low, high))
+            else:
+                lines.append((finger.gate, centre2, y_head - d.m1_enc_end, y_head + cont + d.m1_enc_end))
         x = x_end + d.segment_gap
 
     drawn = []
@@ -319,7 +356,7 @@ def draw_row(canvas, kit, polarity, width, length, segments, order, y_base=0):
     diff_box = (diffusion[0][0], y0, diffusion[-1][2], y1)
     implant = device_implant(kit, polarity)
     if implant:
-        enc_x, enc_y = device_implant_enc(kit, polarity, d.sd)
+        enc_x, enc_y = device_implant_enc(kit, polarity, d.end)
         canvas.rect(implant, diff_box[0] - enc_x, y0 - enc_y, diff_box[2] + enc_x, y1 + enc_y)
     if kit.has_li:
         heads = canvas.boxes("cont")

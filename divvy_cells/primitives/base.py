@@ -109,7 +109,8 @@ class Primitive:
             if net in row.tracks:
                 canvas.pin("met2", net, row.tracks[net])
         if self.body not in row.tracks:
-            canvas.pin("met1", self.body, ring.sides[0])
+            x0, y0, x1, _ = ring.outer
+            canvas.pin("met1", self.body, (x0, y0, x1, y0 + ring.metal))
         canvas.finish()
         return canvas
 
@@ -125,10 +126,10 @@ class Primitive:
         via = r["via1_size"]
         enc = max(r["met2_via1_enc"], r.get("met2_via1_enc_end", 0))
         x0, y0, x1, y1 = ring.outer
-        width = ring.width
-        vy = (track[1] + track[3] - via) // 2 // self.kit.grid * self.kit.grid
-        left = x0 + (width - via) // 2 // self.kit.grid * self.kit.grid
-        right = x1 - width + (width - via) // 2 // self.kit.grid * self.kit.grid
+        grid = self.kit.grid
+        vy = (track[1] + track[3] - via) // 2 // grid * grid
+        left = x0 + (ring.metal - via) // 2 // grid * grid
+        right = x1 - via - (ring.metal - via) // 2 // grid * grid
         canvas.rect("met2", left - enc, track[1], track[0], track[3])
         canvas.rect("met2", track[2], track[1], right + via + enc, track[3])
         canvas.rect("via1", left, vy, left + via, vy + via)

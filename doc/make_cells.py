@@ -1,11 +1,16 @@
 import argparse
 import importlib.util
 import json
+import sys
 import tempfile
 from pathlib import Path
 
-from divvy_cells.kit import load_kit
-from divvy_cells.primitives import cell_names, make
+# the installed package can be another checkout, so take the one beside this script
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from divvy_cells.kit import load_kit  # noqa: E402
+from divvy_cells.primitives import cell_names, make  # noqa: E402
 
 KITS = (("sky130", "SKY130"), ("sg13g2", "IHP SG13G2"))
 
@@ -19,7 +24,7 @@ Every primitive is drawn in N and P polarity at three sizes on both kits, and ea
 ``<primitive>_<polarity>_<size>``. Size ``s`` is the smallest that the kit's rules allow with two
 fingers per device, ``m`` is the size meant for the FDCCII, and ``l`` has at least four times the
 gate area of ``m``. Every cell sits in a closed tap ring, P+ in the substrate around NMOS and N+ in
-the N-well around PMOS, and every row of gate fingers ends in a tied dummy at both sides.
+the N-well around PMOS.
 
 .. list-table:: Primitives
    :header-rows: 1
@@ -31,17 +36,26 @@ the N-well around PMOS, and every row of gate fingers ends in a tied dummy at bo
    * - ``simple_mirror``
      - IN OUT VSS
      - IN OUT VDD
-     - diode-connected input A and output B at 1:1, interdigitated in pairs of fingers
-       (``dAABBd``, ``dAABBBBAAd`` and so on)
+     - diode-connected input A and output B at 1:1 in a common-centroid row (``dABBAd``,
+       ``dABBAABBAd`` and so on), with a tied dummy at both ends
    * - ``guard_ring``
      - D G S VSS
      - D G S VDD
-     - one transistor (``dAAd``) whose body reaches VSS or the N-well net only through the ring
+     - one transistor (``AA``) without end dummies, whose body reaches VSS or the N-well net only
+       through the ring
 
 The ports are labelled on metal 2 tracks, one track a net, which lie over the diffusion where
 they fit and above the gate heads where they do not. The body net is labelled on the ring's metal
-1 where no track carries it.
+1 where no track carries it. The outer source and drain regions of each diffusion hold their
+contacts beside the gate, so they are narrower than the inner ones.
 """
+
+
+def gate_area(primitive):
+    """Gate area in um2 of the real devices, from the netlist's one instance a finger."""
+    netlist = primitive.netlist()
+    fingers = sum(1 for instance in netlist.instances if not instance.dummy)
+    return netlist.width * netlist.length * fingers / 1e6
 
 
 def table(kit_name, title, report):
@@ -49,13 +63,14 @@ def table(kit_name, title, report):
     figures = json.loads(Path(report).read_text())["figures"]
     lines = [f".. list-table:: {title}", "   :header-rows: 1", "",
              "   * - cell", "     - device", "     - finger W (um)", "     - L (um)",
-             "     - fingers a device", "     - area (um2)"]
+             "     - fingers a device", "     - area (um2)", "     - gate area / area"]
     for cell in cell_names():
         primitive = make(kit, cell)
         area = figures[f"{cell}.area_um2"]
         lines += [f"   * - ``{cell}``", f"     - ``{kit.device(primitive.polarity)}``",
                   f"     - {primitive.width / 1000:g}", f"     - {primitive.length / 1000:g}",
-                  f"     - {primitive.fingers}", f"     - {area:.2f}"]
+                  f"     - {primitive.fingers}", f"     - {area:.2f}",
+                  f"     - {gate_area(primitive) / area:.3f}"]
     return "\n".join(lines) + "\n"
 
 
@@ -63,32 +78,68 @@ COMPARISON = """\
 Against the kits' own generators
 --------------------------------
 
-The ``guard_ring`` cells at size ``m`` hold one device of two 2 um fingers at L = 1 um, the size
-that Magic's device generators of both kits draw with a guard ring as well. The kit figures are the
-bounding boxes of the GDS that Magic writes for its generated device with ``nf 2 guard 1``, from
-``python3 studies/kit_generator_area.py``. The kit generators draw no dummies and put the gate
-contacts above and below the device, where each divvy-cells row has a tied dummy at both ends and a
-metal 2 track for every net. The two dummies alone widen the cell by two gate pitches, 2.58 um on
-SKY130 and 2.78 um on SG13G2 at L = 1 um.
+A ``guard_ring`` cell holds the same single device that Magic's device generator of each kit draws
+with a guard ring (``guard 1``). Each cell is compared with the generated device of the same
+finger width, gate length and number of fingers. The kit figure is the bounding box of the GDS
+that Magic writes, from ``python3 studies/kit_generator_area.py``, and the divvy-cells figure is
+the cell's area from the sign-off run. The lone device of a guard ring cell has nothing to match,
+so it has no end dummies. The mirrors are ABBA common-centroid rows with a tied dummy at both ends
+and have no counterpart in the generators.
+
+The generators place gate contacts above and below the device. A divvy-cells cell has its gate
+contacts on one side only and lays a metal 2 track for every net over the diffusion where the
+tracks fit. The ``m`` and ``l`` cells must be no larger than the generated device on both kits. On
+SG13G2 every spacing across the cell is at the kit minimum, as listed below, and the cell is
+smaller than the generated one only because the side without gate contacts is held by pSD.j1 or
+pSD.i1 rather than by the gate head. The ``s`` cells are larger than the generated devices because
+their metal 2 tracks do not fit over a diffusion of minimum width and are placed above the gate
+heads.
+
+.. list-table:: What sets the SG13G2 guard ring cell (NMOS, from the outside in)
+   :header-rows: 1
+
+   * - span
+     - width (um)
+     - rules
+   * - ThickGateOx beyond the ring
+     - 0.27
+     - TGO.a (NWell beyond the ring, 0.62 by NW.e1, on PMOS)
+   * - ring
+     - 0.30
+     - Cnt.a and Cnt.c on both sides of the contact
+   * - ring to diffusion, along the row
+     - 0.21
+     - Act.b, also pSD.d with pSD.c1 (pSD.c with pSD.d1 on PMOS)
+   * - outer source or drain region
+     - 0.34
+     - Cnt.c, Cnt.a and Cnt.f
+   * - inner source or drain region
+     - 0.38
+     - Cnt.a and Cnt.f on both sides
+   * - ring to diffusion, at the gate heads
+     - 0.44
+     - Cnt.e, Cnt.a, Cnt.d and Gat.d
+   * - ring to diffusion, opposite the gate heads
+     - 0.43
+     - pSD.j1 and pSD.c1 (pSD.i1 and pSD.d1 on PMOS)
 """
 
 
 def comparison(reports):
     spec = importlib.util.spec_from_file_location("kit_generator_area",
-                                                  Path(__file__).parent.parent / "studies" / "kit_generator_area.py")
+                                                  ROOT / "studies" / "kit_generator_area.py")
     study = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(study)
-    lines = [COMPARISON, ".. list-table:: Two fingers of 2 um at L = 1 um with a tap ring", "   :header-rows: 1", "",
-             "   * - kit", "     - polarity", "     - kit generator (um2)", "     - divvy-cells (um2)",
+    lines = [COMPARISON, ".. list-table:: Guard ring cells against the generated device with a tap ring",
+             "   :header-rows: 1", "",
+             "   * - kit", "     - cell", "     - kit generator (um2)", "     - divvy-cells (um2)",
              "     - ratio"]
+    figures = {kit: json.loads(Path(report).read_text())["figures"] for kit, report in reports.items()}
     with tempfile.TemporaryDirectory() as folder:
-        for kit_name, _ in KITS:
-            figures = json.loads(Path(reports[kit_name]).read_text())["figures"]
-            for polarity in ("n", "p"):
-                _, width, height = study.measure(kit_name, polarity, 2, 1, Path(folder))
-                ours = figures[f"guard_ring_{polarity}_m.area_um2"]
-                lines += [f"   * - {kit_name}", f"     - {polarity.upper()}", f"     - {width * height:.2f}",
-                          f"     - {ours:.2f}", f"     - {ours / (width * height):.2f}"]
+        for kit_name, cell, _, kit_area, _ in study.compare(Path(folder)):
+            ours = figures[kit_name][f"{cell}.area_um2"]
+            lines += [f"   * - {kit_name}", f"     - ``{cell}``", f"     - {kit_area:.2f}",
+                      f"     - {ours:.2f}", f"     - {ours / kit_area:.3f}"]
     return "\n".join(lines) + "\n"
 
 
@@ -99,7 +150,9 @@ def main():
     parser.add_argument("--out", default="doc/cells.rst")
     args = parser.parse_args()
     parts = [INTRO, "Sizes and areas\n---------------\n",
-             f"The areas are the ``CELL.area_um2`` figures of ``make signoff`` at commit {args.commit}.\n"]
+             f"The areas are the ``CELL.area_um2`` figures of ``make signoff`` at commit {args.commit}.\n"
+             "The gate area is W x L x fingers summed over the real devices of the cell's netlist, and\n"
+             "dummies are not counted.\n"]
     reports = {kit: Path(args.build) / "signoff" / f"divvy_{kit}" / "report.json" for kit, _ in KITS}
     for kit_name, title in KITS:
         parts.append(table(kit_name, title, reports[kit_name]))

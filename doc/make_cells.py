@@ -81,14 +81,15 @@ Against the kits' own generators
 A ``guard_ring`` cell holds the same single device that Magic's device generator of each kit draws
 with a guard ring (``guard 1``). Each cell is compared with the generated device of the same
 finger width, gate length and number of fingers. The kit figure is the bounding box of the GDS
-that Magic writes, from ``python3 studies/kit_generator_area.py``, and the divvy-cells figure is
-the cell's area from the sign-off run. The lone device of a guard ring cell has nothing to match,
+that Magic writes, from ``python3 studies/kit_generator_area.py`` at commit {commit}, and the
+divvy-cells figure is the cell's area from the same sign-off run as above. The lone device of a guard ring cell has nothing to match,
 so it has no end dummies. The mirrors are ABBA common-centroid rows with a tied dummy at both ends
 and have no counterpart in the generators.
 
 The generators place gate contacts above and below the device. A divvy-cells cell has its gate
 contacts on one side only and lays a metal 2 track for every net over the diffusion where the
-tracks fit. The ``m`` and ``l`` cells must be no larger than the generated device on both kits. On
+tracks fit. The ``m`` and ``l`` cells must be no larger than the generated device on both kits, and
+each of those kit figures is the bound of a ``[[goal]]`` on the cell's area in its configuration. On
 SG13G2 every spacing across the cell is at the kit minimum, as listed below, and the cell is
 smaller than the generated one only because the side without gate contacts is held by pSD.j1 or
 pSD.i1 rather than by the gate head. The ``s`` cells are larger than the generated devices because
@@ -125,12 +126,12 @@ heads.
 """
 
 
-def comparison(reports):
+def comparison(reports, commit):
     spec = importlib.util.spec_from_file_location("kit_generator_area",
                                                   ROOT / "studies" / "kit_generator_area.py")
     study = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(study)
-    lines = [COMPARISON, ".. list-table:: Guard ring cells against the generated device with a tap ring",
+    lines = [COMPARISON.format(commit=commit), ".. list-table:: Guard ring cells against the generated device with a tap ring",
              "   :header-rows: 1", "",
              "   * - kit", "     - cell", "     - kit generator (um2)", "     - divvy-cells (um2)",
              "     - ratio"]
@@ -156,7 +157,7 @@ def main():
     reports = {kit: Path(args.build) / "signoff" / f"divvy_{kit}" / "report.json" for kit, _ in KITS}
     for kit_name, title in KITS:
         parts.append(table(kit_name, title, reports[kit_name]))
-    parts.append(comparison(reports))
+    parts.append(comparison(reports, args.commit))
     Path(args.out).write_text("\n".join(parts))
 
 

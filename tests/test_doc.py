@@ -1,0 +1,38 @@
+import importlib.util
+import json
+from pathlib import Path
+
+import pytest
+
+from divvy_cells.kit import load_kit
+from divvy_cells.primitives import make
+
+SCRIPT = Path(__file__).parent.parent / "doc" / "make_cells.py"
+
+
+@pytest.fixture(scope="module")
+def make_cells():
+    spec = importlib.util.spec_from_file_location("make_cells", SCRIPT)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_gate_area_against_a_hand_count(make_cells):
+    kit = load_kit("sky130")
+    # two devices of eight 5 um by 2 um fingers, dummies left out
+    assert make_cells.gate_area(make(kit, "simple_mirror_p_l")) == pytest.approx(2 * 8 * 5 * 2)
+    # one device of two 2 um by 1 um fingers
+    assert make_cells.gate_area(make(kit, "guard_ring_n_m")) == pytest.approx(2 * 2 * 1)
+
+
+def test_table_refuses_a_report_without_the_cell(make_cells, tmp_path):
+    report = tmp_path / "report.json"
+    report.write_text(json.dumps({"figures": {"simple_mirror_n_s.area_um2": 23.2}}))
+    with pytest.raises(KeyError):
+        make_cells.table("sky130", "SKY130", report)
+
+
+def test_table_refuses_a_missing_report(make_cells, tmp_path):
+    with pytest.raises(FileNotFoundError):
+        make_cells.table("sky130", "SKY130", tmp_path / "absent.json")

@@ -23,9 +23,11 @@ Findings R1 to R13
      - The guard-ring fault cannot be caught when the layout check runs inside the build, or when
        only the block's outer ring is dropped.
      - high
-     - ``make cells`` only builds. The layout check will be its own target, and the fault's patch
-       removes the ring step of ``guard.py`` that every cell calls.
-     - not built yet: ``release-0.1:layout-check`` and ``release-0.1:fault:drop_guard_ring``
+     - ``make cells`` only builds, and ``make check-layout`` runs the layout check on what was
+       built. The fault's patch removes the ring step of ``guard.py`` that every cell calls.
+     - the ``drop_guard_ring`` fault of both configurations, caught on both kits by ``make
+       check-layout``; ``test_drop_guard_ring_fails_every_cell`` and the ring cases of
+       ``tests/test_layout_check.py``
    * - R2
      - The own SG13G2 extraction is a separate step, so a fault's build leaves a stale netlist.
      - high
@@ -61,11 +63,13 @@ Findings R1 to R13
      - End dummies on a drain stay in LVS as extra devices.
      - high
      - ``row.resolve`` ties every dummy's gate and both diffusions to the net it shares, orders
-       the fingers to put source nets at the ends, and breaks the diffusion between devices that
-       share no net.
-     - ``test_mirror_row_puts_sources_at_the_ends``, ``test_dummies_are_tied_to_the_net_they_share``,
-       ``test_devices_that_share_no_net_get_a_break``, ``test_dummies_are_tied_in_every_netlist``
-       and the ``lvs`` items of all 24 cells
+       the fingers to put source nets at the ends where the circuit allows, and breaks the
+       diffusion between devices that share no net. The layout check fails a row of two or more
+       devices whose end finger is not such a tied dummy.
+     - ``test_dummies_are_tied_to_the_net_they_share``, ``test_devices_that_share_no_net_get_a_break``,
+       ``test_dummies_are_tied_in_every_matched_netlist``, the ``lvs`` items of all 24 cells, the
+       ``drop_dummies`` fault of both configurations, ``test_missing_end_dummy_fails`` and
+       ``test_end_dummy_with_its_gate_on_another_net_fails``
    * - R8
      - The SG13G2 capacitance table without same-layer coupling holds a third of Magic's
        capacitance on dense metal.
@@ -106,9 +110,8 @@ Findings R1 to R13
 Second review
 -------------
 
-A second reading of the plan and the specification gave four cases. Each was checked with the
-shortest run that shows it where the part exists. None of the four parts is built yet, so each
-case is held as a rule for the part and as a pending row.
+A second reading of the plan and the specification gave four cases, S1 to S4. None of their parts
+is built yet, so each case is held as a rule for the part and as a pending row.
 
 .. list-table::
    :header-rows: 1
@@ -117,33 +120,33 @@ case is held as a rule for the part and as a pending row.
    * - case
      - what escapes
      - rule for the part
-     - state
-   * - 1
+     - covered by
+   * - S1
      - An FDCCII whose X follower rings or oscillates passes every DC and AC row, because no bench
        looks at its dynamics.
      - A transient bench on the extracted cell at every corner steps Y and the X current with X
        open, at 10 kohm and at the greatest stated capacitance, and fails unless X and Z settle.
      - not built yet: ``release-0.2:settling``
-   * - 2
+   * - S2
      - Only Y1 is swept, so an exchange of Y3 and Y4 or a wrong gain from Y2 to Y4 escapes.
      - The dc bench sweeps each of Y1 to Y4 in turn and holds all eight slopes to the paper's
        Eq. 1: six of magnitude at least 0.98 with the right sign and two near zero.
      - not built yet: ``release-0.2:y-functions``
-   * - 3
+   * - S3
      - The modulator's differential integrators have no common-mode control, so a common-mode
        current drifts both nodes to a rail.
      - Each integrator pair gets transistor-level common-mode feedback, and the modulator is run
        once with mismatch until its common mode settles.
      - not built yet: ``release-0.3:integrator-cm``
-   * - 4
+   * - S4
      - An FFT without a window reads the shaped noise's end-to-end jump as in-band noise.
      - The SQNR is read through a Hann window with the tone's three bins as signal and the DC
        bins left out, by ``divvy_cells.analysis.spectrum.sqnr_db``. The long form records at
        least 8,192 periods.
-     - held for the short record, measured below; the dsm post script is not built yet:
-       ``release-0.3:sqnr-window``
+     - the tests of ``tests/test_spectrum.py`` and the study below; the dsm post script is not
+       built yet: ``release-0.3:sqnr-window``
 
-Case 4 was run on an ideal second-order 1-bit modulator with a tone of amplitude 0.5 on a prime
+S4 was run on an ideal second-order 1-bit modulator with a tone of amplitude 0.5 on a prime
 bin and an oversampling ratio of 64 (``python3 studies/ideal_dsm_sqnr.py`` at commit cafa877).
 
 .. list-table::
@@ -174,3 +177,94 @@ The rectangular reading is 34 dB short at 1,024 periods and 27 dB short at 8,192
 holds for the short form. At 65,536 periods the two readings agree, so the 56 dB that the case
 gives there was not reproduced. Note that the ideal loop itself reads 69.3 to 69.7 dB, under the
 70 dB of the ``dsm_sqnr`` stretch row, at this amplitude and with unit loop coefficients.
+
+Third review
+------------
+
+A reading of the changed plan gave five cases, C1 to C5, each found by reading alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - case
+     - what fails
+     - rule for the part
+     - covered by
+   * - C1
+     - A layout check that wants a dummy at both ends of every row fails the twelve guard ring
+       cells, whose lone device has no dummies.
+     - A row needs tied end dummies only when it holds two or more devices, told apart by the
+       gate and diffusion nets traced through the cuts and metals, never by the cell's name.
+     - ``test_lone_device_without_dummies_passes``, ``test_two_device_row_without_dummies_fails``,
+       ``test_missing_end_dummy_fails`` and
+       ``test_drop_dummies_fails_every_mirror_and_leaves_the_ring_cells``
+   * - C2
+     - The offset rows run the whole dc deck for each of 30 samples, and that deck was never timed.
+     - The dc deck is kept lean, and one extracted run a kit is timed and budgeted.
+     - not built yet: ``release-0.2:benches``
+   * - C3
+     - The Z branch figures were taken at half of the block's Z current.
+     - The zout rows rest on the regulating loop gain, and the shrink fault is predicted from the
+       block's own operating point.
+     - not built yet: ``release-0.1:primitives`` (IAFCCM), ``release-0.2:hand-analysis`` and
+       ``release-0.2:fault:iafccm_shrink``
+   * - C4
+     - An LVS mismatch inside the SG13G2 extraction step would stop a fault's build.
+     - The extraction runs the kit's deck in its extraction-only mode and never fails on a
+       mismatch.
+     - not built yet: ``release-0.2:sg13g2-extraction``
+   * - C5
+     - A filter capacitor node held only by the Z resistance rails on a small mismatch current.
+     - The filter's analysis states the DC path of every capacitor node, and such nodes get
+       common-mode feedback.
+     - not built yet: ``release-0.3:filter``
+
+Review of the first cells
+-------------------------
+
+The first 24 cells were reviewed at commit 60c19fb with the kits and tools of this machine. A
+random draw of 40 small layout mutations (seed 20261225) found ten real faults that passed DRC and
+LVS, all in the tap ring, because the other three sides of a ring still tie the body. Each kind is
+now a mutation case of ``tests/test_layout_check.py``, applied to a freshly built cell of each
+kit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 30 35
+
+   * - finding
+     - fix
+     - covered by
+   * - One whole side of a ring deleted on every layer (8 of the 10 escapes).
+     - The layout check fails a gate that is not inside a closed ring of tap of the body's type.
+     - ``test_ring_side_deleted_on_every_layer_fails``, each of the four sides on N and P cells of
+       both kits, and ``test_gate_without_any_ring_fails``
+   * - The ring's tap alone deleted on one side, its cuts and metals kept (SKY130
+       ``guard_ring_p_m``).
+     - The ring's continuity is judged on the tap itself.
+     - ``test_ring_tap_alone_deleted_on_one_side_fails`` and ``test_one_step_gap_in_the_tap_fails``
+   * - The ring's P+ implant deleted on one side of an N cell (SG13G2 ``simple_mirror_n_m``).
+     - Every part of the ring's tap must carry the body's implant and not the opposite one, and the
+       implant must run unbroken round the ring.
+     - ``test_ring_implant_deleted_on_one_side_of_an_n_cell_fails``,
+       ``test_ring_implant_deleted_on_one_side_of_a_p_cell_fails``,
+       ``test_opposite_implant_on_a_p_cell_ring_fails`` and ``test_one_step_gap_in_the_implant_fails``
+   * - A gap in the ring's metal or cuts is not seen.
+     - The ring's metal 1, and on SKY130 its local interconnect, must be closed down to one grid
+       step, and its cuts must leave no gap as wide as one missing cut.
+     - ``test_one_step_gap_in_metal_1_fails``, ``test_one_step_gap_in_local_interconnect_fails``,
+       ``test_one_missing_ring_contact_fails`` and ``test_missing_ring_mcon_fails``
+   * - The body pin's metal 2 is covered by an obstruction on the same layer in every LEF.
+     - Metal joined to a pin on the pin's layer is written in the pin's port, never in OBS.
+     - ``test_no_obstruction_covers_a_pin`` over every cell of both kits, and the ``lef`` items of
+       both configurations
+   * - The simple mirror's two-finger row is AABB, which is not common-centroid.
+     - The mirror row is ABBA and its repeats, with the input's drain at both ends.
+     - ``test_mirror_row_is_common_centroid`` at every size on both kits
+   * - The guard ring cells are 1.22 to 2.67 times the area of Magic's generator for the same
+       device, mostly through their two end dummies.
+     - The lone device has no dummies, and the row ends and the ring's metal 1 were compacted.
+     - the ``[[goal]]`` rows of both configurations, which hold each ``m`` and ``l`` guard ring cell
+       to the area of Magic's generator (``doc/cells.rst``). The ``s`` cells stay 1.12 to 1.74
+       times larger.

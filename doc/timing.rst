@@ -1,9 +1,9 @@
 Timing
 ======
 
-Each step of ``.ci/run`` was timed on a clean clone of commit e43de48 with ``CI=true bash .ci/run``
-and no HOME, on an 8-core machine. The sign-off checks are the ``seconds`` of each check in the
-``report.json`` of that run. The plan of CI is 30 minutes on a 2-core machine.
+Each step of ``.ci/run`` was timed on a clean clone of commit 7dc96bd with ``CI=true bash .ci/run``
+and an empty HOME, on an 8-core machine. The sign-off checks are the ``seconds`` of each check in
+the ``report.json`` of that run. The plan of CI is 30 minutes on a 2-core machine.
 
 .. list-table:: Steps of ``.ci/run``
    :header-rows: 1
@@ -14,18 +14,18 @@ and no HOME, on an 8-core machine. The sign-off checks are the ``seconds`` of ea
    * - set-up
      - ``make setup``
      - 6
-   * - cells, both kits
+   * - cells and layout check, both kits
      - ``make``
-     - 1
+     - 3
    * - tests
      - ``make test``
-     - 1
+     - 12
    * - sign-off, both configurations
      - ``make signoff``
-     - 12
+     - 20
    * - whole run
      - ``bash .ci/run``
-     - 20
+     - 41
 
 .. list-table:: Sign-off checks (s)
    :header-rows: 1
@@ -34,26 +34,37 @@ and no HOME, on an 8-core machine. The sign-off checks are the ``seconds`` of ea
      - ``divvy_sky130``
      - ``divvy_sg13g2``
    * - lock
-     - 0.1
-     - 0.1
+     - 0.0
+     - 0.0
    * - drc
      - 3.8
-     - 6.7
+     - 5.7
    * - lvs
      - 1.1
-     - 1.0
+     - 0.8
    * - pex
      - 1.1
-     - 1.0
+     - 0.8
    * - lef
-     - 0.3
      - 0.2
+     - 0.1
    * - rebuilt
-     - 0.3
      - 0.2
+     - 0.1
+   * - goals
+     - 0.0
+     - 0.0
+   * - faults
+     - 4.6
+     - 4.5
    * - spec
      - 0.0
      - 0.0
 
-The spec check only reports the rows that have no bench yet, so it takes no simulation time. No
-fault is listed yet, so the faults check runs nothing.
+The lock check had no shared folder beside that clone and was not applicable there. It ran in the
+work tree beside the shared folder, where it took under 0.1 s on each configuration. The spec
+check only reports the rows that have no bench yet, so it takes no simulation time. The faults
+check rebuilds the twelve cells of its own kit and runs the layout check on them, twice, for
+``drop_guard_ring`` and ``drop_dummies``. Most of the 12 s of tests go to the layout check's
+mutation cases (``tests/test_layout_check.py``, about 7 s) and to the fault patch cases
+(``tests/test_faults.py``, about 4 s), which build one kit twice from a patched copy.

@@ -107,16 +107,21 @@ def draw_ring(canvas, kit, polarity, inner):
         enc = r["implant_tap_enc"]
         canvas.ring(implant, _grow(outer, enc), width + 2 * enc)
 
+    # the bottom and top rows of cuts run into the corners, so that no corner leaves a gap, and
+    # keep the end enclosures of the tap and the metal above along the ring
     cont = r["cont_size"]
     along = max(r["cont_tap_enc"], r["cont_space"] - r["cont_tap_enc"])
+    above = r["li_cont_enc_end"] if kit.has_li else r["met1_cont_enc_end"]
+    end = max(r["cont_tap_enc"], kit.optional("cont_tap_enc_end"), above)
     for index, side in enumerate(sides):
-        margin = (r["cont_tap_enc"] + width, r["cont_tap_enc"]) if index < 2 else (r["cont_tap_enc"], along)
+        margin = (end, r["cont_tap_enc"]) if index < 2 else (r["cont_tap_enc"], along)
         canvas.cuts("cont", side, cont, r["cont_space"], margin)
     if kit.has_li:
         canvas.ring("li", outer, width)
         along = max(r["li_mcon_enc"], r["mcon_space"])
+        end = max(r["li_mcon_enc"], r["met1_mcon_enc_end"])
         for index, side in enumerate(sides):
-            margin = (r["li_mcon_enc"] + width, r["li_mcon_enc"]) if index < 2 else (r["li_mcon_enc"], along)
+            margin = (end, r["li_mcon_enc"]) if index < 2 else (r["li_mcon_enc"], along)
             canvas.cuts("mcon", side, r["mcon_size"], r["mcon_space"], margin)
     metal = ring_metal(kit)
     canvas.ring("met1", outer, metal)

@@ -5,7 +5,7 @@ import gdstk
 import pytest
 
 from divvy_cells.build import build
-from divvy_cells.checks.layout import CheckError, check_cell, main
+from divvy_cells.checks.layout import CheckError, check_cell, gap, main
 from divvy_cells.guard import ring_width
 from divvy_cells.kit import KITS, load_kit
 from divvy_cells.primitives import cell_names, make
@@ -340,3 +340,25 @@ def test_end_dummy_with_its_gate_on_another_net_fails(kit, tmp_path, end):
     failures = check_cell(kit, path)
     assert said(failures, "first finger" if end == 0 else "last finger")
     assert len(failures) == 1
+
+
+@pytest.mark.xfail(strict=True, reason="miss:layout-check:corner-cut in signoff/pending")
+@pytest.mark.parametrize("kit_name, cell", [("sky130", "guard_ring_p_m"), ("sg13g2", "simple_mirror_n_m")])
+def test_missing_corner_cut_fails(built, tmp_path, kit_name, cell):
+    kit = load_kit(kit_name)
+    source = gds(built, kit, cell)
+    outer, width = ring_box(kit, source)
+    corner = ring_cuts_on(kit, source, side_box(outer, width, "bottom"))[0]
+    failures = check_cell(kit, mutate(kit, source, tmp_path / f"{cell}.gds", [("cont", grow(corner, kit.grid))]))
+    assert said(failures, "gap on cont")
+
+
+@pytest.mark.parametrize("first, second, expected", [
+    ((0, 0, 170, 170), (340, 0, 510, 170), 170),
+    ((0, 0, 170, 170), (0, 400, 170, 570), 230),
+    ((0, 0, 170, 170), (300, 500, 470, 670), 130 + 330),
+    ((0, 0, 170, 170), (100, 100, 270, 270), 0),
+])
+def test_cut_gap_is_measured_along_x_then_y_in_either_order(first, second, expected):
+    assert gap(first, second) == expected
+    assert gap(second, first) == expected

@@ -70,10 +70,17 @@ class Shapes:
         return self.polygons.get(name, [])
 
 
-def _grown(points, by):
+def _box(points):
     x0, y0 = points.min(axis=0)
     x1, y1 = points.max(axis=0)
-    return np.array([[x0 - by, y0 - by], [x1 + by, y0 - by], [x1 + by, y1 + by], [x0 - by, y1 + by]])
+    return (int(x0), int(y0), int(x1), int(y1))
+
+
+def gap(first, second):
+    """Space between two boxes measured along x and then y, as a path round a ring's corner runs."""
+    dx = max(0, second[0] - first[2], first[0] - second[2])
+    dy = max(0, second[1] - first[3], first[1] - second[3])
+    return dx + dy
 
 
 class Raster:
@@ -147,20 +154,30 @@ class LayoutCheck:
         self.name = self.shapes.name
         self.failures = []
 
-        dilated = {}
-        for cut in self.check["ring_cuts"]:
-            reach = self._cut_reach(cut)
-            dilated[cut] = [_grown(points, reach) for points in self.shapes.get(cut)]
-        layers = [self.shapes.get(name) for name in self.kit.layers]
-        self.raster = Raster(layers + list(dilated.values()))
+        self.raster = Raster([self.shapes.get(name) for name in self.kit.layers])
         self.masks = {name: self.raster.mask(self.shapes.get(name)) for name in self.kit.layers}
-        self.dilated = {cut: self.raster.mask(boxes) for cut, boxes in dilated.items()}
 
-    def _cut_reach(self, cut):
-        """Cuts closer than one missing cut (two spaces and a cut) join into one chain."""
-        size = self.kit.rule(f"{cut}_size")
-        space = self.kit.rule(f"{cut}_space")
-        return (2 * space + size) // 2 - self.kit.grid
+    def cut_limit(self, cut):
+        """Neighbouring cuts of a ring must lie closer than one missing cut: two spaces and a cut."""
+        return 2 * self.kit.rule(f"{cut}_space") + self.kit.rule(f"{cut}_size")
+
+    def cut_chain(self, cut, ring):
+        """The ring's cuts, each joined to every cut closer than the limit by the box over both."""
+        boxes = []
+        for points in self.shapes.get(cut):
+            box = _box(points)
+            i, j = self.raster.cell_at((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+            if ring[i, j]:
+                boxes.append(box)
+        limit = self.cut_limit(cut)
+        joined = list(boxes)
+        for index, first in enumerate(boxes):
+            for second in boxes[index + 1:]:
+                if gap(first, second) < limit:
+                    joined.append((min(first[0], second[0]), min(first[1], second[1]),
+                                   max(first[2], second[2]), max(first[3], second[3])))
+        corners = [np.array([[b[0], b[1]], [b[2], b[1]], [b[2], b[3]], [b[0], b[3]]]) for b in joined]
+        return self.raster.mask(corners)
 
     def layer(self, name):
         if name not in self.masks:
@@ -323,20 +340,20 @@ class LayoutCheck:
         elif (ring & ~own).any():
             self.fail(f"ring tap lacks the {kind}-type body implant at {self.raster.where(ring & ~own)}")
         inside = ndimage.binary_fill_holes(ring, structure=FOUR) & ~ring
-        for layer, mask in self.ring_layers(kind):
+        for layer, mask in self.ring_layers(kind, ring):
             parts, _ = ndimage.label(mask, structure=FOUR)
             touching = np.unique(parts[ring & mask])
             on_ring = np.isin(parts, touching[touching > 0])
             if not enclosed(on_ring, inside & ~on_ring):
                 self.fail(f"ring has a gap on {layer}")
 
-    def ring_layers(self, kind):
+    def ring_layers(self, kind, ring):
         layers = []
         implant = "pplus" if kind == "p" else "nplus"
         if implant in self.masks and self.shapes.get(implant):
             layers.append((implant, self.masks[implant]))
         for cut in self.check["ring_cuts"]:
-            layers.append((cut, self.dilated[cut]))
+            layers.append((cut, self.cut_chain(cut, ring)))
         for metal in self.check["ring_metals"]:
             layers.append((metal, self.layer(metal)))
         return layers

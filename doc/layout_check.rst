@@ -1,0 +1,66 @@
+Layout check
+============
+
+The layout check, ``divvy_cells/checks/layout.py``, judges what the kits' DRC and LVS decks cannot
+see in a cell: that every transistor sits inside a closed tap ring of its body's type, and that a
+row of matched devices ends in tied dummies. It reads the built GDS with gdstk and takes nothing from
+the generator but the kit file's layer numbers, rule values and the ``[check]`` table, which names
+the cuts with the conductors they join and the layers of a ring.
+
+``make check-layout KIT=<kit> [CELL=<cell>]`` checks the cells that ``make cells`` built, and
+``make`` runs it after the build. The two steps are apart so that a fault's build can make a damaged
+cell for the check to catch. The command prints one line a cell and exits non-zero when any cell
+fails.
+
+Rules
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - subject
+     - a cell fails when
+   * - ring
+     - a gate (poly over device diffusion) does not lie in the hole of one closed piece of tap
+       diffusion
+   * - ring implant
+     - any part of that ring's tap lacks the body's implant or carries the opposite one. The body
+       is N for a gate inside an N-well and P elsewhere. On SG13G2 an N tap is Activ without pSD.
+   * - ring layers
+     - the ring's implant (where the kit draws one), its metal 1 and on SKY130 its local
+       interconnect do not each run unbroken round the ring's hole. A gap of one grid step fails.
+   * - ring cuts
+     - the ring's contacts, and on SKY130 its mcons, leave a stretch of the ring without a cut as
+       long as one missing cut (two cut spaces and a cut), measured along x and then y
+   * - end dummies
+     - a row of gate fingers holds two or more devices and the finger at either end of any of its
+       diffusions is not a tied dummy
+   * - input
+     - the file is missing, is not GDS, holds other than one top cell, is empty or holds no gate,
+       or the kit is not known
+
+Cuts and metals count as part of a ring only where they touch its tap. A row is the set of
+diffusions whose gates line up across the same band, and its fingers are ordered along the
+diffusion. Nets are traced through every cut of the ``[check]`` table, from diffusion and poly up to
+metal 3, so the check tells devices apart by their gate and diffusion nets and never by the cell's
+name. A finger is a device's when its gate and its two diffusions are not all on one net, and a tied
+dummy when they are. Two fingers belong to one device when they share the gate net and the pair of
+diffusion nets, so the lone device of a ``guard_ring`` cell needs no dummies.
+
+The geometry is rasterised on a grid whose lines are the edges of the shapes themselves, so a gap
+of one grid step is a column of the raster and is never lost to a coarser pixel.
+
+Faults and known misses
+-----------------------
+
+Two faults of both sign-off configurations are caught by this check on both kits:
+``drop_guard_ring`` (``guard.py`` draws no ring) and ``drop_dummies`` (the row draws no end
+dummies). The tests in ``tests/test_layout_check.py`` apply each kind of ring escape found in the
+review of the first cells to a freshly built cell of each kit.
+
+A single cut missing next to a ring's corner is not always seen, because the path round the corner
+between its neighbours can be shorter than one missing cut. ``python3 studies/ring_cut_deletions.py``
+deletes every ring cut of the 24 cells of both kits in turn. At commit COMMIT it found 242 of the
+288 deletions next to a corner and all 2,746 others. The case is kept as
+``test_missing_corner_cut_fails`` and as the pending row ``miss:layout-check:corner-cut``.

@@ -61,6 +61,6 @@ review of the first cells to a freshly built cell of each kit.
 
 A single cut missing next to a ring's corner is not always seen, because the path round the corner
 between its neighbours can be shorter than one missing cut. ``python3 studies/ring_cut_deletions.py``
-deletes every ring cut of the 24 cells of both kits in turn. At commit COMMIT it found 242 of the
+deletes every ring cut of the 24 cells of both kits in turn. At commit 8e3ee7f it found 242 of the
 288 deletions next to a corner and all 2,746 others. The case is kept as
 ``test_missing_corner_cut_fails`` and as the pending row ``miss:layout-check:corner-cut``.

@@ -2,10 +2,11 @@ import dataclasses
 from pathlib import Path
 
 import gdstk
+import numpy as np
 import pytest
 
 from divvy_cells.build import build
-from divvy_cells.checks.layout import CheckError, check_cell, gap, main
+from divvy_cells.checks.layout import CheckError, Raster, check_cell, gap, main
 from divvy_cells.guard import ring_width
 from divvy_cells.kit import KITS, load_kit
 from divvy_cells.primitives import cell_names, make
@@ -362,3 +363,15 @@ def test_missing_corner_cut_fails(built, tmp_path, kit_name, cell):
 def test_cut_gap_is_measured_along_x_then_y_in_either_order(first, second, expected):
     assert gap(first, second) == expected
     assert gap(second, first) == expected
+
+
+def test_raster_fills_a_bent_polygon_by_its_own_edges():
+    bent = np.array([[0, 0], [300, 0], [300, 100], [100, 100], [100, 300], [0, 300]])
+    square = np.array([[200, 200], [205, 200], [205, 205], [200, 205]])
+    raster = Raster([[bent], [square]])
+    mask = raster.mask([bent])
+    areas = np.outer(np.diff(raster.xs), np.diff(raster.ys))
+    assert areas[mask].sum() == 300 * 100 + 100 * 200
+    assert mask[raster.cell_at(50, 250)]
+    assert not mask[raster.cell_at(200, 200)]
+    assert raster.mask([square]).sum() == 1

@@ -21,7 +21,7 @@ class CheckError(Exception):
 class Finger:
     index: int
     centre: tuple
-    gate: int
+    gate: tuple
     sides: tuple
     strip: int
     horizontal: bool

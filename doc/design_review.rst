@@ -254,7 +254,9 @@ kit.
      - The ring's metal 1, and on SKY130 its local interconnect, must be closed down to one grid
        step, and its cuts must leave no gap as wide as one missing cut.
      - ``test_one_step_gap_in_metal_1_fails``, ``test_one_step_gap_in_local_interconnect_fails``,
-       ``test_one_missing_ring_contact_fails`` and ``test_missing_ring_mcon_fails``
+       ``test_one_missing_ring_contact_fails`` and ``test_missing_ring_mcon_fails``. A single cut
+       missing next to a corner is not always seen: ``test_missing_corner_cut_fails`` and
+       ``miss:layout-check:corner-cut``
    * - The body pin's metal 2 is covered by an obstruction on the same layer in every LEF.
      - Metal joined to a pin on the pin's layer is written in the pin's port, never in OBS.
      - ``test_no_obstruction_covers_a_pin`` over every cell of both kits, and the ``lef`` items of

@@ -7,7 +7,8 @@ process kits. The same Python source draws every cell on both kits with the thic
 library is proved by the blocks built from it, starting with a fully differential second-generation
 current conveyor (FDCCII) whose Z outputs use improved active-feedback cascode current mirrors.
 
-The cells, their device sizes and their areas are listed in [doc/cells.rst](doc/cells.rst).
+The cells, their device sizes and their areas are listed in [doc/cells.rst](doc/cells.rst), and the
+project's own layout check is described in [doc/layout_check.rst](doc/layout_check.rst).
 
 ## Set-up and use
 

@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from divvy_cells.kit import load_kit  # noqa: E402
 from divvy_cells.primitives import cell_names, make  # noqa: E402
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", ""))
 MAGICRC = {
     "sky130": (PDK_ROOT / "sky130A/libs.tech/magic/sky130A.magicrc", "sky130"),
     "sg13g2": (PDK_ROOT / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc", "sg13g2"),

@@ -14,16 +14,20 @@ ROOT = Path(__file__).parent.parent
 FAULTS = Path(__file__).parent / "faults"
 
 
+def build_from(package_root, kit_name, out):
+    """Build every cell of one kit from the package under package_root, whatever is installed."""
+    subprocess.run([sys.executable, "-m", "divvy_cells.build", "--kit", kit_name, "--out", str(out)],
+                   cwd=package_root, check=True, capture_output=True,
+                   env=dict(os.environ, PYTHONPATH=str(package_root)))
+    return out / kit_name / "gds"
+
+
 def patched_build(tmp_path, patch, kit_name):
-    """Build every cell of one kit from a patched copy of the package."""
+    """GDS folders of one kit built from a patched copy of the package and from the package itself."""
     copy = tmp_path / "copy"
     shutil.copytree(ROOT / "divvy_cells", copy / "divvy_cells", ignore=shutil.ignore_patterns("__pycache__"))
     subprocess.run(["patch", "-p1", "-s", "-i", str(FAULTS / patch)], cwd=copy, check=True)
-    subprocess.run([sys.executable, "-m", "divvy_cells.build", "--kit", kit_name, "--out", str(tmp_path / "out")],
-                   cwd=copy, check=True, capture_output=True, env=dict(os.environ, PYTHONPATH=str(copy)))
-    subprocess.run([sys.executable, "-m", "divvy_cells.build", "--kit", kit_name, "--out", str(tmp_path / "clean")],
-                   cwd=ROOT, check=True, capture_output=True)
-    return tmp_path / "out" / kit_name / "gds", tmp_path / "clean" / kit_name / "gds"
+    return build_from(copy, kit_name, tmp_path / "out"), build_from(ROOT, kit_name, tmp_path / "clean")
 
 
 @pytest.mark.parametrize("patch", sorted(p.name for p in FAULTS.glob("*.patch")))

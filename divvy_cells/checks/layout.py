@@ -244,7 +244,7 @@ class LayoutCheck:
         def join(a, b):
             parent[find(a)] = find(b)
 
-        labels = {"front": None}
+        labels = {}
         for name in self.check["conductors"]:
             labels[name], _ = ndimage.label(self.layer(name), structure=FOUR)
         for cut, lower, upper in self.check["cuts"]:

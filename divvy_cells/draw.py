@@ -5,6 +5,13 @@ class DrawError(Exception):
     pass
 
 
+def moved(box, dx, dy, flip=False):
+    x0, y0, x1, y1 = box
+    if flip:
+        y0, y1 = -y1, -y0
+    return (x0 + dx, y0 + dy, x1 + dx, y1 + dy)
+
+
 class Canvas:
     """One flat cell on the kit's grid; every coordinate is in nm."""
 
@@ -16,6 +23,7 @@ class Canvas:
         self.cell = self.layout.create_cell(name)
         self._layers = {}
         self.pins = []
+        self.gates = []
 
     def _index(self, layer):
         if layer not in self._layers:
@@ -75,16 +83,28 @@ class Canvas:
         self.pins.append((net, metal, box))
 
     def boxes(self, layer):
-        if layer not in self.kit.layers:
+        self.kit.layer(layer)
+        if layer not in self._layers:
             return []
         shapes = self.cell.shapes(self._index(layer))
         return [(s.box.left, s.box.bottom, s.box.right, s.box.top) for s in shapes.each() if s.is_box()]
+
+    def drawn(self):
+        """Names of the layers that hold shapes."""
+        return [name for name, index in self._layers.items() if not self.cell.shapes(index).is_empty()]
+
+    def place(self, source, dx, dy, flip=False):
+        """Copy every box of another canvas, mirrored about y = 0 first where flip is set."""
+        for layer in source.drawn():
+            for box in source.boxes(layer):
+                self.rect(layer, *moved(box, dx, dy, flip))
 
     def finish(self, boundary_layer="boundary"):
         """Move the cell so that its extent starts at the origin, and draw its boundary."""
         x0, y0, x1, y1 = self.bbox()
         self.cell.transform(db.Trans(-x0, -y0))
-        self.pins = [(net, metal, (b[0] - x0, b[1] - y0, b[2] - x0, b[3] - y0)) for net, metal, b in self.pins]
+        self.pins = [(net, metal, moved(box, -x0, -y0)) for net, metal, box in self.pins]
+        self.gates = [(device, moved(box, -x0, -y0)) for device, box in self.gates]
         self.boundary = (0, 0, x1 - x0, y1 - y0)
         self.rect(boundary_layer, *self.boundary)
         return self.boundary

@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from .row import device_implant, even
+from .row import even_ceil
 
 
 @dataclass
@@ -26,59 +26,45 @@ def _extent(canvas, layer):
     return _union(boxes) if boxes else None
 
 
-def ring_implant(kit, polarity):
-    layer = "pplus" if polarity == "n" else "nplus"
-    return layer if layer in kit.layers else None
+def ring_width(kit, polarity):
+    rule = lambda name: kit.rule(name, polarity)
+    cut = kit.met1_cut
+    width = max(rule("tap_width"), rule("cont_size") + 2 * rule("cont_tap_enc"),
+                rule("via1_size") + 2 * rule("met1_via1_enc"), rule(f"{cut}_size") + 2 * rule(f"met1_{cut}_enc"))
+    return even_ceil(kit, width)
 
 
-def ring_width(kit):
-    r = kit.rules
-    width = max(r["tap_width"], r["cont_size"] + 2 * r["cont_tap_enc"],
-                r["via1_size"] + 2 * r["met1_via1_enc"])
-    if kit.has_li:
-        width = max(width, r["mcon_size"] + 2 * r["met1_mcon_enc"])
-    return even(kit, width)
-
-
-def ring_metal(kit):
+def ring_metal(kit, polarity):
     """Width of the ring's metal 1, drawn from the outer edge just far enough to cover the cuts."""
-    r = kit.rules
-    width = ring_width(kit)
-    if kit.has_li:
-        cover = (width + r["mcon_size"]) // 2 + r["met1_mcon_enc"]
-    else:
-        cover = (width + r["cont_size"]) // 2 + r["met1_cont_enc"]
-    return min(width, kit.snap(max(cover, r["met1_width"], r["via1_size"] + 2 * r["met1_via1_enc"])))
+    rule = lambda name: kit.rule(name, polarity)
+    width = ring_width(kit, polarity)
+    cut = kit.met1_cut
+    cover = (width + rule(f"{cut}_size")) // 2 + rule(f"met1_{cut}_enc")
+    return min(width, kit.ceil(max(cover, rule("met1_width"), rule("via1_size") + 2 * rule("met1_via1_enc"))))
 
 
 def inner_box(canvas, kit, polarity):
     """Smallest hole for the ring that keeps every rule to what is already drawn inside."""
-    r = kit.rules
-    diff_space = r["tap_ndiff_space"] if polarity == "n" else r["tap_pdiff_space"]
-    inset = ring_width(kit) - ring_metal(kit)
-    needs = [("diff", diff_space), ("poly", r["poly_tap_space"]), ("cont", r["polycont_diff_space"]),
-             ("met1", r["met1_space"] - inset)]
-    inside = device_implant(kit, polarity)
-    outside = ring_implant(kit, polarity)
+    rule = lambda name: kit.rule(name, polarity)
+    inset = ring_width(kit, polarity) - ring_metal(kit, polarity)
+    needs = [("diff", rule("tap_diff_space")), ("poly", rule("poly_tap_space")),
+             ("cont", rule("polycont_tap_space")), ("met1", rule("met1_space") - inset)]
+    inside = kit.polarity(polarity, "implant")
+    outside = kit.polarity(polarity, "ring_implant")
     if inside:
-        space = max(r["implant_tap_enc"], r["implant_opposite_diff_space"]) if outside \
-            else kit.optional("implant_ntap_space")
-        needs.append((inside, space))
+        needs.append((inside, rule("implant_tap_space")))
     if outside:
-        needs.append(("diff", r["implant_tap_enc"] + r["implant_opposite_diff_space"]))
-        if polarity == "n":
-            needs.append(("gate", r["implant_tap_enc"] + kit.optional("implant_ngate_space")))
-    if polarity == "n" and "hvntm" in kit.layers:
-        needs.append(("hvntm", r["hvntm_pdiff_space"]))
-    if polarity == "n" and kit.optional("polycont_pdiff_space"):
-        needs.append(("cont", kit.optional("polycont_pdiff_space")))
-    if kit.has_li:
-        needs.append(("li", r["li_space"]))
+        needs.append(("diff", rule("implant_tap_enc") + rule("implant_opposite_diff_space")))
+        needs.append(("gate", rule("implant_tap_enc") + rule("ring_implant_gate_space")))
+    for marker in kit.polarity(polarity, "markers"):
+        needs.append((marker, rule(f"{marker}_tap_space")))
+    if kit.local:
+        needs.append((kit.local[0], rule(f"{kit.local[0]}_space")))
     boxes = []
     for layer, space in needs:
         extent = gate_extent(canvas) if layer == "gate" else _extent(canvas, layer)
         if extent is not None:
-            boxes.append(_grow(extent, kit.snap(space)))
+            boxes.append(_grow(extent, kit.ceil(space)))
     return _union(boxes)
 
 
@@ -90,9 +76,9 @@ def gate_extent(canvas):
 
 
 def draw_ring(canvas, kit, polarity, inner):
-    """A closed tap ring around inner: tap, implant, contacts, local interconnect and metal 1."""
-    r = kit.rules
-    width = ring_width(kit)
+    """A closed tap ring around inner: tap, implant, contacts, the local interconnect where the kit has it, and metal 1."""
+    rule = lambda name: kit.rule(name, polarity)
+    width = ring_width(kit, polarity)
     outer = _grow(inner, width)
     x0, y0, x1, y1 = outer
     sides = [
@@ -102,27 +88,29 @@ def draw_ring(canvas, kit, polarity, inner):
         (x1 - width, y0 + width, x1, y1 - width),
     ]
     canvas.ring("tap", outer, width)
-    implant = ring_implant(kit, polarity)
+    implant = kit.polarity(polarity, "ring_implant")
     if implant:
-        enc = r["implant_tap_enc"]
+        enc = rule("implant_tap_enc")
         canvas.ring(implant, _grow(outer, enc), width + 2 * enc)
 
     # the bottom and top rows of cuts run into the corners, so that no corner leaves a gap, and
-    # keep the end enclosures of the tap and the metal above along the ring
-    cont = r["cont_size"]
-    along = max(r["cont_tap_enc"], r["cont_space"] - r["cont_tap_enc"])
-    above = r["li_cont_enc_end"] if kit.has_li else r["met1_cont_enc_end"]
-    end = max(r["cont_tap_enc"], kit.optional("cont_tap_enc_end"), above)
+    # keep the end enclosures of the tap and the conductor above along the ring
+    cont = rule("cont_size")
+    above = kit.local[0] if kit.local else "met1"
+    along = max(rule("cont_tap_enc"), rule("cont_space") - rule("cont_tap_enc"))
+    end = max(rule("cont_tap_enc_end"), rule(f"{above}_cont_enc_end"))
     for index, side in enumerate(sides):
-        margin = (end, r["cont_tap_enc"]) if index < 2 else (r["cont_tap_enc"], along)
-        canvas.cuts("cont", side, cont, r["cont_space"], margin)
-    if kit.has_li:
-        canvas.ring("li", outer, width)
-        along = max(r["li_mcon_enc"], r["mcon_space"])
-        end = max(r["li_mcon_enc"], r["met1_mcon_enc_end"])
+        margin = (end, rule("cont_tap_enc")) if index < 2 else (rule("cont_tap_enc"), along)
+        canvas.cuts("cont", side, cont, rule("cont_space"), margin)
+    if kit.local:
+        local, cut = kit.local
+        canvas.ring(local, outer, width)
+        enc = rule(f"{local}_{cut}_enc")
+        along = max(enc, rule(f"{cut}_space"))
+        end = max(enc, rule(f"met1_{cut}_enc_end"))
         for index, side in enumerate(sides):
-            margin = (end, r["li_mcon_enc"]) if index < 2 else (r["li_mcon_enc"], along)
-            canvas.cuts("mcon", side, r["mcon_size"], r["mcon_space"], margin)
-    metal = ring_metal(kit)
+            margin = (end, enc) if index < 2 else (enc, along)
+            canvas.cuts(cut, side, rule(f"{cut}_size"), rule(f"{cut}_space"), margin)
+    metal = ring_metal(kit, polarity)
     canvas.ring("met1", outer, metal)
     return Ring(outer=outer, inner=inner, width=width, metal=metal, sides=sides)

@@ -4,11 +4,13 @@ from pathlib import Path
 
 KIT_DIR = Path(__file__).parent / "kits"
 KITS = ("sky130", "sg13g2")
+POLARITIES = {"n": "nmos", "p": "pmos"}
 
 REQUIRED_LAYERS = (
     "diff", "tap", "poly", "cont", "met1", "via1", "met2", "nwell", "pplus", "thick",
     "met1_pin", "met1_label", "met2_pin", "met2_label", "boundary",
 )
+POLARITY_KEYS = {"body": str, "implant": str, "markers": list, "ring_implant": str}
 
 
 class KitError(Exception):
@@ -23,13 +25,20 @@ class Kit:
     devices: dict
     layers: dict
     rules: dict
-    extra: dict
+    polarity_rules: dict
+    polarities: dict
+    stack: dict
     lef: dict
     check: dict = field(default_factory=dict)
 
     @property
-    def has_li(self):
-        return "li" in self.layers
+    def local(self):
+        """Local interconnect layer and its cut to metal 1, or None where contacts land on metal 1."""
+        return self.stack.get("local")
+
+    @property
+    def met1_cut(self):
+        return self.local[1] if self.local else "cont"
 
     def layer(self, name):
         try:
@@ -37,24 +46,68 @@ class Kit:
         except KeyError:
             raise KitError(f"kit {self.name} has no layer '{name}'") from None
 
-    def rule(self, name):
+    def rule(self, name, polarity=None):
+        """A rule in nm, from the polarity's own table first where a polarity is given."""
+        if polarity is not None:
+            table = self.polarity_rules[POLARITIES[polarity]]
+            if name in table:
+                return table[name]
+        elif any(name in table for table in self.polarity_rules.values()):
+            raise KitError(f"kit {self.name}: rule '{name}' is set per polarity, so a polarity is needed")
         try:
             return self.rules[name]
         except KeyError:
             raise KitError(f"kit {self.name} has no rule '{name}'") from None
 
-    def optional(self, name, default=0):
-        """A rule that only some kits have, from [rules] or [extra]."""
-        return self.rules.get(name, self.extra.get(name, default))
-
-    def gate_length_min(self, polarity):
-        return self.optional(f"gate_length_min_{polarity}mos", self.rule("gate_length_min"))
+    def polarity(self, polarity, key):
+        """Layer or net of one polarity, from [polarity.nmos] or [polarity.pmos]; '' where there is none."""
+        return self.polarities[POLARITIES[polarity]][key]
 
     def device(self, polarity):
-        return self.devices["nmos" if polarity == "n" else "pmos"]
+        return self.devices[POLARITIES[polarity]]
 
-    def snap(self, value):
+    def ceil(self, value):
+        """Round up to the grid."""
         return -(-int(value) // self.grid) * self.grid
+
+
+def _check_polarities(path, data, layers):
+    tables = data.get("polarity", {})
+    for polarity in POLARITIES.values():
+        table = tables.get(polarity)
+        if table is None:
+            raise KitError(f"kit file {path} lacks [polarity.{polarity}]")
+        for key, kind in POLARITY_KEYS.items():
+            if not isinstance(table.get(key), kind):
+                raise KitError(f"kit file {path}: [polarity.{polarity}] lacks '{key}'")
+        unknown = set(table) - set(POLARITY_KEYS)
+        if unknown:
+            raise KitError(f"kit file {path}: [polarity.{polarity}] has unknown keys {', '.join(sorted(unknown))}")
+        named = [table["implant"], table["ring_implant"], *table["markers"]]
+        for layer in named:
+            if layer and layer not in layers:
+                raise KitError(f"kit file {path}: [polarity.{polarity}] names layer '{layer}', which [layers] lacks")
+    return tables
+
+
+def _check_stack(path, data, layers):
+    stack = data.get("stack", {})
+    unknown = set(stack) - {"local", "poly_cut_marker"}
+    if unknown:
+        raise KitError(f"kit file {path}: [stack] has unknown keys {', '.join(sorted(unknown))}")
+    named = list(stack.get("local", [])) + ([stack["poly_cut_marker"]] if "poly_cut_marker" in stack else [])
+    if "local" in stack and len(stack["local"]) != 2:
+        raise KitError(f"kit file {path}: [stack] local must be [layer, cut]")
+    for layer in named:
+        if layer not in layers:
+            raise KitError(f"kit file {path}: [stack] names layer '{layer}', which [layers] lacks")
+    return stack
+
+
+def _check_rules(path, table, grid, where):
+    for rule, value in table.items():
+        if not isinstance(value, int) or isinstance(value, bool) or value % grid:
+            raise KitError(f"kit file {path}: rule '{rule}'{where} = {value!r} is not a whole number of {grid} nm")
 
 
 def load_kit(name, path=None):
@@ -75,20 +128,26 @@ def load_kit(name, path=None):
             raise KitError(f"kit file {path} lacks '{key}'")
     if data["name"] != name:
         raise KitError(f"kit file {path} is for '{data['name']}', not '{name}'")
-    missing = [layer for layer in REQUIRED_LAYERS if layer not in data["layers"]]
+    layers = data["layers"]
+    missing = [layer for layer in REQUIRED_LAYERS if layer not in layers]
     if missing:
         raise KitError(f"kit file {path} lacks layers {', '.join(missing)}")
-    for layer, value in data["layers"].items():
+    for layer, value in layers.items():
         if not (isinstance(value, list) and len(value) == 2 and all(isinstance(v, int) for v in value)):
             raise KitError(f"kit file {path}: layer '{layer}' must be [layer, datatype]")
+
     grid = data["grid"]
-    for rule, value in data["rules"].items():
-        if rule.endswith("_um2"):
-            continue
-        if not isinstance(value, int) or value % grid:
-            raise KitError(f"kit file {path}: rule '{rule}' = {value!r} is not a whole number of {grid} nm")
+    rules = dict(data["rules"])
+    polarity_rules = {polarity: rules.pop(polarity, {}) for polarity in POLARITIES.values()}
+    _check_rules(path, rules, grid, "")
+    for polarity, table in polarity_rules.items():
+        _check_rules(path, table, grid, f" of {polarity}")
+    for layer in data.get("check", {}).get("labels", {}):
+        if layer not in layers:
+            raise KitError(f"kit file {path}: [check] labels names layer '{layer}', which [layers] lacks")
     return Kit(
         name=data["name"], signoff_kit=data["signoff_kit"], grid=grid, devices=data["devices"],
-        layers=data["layers"], rules=data["rules"], extra=data.get("extra", {}), lef=data.get("lef", {}),
-        check=data.get("check", {}),
+        layers=layers, rules=rules, polarity_rules=polarity_rules,
+        polarities=_check_polarities(path, data, layers), stack=_check_stack(path, data, layers),
+        lef=data.get("lef", {}), check=data.get("check", {}),
     )

@@ -31,18 +31,16 @@ class Finger:
 
 def check_size(kit, polarity, width, length):
     """Reject a finger width or gate length that breaks a rule of the kit file."""
-    rules = kit.rules
     for value, what in ((width, "finger width"), (length, "gate length")):
         if value % kit.grid:
             raise RowError(f"{what} {value} nm is off the {kit.grid} nm grid (grid)")
-    shortest = kit.gate_length_min(polarity)
+    shortest = kit.rule("gate_length_min", polarity)
     if length < shortest:
         raise RowError(f"gate length {length} nm is under gate_length_min ({shortest} nm)")
-    if width < rules["gate_width_min"]:
-        raise RowError(f"finger width {width} nm is under gate_width_min ({rules['gate_width_min']} nm)")
-    if width < rules["diff_width"]:
-        raise RowError(f"finger width {width} nm is under diff_width ({rules['diff_width']} nm)")
-    need = rules["cont_size"] + 2 * rules.get("cont_diff_enc_end", rules["cont_diff_enc"])
+    for rule in ("gate_width_min", "diff_width"):
+        if width < kit.rule(rule, polarity):
+            raise RowError(f"finger width {width} nm is under {rule} ({kit.rule(rule, polarity)} nm)")
+    need = kit.rule("cont_size", polarity) + 2 * kit.rule("cont_diff_enc_end", polarity)
     if width < need:
         raise RowError(f"finger width {width} nm leaves no room for a contact (cont_diff_enc_end, {need} nm)")
 
@@ -148,223 +146,277 @@ def resolve(pattern, devices):
     return result
 
 
-def _rule(kit, name, default=None):
-    if name in kit.rules:
-        return kit.rules[name]
-    if default is not None:
-        return default
-    raise KitError(f"kit {kit.name} has no rule '{name}'")
-
-
-def even(kit, value):
-    """Round up to a whole number of two grid steps, so that a centred shape stays on the grid."""
+def even_ceil(kit, value):
+    """Round up to two grid steps, so that a shape centred on a grid point keeps its edges on the grid."""
     step = 2 * kit.grid
     return -(-int(value) // step) * step
 
 
+def centred_low(kit, centre_x2, width):
+    """Low edge of a shape of the given width about a centre given as twice its coordinate.
+
+    The edge is rounded down to the grid, so a shape about a centre half a step off the grid
+    lies half a step low.
+    """
+    low = (centre_x2 - width) // 2
+    return low // kit.grid * kit.grid
+
+
 class Dimensions:
-    """Pitches of a row for one gate length, from the kit's rules."""
+    """Widths and pitches of a row for one gate length, from the kit's rules."""
 
     def __init__(self, kit, polarity, length):
-        r = kit.rules
-        self.cont = r["cont_size"]
-        self.via = r["via1_size"]
-        if kit.has_li:
-            landing = max(r["mcon_size"] + 2 * r["met1_mcon_enc"], r["met1_width"])
-            self.li = even(kit, max(r["li_width"], self.cont + 2 * r["li_cont_enc"]))
-        else:
-            landing = max(self.cont + 2 * r["met1_cont_enc"], r["met1_width"])
-            self.li = 0
-        self.line = even(kit, max(landing, self.via + 2 * r["met1_via1_enc"]))
-        self.track = even(kit, max(r["met2_width"], self.via + 2 * r["met2_via1_enc"]))
-        self.track_pitch = self.track + r["met2_space"]
-        self.head = even(kit, max(length, self.cont + 2 * r["cont_poly_enc"]))
-        sd = max(
-            r["sd_ext"],
-            self.cont + 2 * r["cont_gate_space"],
-            self.cont + 2 * r["cont_diff_enc"],
-            2 * (self.line + r["met1_space"]) - length,
-            2 * (self.via + r["via1_space"]) - length,
-            self.head + r["poly_space"] - length,
-        )
-        if kit.has_li:
-            sd = max(sd, 2 * (self.li + r["li_space"]) - length)
-        # an odd gate length leaves gate-centred shapes half a grid step off centre
-        slack = length % (2 * kit.grid)
-        self.sd = even(kit, sd + slack)
+        def rule(name):
+            return kit.rule(name, polarity)
+
         self.length = length
-        self.pitch = self.sd + length
+        self.cont = rule("cont_size")
+        self.via = rule("via1_size")
+        cut = kit.met1_cut
+        landing = max(rule(f"{cut}_size") + 2 * rule(f"met1_{cut}_enc"), rule("met1_width"))
+        self.strap = even_ceil(kit, max(landing, self.via + 2 * rule("met1_via1_enc")))
+        self.track = even_ceil(kit, max(rule("met2_width"), self.via + 2 * rule("met2_via1_enc")))
+        self.track_pitch = self.track + rule("met2_space")
+        self.head = even_ceil(kit, max(length, self.cont + 2 * rule("cont_poly_enc")))
+        if kit.local:
+            local = kit.local[0]
+            self.local = even_ceil(kit, max(rule(f"{local}_width"), self.cont + 2 * rule(f"{local}_cont_enc")))
+            self.local_space = rule(f"{local}_space")
+
+        # shapes centred on the gates alternate with shapes centred on the regions between them; with
+        # an odd gate length the first lie half a grid step low, so their pitch takes one step more
+        self.skew = length % (2 * kit.grid)
+        alternating = [2 * (self.strap + rule("met1_space")), 2 * (self.via + rule("via1_space"))]
+        if kit.local:
+            alternating.append(2 * (self.local + self.local_space))
+        region = max(
+            rule("sd_ext"),
+            self.cont + 2 * rule("cont_gate_space"),
+            self.cont + 2 * rule("cont_diff_enc"),
+            self.head + rule("poly_space") - length,
+            max(alternating) - length + self.skew,
+        )
+        self.region = even_ceil(kit, region)
+        self.pitch = self.region + length
 
         # metal 1 pad on each head cut, wide enough to take the end enclosure sideways
-        if kit.has_li:
-            cut, enc, enc_end = r["mcon_size"], r["met1_mcon_enc"], _rule(kit, "met1_mcon_enc_end", 0)
-        else:
-            cut, enc, enc_end = self.cont, r["met1_cont_enc"], _rule(kit, "met1_cont_enc_end", 0)
-        pad = even(kit, cut + 2 * max(enc, enc_end))
-        self.pad = pad if self.pitch >= pad + self.line + 2 * r["met1_space"] + slack else 0
-        self.head_cut = cut
-        self.pad_enc = enc
+        self.head_cut = rule(f"{cut}_size")
+        self.pad_enc = rule(f"met1_{cut}_enc")
+        pad = even_ceil(kit, self.head_cut + 2 * max(self.pad_enc, rule(f"met1_{cut}_enc_end")))
+        fits = self.pitch >= pad + self.strap + 2 * rule("met1_space") + self.skew
+        self.pad = pad if fits else 0
 
         # end regions keep their contact beside the outer gate, and only the diffusion's enclosure beyond it
-        reach = max(2 * (self.line + r["met1_space"]), 2 * (self.via + r["via1_space"]))
-        if kit.has_li:
-            reach = max(reach, 2 * (self.li + r["li_space"]))
+        reach = max(alternating)
         if self.pad:
-            reach = max(reach, pad + self.line + 2 * r["met1_space"])
-        self.end_space = kit.snap(max(r["cont_gate_space"], -(-(reach - self.cont - length + slack) // 2)))
-        self.end = kit.snap(max(r["sd_ext"], r["cont_diff_enc"] + self.cont + self.end_space))
-        self.diff_y_enc = _rule(kit, "cont_diff_enc_end", r["cont_diff_enc"])
-        self.poly_enc_end = max(r["cont_poly_enc"], _rule(kit, "cont_poly_enc_end", r["cont_poly_enc"]))
-        gap = max(r["polycont_diff_space"], r["poly_diff_space"] + self.poly_enc_end)
-        if kit.has_li:
-            gap = max(gap, r["npc_gate_space"] + r["npc_cont_enc"])
-        if polarity == "p":
-            gap = max(gap, kit.optional("polycont_pdiff_space"))
-        self.head_gap = kit.snap(gap)
+            reach = max(reach, self.pad + self.strap + 2 * rule("met1_space"))
+        self.end_space = kit.ceil(max(rule("cont_gate_space"),
+                                      -(-(reach - self.cont - length + self.skew) // 2)))
+        self.end = kit.ceil(max(rule("sd_ext"), rule("cont_diff_enc") + self.cont + self.end_space))
+        self.diff_y_enc = rule("cont_diff_enc_end")
+        self.poly_enc_end = max(rule("cont_poly_enc"), rule("cont_poly_enc_end"))
+
+        # poly contact heads above the diffusion
+        gap = max(rule("polycont_diff_space"), rule("poly_diff_space") + self.poly_enc_end)
+        marker = kit.stack.get("poly_cut_marker")
+        if marker:
+            gap = max(gap, rule(f"{marker}_gate_space") + rule(f"{marker}_cont_enc"))
+        self.head_gap = kit.ceil(gap)
+
+        # diffusion breaks between segments
         outer = 2 * (self.end - self.end_space) - self.cont
-        gap = max(r["diff_space"], r["met1_space"] + self.line - outer, r["via1_space"] + self.via - outer,
-                  r["poly_space"] + self.head - length - 2 * self.end,
-                  r["met1_space"] + max(self.pad, self.line) - length - 2 * self.end)
-        if kit.has_li:
-            gap = max(gap, r["li_space"] + self.li - outer)
-        self.segment_gap = kit.snap(gap)
-        if kit.has_li:
-            self.m1_enc_end = max(r["met1_mcon_enc"], _rule(kit, "met1_mcon_enc_end", r["met1_mcon_enc"]))
-        else:
-            self.m1_enc_end = max(r["met1_cont_enc"], _rule(kit, "met1_cont_enc_end", r["met1_cont_enc"]))
-        self.via_enc_end = max(r["met1_via1_enc"], _rule(kit, "met1_via1_enc_end", r["met1_via1_enc"]))
-        self.track_enc_end = max(r["met2_via1_enc"], _rule(kit, "met2_via1_enc_end", r["met2_via1_enc"]))
+        gap = max(rule("diff_space"), rule("met1_space") + self.strap - outer,
+                  rule("via1_space") + self.via - outer,
+                  rule("poly_space") + self.head - length - 2 * self.end,
+                  rule("met1_space") + max(self.pad, self.strap) - length - 2 * self.end)
+        if kit.local:
+            gap = max(gap, self.local_space + self.local - outer)
+        self.segment_gap = kit.ceil(gap)
+
+        self.strap_enc_end = max(rule(f"met1_{cut}_enc"), rule(f"met1_{cut}_enc_end"))
+        self.via_enc_end = max(rule("met1_via1_enc"), rule("met1_via1_enc_end"))
+        self.track_enc_end = max(rule("met2_via1_enc"), rule("met2_via1_enc_end"))
 
 
-def device_implant(kit, polarity):
-    layer = "nplus" if polarity == "n" else "pplus"
-    return layer if layer in kit.layers else None
-
-
-def device_implant_enc(kit, polarity, end_region):
+def implant_enc(kit, polarity, end_region):
     """Implant enclosure of the diffusion across and along the gates.
 
-    Where the kit asks the implant to enclose a PMOS gate, the outer gates sit end_region inside
-    the diffusion's ends, so less is needed there than across the gates.
+    Where the kit asks the implant to enclose a gate, the outer gates sit end_region inside the
+    diffusion's ends, so less is needed there than across the gates.
     """
-    enc = kit.rules["implant_diff_enc"]
-    gate = kit.optional("implant_pgate_enc") if polarity == "p" else 0
-    return kit.snap(max(enc, gate - end_region)), kit.snap(max(enc, gate))
+    enc = kit.rule("implant_diff_enc", polarity)
+    gate = kit.rule("implant_gate_enc", polarity)
+    return kit.ceil(max(enc, gate - end_region)), kit.ceil(max(enc, gate))
 
 
 @dataclass
 class RowLayout:
     tracks: dict
-    lines: list
+    straps: list
     diffusion: list
-    box: tuple
+    head_cuts: list
+    gates: list
+    end: int
 
 
-def _centred(kit, centre2, width):
-    """Lower edge of a shape of the given width about a centre given as twice its coordinate."""
-    low = (centre2 - width) // 2
-    return low // kit.grid * kit.grid
+class RowDrawer:
+    """One row of gate fingers, drawn in steps with the diffusion's lower edge at y = 0."""
 
+    def __init__(self, canvas, kit, polarity, width, length, segments):
+        check_size(kit, polarity, width, length)
+        self.canvas = canvas
+        self.kit = kit
+        self.polarity = polarity
+        self.width = width
+        self.length = length
+        self.segments = segments
+        self.size = Dimensions(kit, polarity, length)
+        self.head_y = width + self.size.head_gap
+        self.head_top = self.head_y + self.size.cont + self.size.poly_enc_end
+        self.straps = []
+        self.diffusion = []
+        self.head_cuts = []
+        self.gates = []
 
-def draw_row(canvas, kit, polarity, width, length, segments, order, y_base=0):
-    """Draw the fingers of every segment, their contacts, the metal 1 lines and a metal 2 channel."""
-    check_size(kit, polarity, width, length)
-    r = kit.rules
-    d = Dimensions(kit, polarity, length)
-    cont = d.cont
-    y0 = y_base
-    y1 = y_base + width
-    y_head = y1 + d.head_gap
-    head_top = y_head + cont + d.poly_enc_end
+    def rule(self, name):
+        return self.kit.rule(name, self.polarity)
 
-    nets = [net for net in order]
-    for segment in segments:
-        for finger in segment:
-            for net in (finger.left, finger.gate, finger.right):
-                if net not in nets:
-                    nets.append(net)
-    # the channel lies over the diffusion where it fits, else above the gate heads
-    channel = len(nets) * d.track_pitch - r["met2_space"]
-    track_base = y1 - channel if channel <= width else head_top + r["met2_space"]
-    track_y = {net: track_base + k * d.track_pitch for k, net in enumerate(nets)}
+    def draw(self, order):
+        self.diffusion_and_contacts()
+        self.gates_and_heads()
+        track_y = self.channel(order)
+        drawn = self.metal1(track_y)
+        tracks = self.metal2(track_y)
+        self.poly_cut_marker()
+        return RowLayout(tracks=tracks, straps=drawn, diffusion=self.diffusion, head_cuts=self.head_cuts,
+                         gates=self.gates, end=self.size.end)
 
-    lines = []
-    diffusion = []
-    x = 0
-    for segment in segments:
-        count = len(segment)
-        x_end = x + 2 * d.end + (count - 1) * d.sd + count * length
-        diffusion.append(canvas.rect("diff", x, y0, x_end, y1))
-        for index in range(count + 1):
-            if index == 0:
-                cx = x + d.end - d.end_space - cont
-            elif index == count:
-                cx = x_end - d.end + d.end_space
-            else:
-                cx = _centred(kit, 2 * (x + d.end + index * length) + (2 * index - 1) * d.sd, cont)
-            centre2 = 2 * cx + cont
-            net = segment[index].left if index < count else segment[-1].right
-            column = (cx, y0, cx + cont, y1)
-            cuts = canvas.cuts("cont", column, cont, r["cont_space"], (0, d.diff_y_enc))
+    def _contact_column(self, centre_x2, net):
+        """Contacts of one source or drain region, with the local interconnect above where the kit has it."""
+        size, canvas = self.size, self.canvas
+        cx = centred_low(self.kit, centre_x2, size.cont)
+        column = (cx, 0, cx + size.cont, self.width)
+        cuts = canvas.cuts("cont", column, size.cont, self.rule("cont_space"), (0, size.diff_y_enc))
+        low = min(c[1] for c in cuts)
+        high = max(c[3] for c in cuts)
+        if self.kit.local:
+            local, cut = self.kit.local
+            lx = centred_low(self.kit, centre_x2, size.local)
+            enc_end = self.rule(f"{local}_cont_enc_end")
+            strip = canvas.rect(local, lx, low - enc_end, lx + size.local, high + enc_end)
+            cuts = canvas.cuts(cut, strip, self.rule(f"{cut}_size"), self.rule(f"{cut}_space"),
+                               (0, self.rule(f"{local}_{cut}_enc")))
             low = min(c[1] for c in cuts)
             high = max(c[3] for c in cuts)
-            if kit.has_li:
-                lx = _centred(kit, centre2, d.li)
-                li = canvas.rect("li", lx, low - r["li_cont_enc_end"], lx + d.li, high + r["li_cont_enc_end"])
-                mcons = canvas.cuts("mcon", li, r["mcon_size"], r["mcon_space"], (0, r["li_mcon_enc"]))
-                low = min(c[1] for c in mcons)
-                high = max(c[3] for c in mcons)
-            lines.append((net, centre2, low - d.m1_enc_end, high + d.m1_enc_end))
-        for index, finger in enumerate(segment):
-            gx = x + d.end + index * d.pitch
-            centre2 = 2 * gx + length
-            canvas.rect("poly", gx, y0 - r["poly_endcap"], gx + length, head_top)
-            hx = _centred(kit, centre2, d.head)
-            canvas.rect("poly", hx, y_head - d.poly_enc_end, hx + d.head, head_top)
-            cx = _centred(kit, centre2, cont)
-            canvas.rect("cont", cx, y_head, cx + cont, y_head + cont)
-            if kit.has_li:
-                lx = _centred(kit, centre2, d.li)
-                canvas.rect("li", lx, y_head - r["li_cont_enc_end"], lx + d.li, y_head + cont + r["li_cont_enc_end"])
-                mx = _centred(kit, centre2, r["mcon_size"])
-                canvas.rect("mcon", mx, y_head, mx + r["mcon_size"], y_head + r["mcon_size"])
-            if d.pad:
-                px = _centred(kit, centre2, d.pad)
-                low, high = y_head - d.pad_enc, y_head + d.head_cut + d.pad_enc
-                canvas.rect("met1", px, low, px + d.pad, high)
-                lines.append((finger.gate, centre2, low, high))
-            else:
-                lines.append((finger.gate, centre2, y_head - d.m1_enc_end, y_head + cont + d.m1_enc_end))
-        x = x_end + d.segment_gap
+        self.straps.append((net, centre_x2, low - size.strap_enc_end, high + size.strap_enc_end))
 
-    drawn = []
-    for net, centre2, low, high in lines:
-        via_y = track_y[net] + (d.track - d.via) // 2
-        lx = _centred(kit, centre2, d.line)
-        bottom = min(low, via_y - d.via_enc_end)
-        top = max(high, via_y + d.via + d.via_enc_end)
-        drawn.append((net, canvas.rect("met1", lx, bottom, lx + d.line, top)))
-        vx = _centred(kit, centre2, d.via)
-        canvas.rect("via1", vx, via_y, vx + d.via, via_y + d.via)
+    def diffusion_and_contacts(self):
+        size, length = self.size, self.length
+        x = 0
+        for segment in self.segments:
+            count = len(segment)
+            x_end = x + 2 * size.end + (count - 1) * size.region + count * length
+            self.diffusion.append(self.canvas.rect("diff", x, 0, x_end, self.width))
+            for index in range(count + 1):
+                if index == 0:
+                    centre_x2 = 2 * (x + size.end - size.end_space) - size.cont
+                elif index == count:
+                    centre_x2 = 2 * (x_end - size.end + size.end_space) + size.cont
+                else:
+                    gate_right = x + size.end + index * length + (index - 1) * size.region
+                    centre_x2 = 2 * centred_low(self.kit, 2 * gate_right + size.region, size.cont) + size.cont
+                net = segment[index].left if index < count else segment[-1].right
+                self._contact_column(centre_x2, net)
+            x = x_end + size.segment_gap
 
-    tracks = {}
-    left = min(_centred(kit, line[1], d.via) for line in lines) - d.track_enc_end
-    right = max(_centred(kit, line[1], d.via) for line in lines) + d.via + d.track_enc_end
-    for net in nets:
-        tracks[net] = canvas.rect("met2", left, track_y[net], right, track_y[net] + d.track)
+    def gates_and_heads(self):
+        size, length, canvas, kit = self.size, self.length, self.canvas, self.kit
+        head_y, head_top = self.head_y, self.head_top
+        x = 0
+        for segment in self.segments:
+            for index, finger in enumerate(segment):
+                gx = x + size.end + index * size.pitch
+                centre_x2 = 2 * gx + length
+                canvas.rect("poly", gx, -self.rule("poly_endcap"), gx + length, head_top)
+                self.gates.append((finger.device, (gx, 0, gx + length, self.width)))
+                hx = centred_low(kit, centre_x2, size.head)
+                canvas.rect("poly", hx, head_y - size.poly_enc_end, hx + size.head, head_top)
+                cx = centred_low(kit, centre_x2, size.cont)
+                self.head_cuts.append(canvas.rect("cont", cx, head_y, cx + size.cont, head_y + size.cont))
+                if kit.local:
+                    local, cut = kit.local
+                    lx = centred_low(kit, centre_x2, size.local)
+                    enc_end = self.rule(f"{local}_cont_enc_end")
+                    canvas.rect(local, lx, head_y - enc_end, lx + size.local, head_y + size.cont + enc_end)
+                    mx = centred_low(kit, centre_x2, size.head_cut)
+                    canvas.rect(cut, mx, head_y, mx + size.head_cut, head_y + size.head_cut)
+                if size.pad:
+                    px = centred_low(kit, centre_x2, size.pad)
+                    low, high = head_y - size.pad_enc, head_y + size.head_cut + size.pad_enc
+                    canvas.rect("met1", px, low, px + size.pad, high)
+                    self.straps.append((finger.gate, centre_x2, low, high))
+                else:
+                    self.straps.append((finger.gate, centre_x2, head_y - size.strap_enc_end,
+                                        head_y + size.cont + size.strap_enc_end))
+            x += 2 * size.end + (len(segment) - 1) * size.region + len(segment) * length + size.segment_gap
 
-    diff_box = (diffusion[0][0], y0, diffusion[-1][2], y1)
-    implant = device_implant(kit, polarity)
+    def channel(self, order):
+        """Height of each net's metal 2 track: over the diffusion where the channel fits, else above the heads."""
+        nets = list(order)
+        for segment in self.segments:
+            for finger in segment:
+                for net in (finger.left, finger.gate, finger.right):
+                    if net not in nets:
+                        nets.append(net)
+        space = self.rule("met2_space")
+        height = len(nets) * self.size.track_pitch - space
+        base = self.width - height if height <= self.width else self.head_top + space
+        return {net: base + k * self.size.track_pitch for k, net in enumerate(nets)}
+
+    def metal1(self, track_y):
+        size, canvas, kit = self.size, self.canvas, self.kit
+        drawn = []
+        for net, centre_x2, low, high in self.straps:
+            via_y = track_y[net] + (size.track - size.via) // 2
+            lx = centred_low(kit, centre_x2, size.strap)
+            bottom = min(low, via_y - size.via_enc_end)
+            top = max(high, via_y + size.via + size.via_enc_end)
+            drawn.append((net, canvas.rect("met1", lx, bottom, lx + size.strap, top)))
+            vx = centred_low(kit, centre_x2, size.via)
+            canvas.rect("via1", vx, via_y, vx + size.via, via_y + size.via)
+        return drawn
+
+    def metal2(self, track_y):
+        size, kit = self.size, self.kit
+        left = min(centred_low(kit, strap[1], size.via) for strap in self.straps) - size.track_enc_end
+        right = max(centred_low(kit, strap[1], size.via) for strap in self.straps) + size.via + size.track_enc_end
+        return {net: self.canvas.rect("met2", left, y, right, y + size.track) for net, y in track_y.items()}
+
+    def poly_cut_marker(self):
+        marker = self.kit.stack.get("poly_cut_marker")
+        if not marker:
+            return
+        enc = self.rule(f"{marker}_cont_enc")
+        cuts = self.head_cuts
+        self.canvas.rect(marker, min(b[0] for b in cuts) - enc, min(b[1] for b in cuts) - enc,
+                         max(b[2] for b in cuts) + enc, max(b[3] for b in cuts) + enc)
+
+
+def draw_implants(canvas, kit, polarity, diffusion, end_region):
+    """The row implant and the kit's markers of the polarity round every diffusion of the rows."""
+    box = (min(b[0] for b in diffusion), min(b[1] for b in diffusion),
+           max(b[2] for b in diffusion), max(b[3] for b in diffusion))
+    implant = kit.polarity(polarity, "implant")
     if implant:
-        enc_x, enc_y = device_implant_enc(kit, polarity, d.end)
-        canvas.rect(implant, diff_box[0] - enc_x, y0 - enc_y, diff_box[2] + enc_x, y1 + enc_y)
-    if kit.has_li:
-        heads = canvas.boxes("cont")
-        head_cuts = [b for b in heads if b[1] == y_head]
-        enc = r["npc_cont_enc"]
-        canvas.rect("npc", min(b[0] for b in head_cuts) - enc, y_head - enc,
-                    max(b[2] for b in head_cuts) + enc, y_head + cont + enc)
-    if polarity == "n" and "hvntm" in kit.layers:
-        enc = r["hvntm_ndiff_enc"]
-        canvas.rect("hvntm", diff_box[0] - enc, y0 - enc, diff_box[2] + enc, y1 + enc)
-    return RowLayout(tracks=tracks, lines=drawn, diffusion=diffusion, box=canvas.bbox())
+        enc_x, enc_y = implant_enc(kit, polarity, end_region)
+        canvas.rect(implant, box[0] - enc_x, box[1] - enc_y, box[2] + enc_x, box[3] + enc_y)
+    for marker in kit.polarity(polarity, "markers"):
+        enc = kit.rule(f"{marker}_diff_enc", polarity)
+        canvas.rect(marker, box[0] - enc, box[1] - enc, box[2] + enc, box[3] + enc)
+
+
+def draw_row(canvas, kit, polarity, width, length, segments, order):
+    """One row with its implants: fingers, contacts, metal 1 straps and a metal 2 channel."""
+    row = RowDrawer(canvas, kit, polarity, width, length, segments).draw(order)
+    draw_implants(canvas, kit, polarity, row.diffusion, row.end)
+    return row

@@ -53,9 +53,7 @@ contacts beside the gate, so they are narrower than the inner ones.
 
 def gate_area(primitive):
     """Gate area in um2 of the real devices, from the netlist's one instance a finger."""
-    netlist = primitive.netlist()
-    fingers = sum(1 for instance in netlist.instances if not instance.dummy)
-    return netlist.width * netlist.length * fingers / 1e6
+    return sum(i.width * i.length for i in primitive.netlist().instances if not i.dummy) / 1e6
 
 
 def table(kit_name, title, report):

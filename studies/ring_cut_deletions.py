@@ -14,7 +14,7 @@ from divvy_cells.build import build  # noqa: E402
 from divvy_cells.checks.layout import check_cell  # noqa: E402
 from divvy_cells.guard import ring_width  # noqa: E402
 from divvy_cells.kit import KITS, load_kit  # noqa: E402
-from divvy_cells.primitives import cell_names  # noqa: E402
+from divvy_cells.primitives import cell_names, make  # noqa: E402
 
 
 def boxes_on(library, kit, layer):
@@ -27,12 +27,12 @@ def boxes_on(library, kit, layer):
     return found
 
 
-def ring_groups(kit, library, layer):
+def ring_groups(kit, library, layer, polarity):
     """The ring's cuts of one layer as four runs: bottom and top rows by x, left and right columns by y."""
     taps = boxes_on(library, kit, "tap")
     x0, y0 = min(b[0] for b in taps), min(b[1] for b in taps)
     x1, y1 = max(b[2] for b in taps), max(b[3] for b in taps)
-    width = ring_width(kit)
+    width = ring_width(kit, polarity)
     cuts = boxes_on(library, kit, layer)
     between = [c for c in cuts if y0 + width <= c[1] and c[3] <= y1 - width]
     return [
@@ -70,7 +70,7 @@ def main():
                 source = out / kit_name / "gds" / f"{cell}.gds"
                 library = gdstk.read_gds(str(source))
                 for layer in kit.check["ring_cuts"]:
-                    for run in ring_groups(kit, library, layer):
+                    for run in ring_groups(kit, library, layer, make(kit, cell).polarity):
                         for index, cut in enumerate(run):
                             place = "next to a corner" if index in (0, len(run) - 1) else "elsewhere"
                             counts[place] += 1

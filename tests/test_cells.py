@@ -42,7 +42,7 @@ def centroid(fingers, device):
 @pytest.mark.parametrize("size", ["s", "m", "l"])
 @pytest.mark.parametrize("polarity", ["n", "p"])
 def test_mirror_row_is_common_centroid(kit, polarity, size):
-    (segment,) = make(kit, f"simple_mirror_{polarity}_{size}").fingers_resolved()
+    ((segment,),) = make(kit, f"simple_mirror_{polarity}_{size}").fingers_resolved()
     assert centroid(segment, "A") == centroid(segment, "B")
     assert sum(f.device == "A" for f in segment) == sum(f.device == "B" for f in segment)
 
@@ -73,8 +73,8 @@ def test_small_size_is_the_kit_minimum(kit):
     for cell in ("simple_mirror_n_s", "simple_mirror_p_s", "guard_ring_n_s", "guard_ring_p_s"):
         primitive = make(kit, cell)
         assert primitive.fingers == 2
-        assert primitive.length == kit.gate_length_min(primitive.polarity)
-        assert primitive.width == kit.rules["gate_width_min"]
+        assert primitive.length == kit.rule("gate_length_min", primitive.polarity)
+        assert primitive.width == kit.rule("gate_width_min")
 
 
 @pytest.mark.parametrize("kind", ["simple_mirror", "guard_ring"])
@@ -101,7 +101,7 @@ def test_build_refuses_an_unknown_kit(tmp_path):
 
 def test_size_that_breaks_a_rule_is_refused(kit):
     sizes = load_sizes()
-    sizes["guard_ring"]["n"][kit.name]["s"]["l"] = (kit.gate_length_min("n") - kit.grid) / 1000
+    sizes["guard_ring"]["n"][kit.name]["s"]["l"] = kit.rule("gate_length_min", "n") - kit.grid
     with pytest.raises(SizeError, match="gate_length_min"):
         GuardRing(kit, "n", "s", sizes)
 

@@ -36,7 +36,7 @@ def test_fault_patch_says_it_is_a_test_bug(patch):
 
 
 @pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
-def test_drop_dummies_fails_every_mirror_and_leaves_the_ring_cells(tmp_path, kit_name):
+def test_drop_dummies_fails_every_matched_cell_and_leaves_the_ring_cells(tmp_path, kit_name):
     kit = load_kit(kit_name)
     patched, clean = patched_build(tmp_path, "drop_dummies.patch", kit_name)
     for cell in cell_names():

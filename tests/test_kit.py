@@ -1,11 +1,14 @@
 import pytest
 
-from divvy_cells.kit import KIT_DIR, KitError, load_kit
+from divvy_cells.checks.layout import check_cell
+from divvy_cells.kit import KIT_DIR, Kit, KitError, load_kit
+from divvy_cells.primitives import cell_names, make
 
 
 def test_both_kits_load(kit):
     assert kit.grid == 5
-    assert kit.rules["gate_length_min"] > 0
+    assert kit.rule("gate_length_min", "n") > 0
+    assert kit.rule("gate_length_min", "p") > 0
 
 
 def test_unknown_kit_is_refused():
@@ -60,3 +63,66 @@ def test_missing_rule_is_named(tmp_path):
     kit = load_kit("nokit", variant(tmp_path, ("\npoly_space = 210", "")))
     with pytest.raises(KitError, match="no rule 'poly_space'"):
         kit.rule("poly_space")
+
+
+def test_polarity_table_is_read_first(tmp_path):
+    kit = load_kit("nokit", variant(tmp_path, ("tap_diff_space = 370", "tap_diff_space = 375")))
+    assert kit.rule("tap_diff_space", "n") == 375
+    assert kit.rule("tap_diff_space", "p") == 270
+    assert kit.rule("poly_space", "n") == kit.rule("poly_space") == 210
+
+
+def test_polarity_rule_without_a_polarity_is_refused(kit):
+    with pytest.raises(KitError, match="per polarity"):
+        kit.rule("gate_length_min")
+
+
+def test_rule_missing_from_one_polarity_is_named(tmp_path):
+    kit = load_kit("nokit", variant(tmp_path, ("polycont_tap_space = 190 ", "polycont_tap_spaces = 190 ")))
+    with pytest.raises(KitError, match="no rule 'polycont_tap_space'"):
+        kit.rule("polycont_tap_space", "p")
+
+
+def test_polarity_rule_off_the_grid_is_refused(tmp_path):
+    with pytest.raises(KitError, match="tap_diff_space' of nmos"):
+        load_kit("nokit", variant(tmp_path, ("tap_diff_space = 370", "tap_diff_space = 372")))
+
+
+def test_misspelt_marker_layer_is_refused(tmp_path):
+    with pytest.raises(KitError, match="names layer 'hvntn'"):
+        load_kit("nokit", variant(tmp_path, ('markers = ["hvntm"]', 'markers = ["hvntn"]')))
+
+
+def test_misspelt_stack_layer_is_refused(tmp_path):
+    with pytest.raises(KitError, match="names layer 'lil'"):
+        load_kit("nokit", variant(tmp_path, ('local = ["li", "mcon"]', 'local = ["lil", "mcon"]')))
+
+
+def test_unknown_polarity_key_is_refused(tmp_path):
+    with pytest.raises(KitError, match="unknown keys implants"):
+        load_kit("nokit", variant(tmp_path, ('implant = "nplus"', 'implant = "nplus"\nimplants = "x"')))
+
+
+def test_missing_polarity_table_is_refused(tmp_path):
+    with pytest.raises(KitError, match=r"lacks \[polarity.pmos\]"):
+        load_kit("nokit", variant(tmp_path, ("[polarity.pmos]", "[polarity.pmoss]")))
+
+
+def test_every_rule_of_the_kit_file_is_read(kit, monkeypatch, tmp_path):
+    read = set()
+    lookup = Kit.rule
+
+    def recording(self, name, polarity=None):
+        read.add(name)
+        return lookup(self, name, polarity)
+
+    monkeypatch.setattr(Kit, "rule", recording)
+    for cell in cell_names():
+        primitive = make(kit, cell)
+        canvas = primitive.layout()
+        primitive.netlist()
+    path = tmp_path / "cell.gds"
+    canvas.write_gds(path)
+    assert check_cell(kit, path) == []
+    names = set(kit.rules) | {name for table in kit.polarity_rules.values() for name in table}
+    assert sorted(names - read) == []

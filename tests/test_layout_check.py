@@ -37,7 +37,8 @@ def ring_box(kit, path):
     y0 = min(b[0][1] for b in boxes)
     x1 = max(b[1][0] for b in boxes)
     y1 = max(b[1][1] for b in boxes)
-    return [round(v * 1000) for v in (x0, y0, x1, y1)], ring_width(kit)
+    polarity = Path(path).stem.split("_")[-2]
+    return [round(v * 1000) for v in (x0, y0, x1, y1)], ring_width(kit, polarity)
 
 
 def side_box(outer, width, side):
@@ -77,13 +78,13 @@ def mutate(kit, source, target, cuts=(), adds=()):
 
 
 def ring_layers(kit, polarity):
-    layers = ["tap", "cont", "met1"] + (["li", "mcon"] if kit.has_li else [])
+    layers = ["tap", "cont", "met1"] + (list(kit.local) if kit.local else [])
     implant = "pplus" if polarity == "n" else "nplus"
     return layers + ([implant] if implant in kit.layers else [])
 
 
 def implant_reach(kit):
-    return kit.rules["implant_tap_enc"]
+    return kit.rule("implant_tap_enc")
 
 
 def cut_side(kit, built, tmp_path, cell, side, layers):
@@ -222,7 +223,7 @@ def drop_end_finger(kit, built, tmp_path, cell, end):
     x = first if end == "first" else last
     length = make(kit, cell).length
     outer, width = ring_box(kit, source)
-    margin = kit.rules["poly_space"] // 2
+    margin = kit.rule("poly_space") // 2
     box = (x - margin, outer[1] + width, x + length + margin, outer[3] - width)
     cuts = [("poly", box)]
     return check_cell(kit, mutate(kit, source, tmp_path / f"{cell}.gds", cuts))
@@ -241,8 +242,9 @@ def test_missing_end_dummy_fails(kit, built, tmp_path, cell, end):
 def undummied(kit, cell):
     """The cell drawn with every dummy left out of its rows."""
     primitive = make(kit, cell)
-    segments = [[finger for finger in segment if not finger.dummy] for segment in primitive.fingers_resolved()]
-    primitive.fingers_resolved = lambda: segments
+    rows = [[[finger for finger in segment if not finger.dummy] for segment in segments]
+            for segments in primitive.fingers_resolved()]
+    primitive.fingers_resolved = lambda: rows
     return primitive.layout()
 
 
@@ -260,7 +262,8 @@ def test_two_device_row_without_dummies_fails(kit, tmp_path, cell):
 @pytest.mark.parametrize("polarity", ["n", "p"])
 def test_lone_device_without_dummies_passes(kit, built, polarity, size):
     cell = f"guard_ring_{polarity}_{size}"
-    assert not any(finger.dummy for segment in make(kit, cell).fingers_resolved() for finger in segment)
+    rows = make(kit, cell).fingers_resolved()
+    assert not any(finger.dummy for segments in rows for segment in segments for finger in segment)
     assert check_cell(kit, gds(built, kit, cell)) == []
 
 
@@ -309,7 +312,7 @@ def test_unknown_kit_fails(built, capsys):
 
 def test_command_passes_clean_cells_and_fails_a_missing_one(built, tmp_path, capsys):
     assert main(["--kit", "sky130", "--build", str(built)]) == 0
-    assert "12 passed, 0 failed" in capsys.readouterr().out
+    assert f"{len(cell_names())} passed, 0 failed" in capsys.readouterr().out
     assert main(["--kit", "sg13g2", "--build", str(built), "--cell", "guard_ring_n_q"]) == 1
     assert "is missing" in capsys.readouterr().out
 
@@ -331,11 +334,11 @@ def test_missing_ring_mcon_fails(built, tmp_path):
 @pytest.mark.parametrize("end", [0, -1])
 def test_end_dummy_with_its_gate_on_another_net_fails(kit, tmp_path, end):
     primitive = make(kit, "simple_mirror_n_m")
-    (segment,) = primitive.fingers_resolved()
+    ((segment,),) = primitive.fingers_resolved()
     segment = list(segment)
     dummy = segment[end]
     segment[end] = dataclasses.replace(dummy, gate="VSS")
-    primitive.fingers_resolved = lambda: [segment]
+    primitive.fingers_resolved = lambda: [[segment]]
     path = tmp_path / "cell.gds"
     primitive.layout().write_gds(path)
     failures = check_cell(kit, path)

@@ -132,9 +132,7 @@ def uncovered_metal(kit, canvas, macro):
     """Canvas shapes on LEF layers that stick out of the PIN and OBS rectangles."""
     found = []
     rects = macro.obstructions + [shape for shapes in macro.pins.values() for shape in shapes]
-    for metal in lef.LEF_LAYERS:
-        if metal not in kit.layers:
-            continue
+    for metal in kit.lef:
         name = kit.lef.get(metal, metal)
         index = canvas.layout.find_layer(*kit.layer(metal))
         if index is None:

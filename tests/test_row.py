@@ -8,10 +8,9 @@ MIRROR = {"A": Device("IN", "IN", "VSS"), "B": Device("OUT", "IN", "VSS")}
 
 
 def limits(kit, polarity):
-    rules = kit.rules
-    width = max(rules["gate_width_min"], rules["diff_width"],
-                rules["cont_size"] + 2 * rules.get("cont_diff_enc_end", rules["cont_diff_enc"]))
-    return width, kit.gate_length_min(polarity)
+    width = max(kit.rule("gate_width_min"), kit.rule("diff_width"),
+                kit.rule("cont_size") + 2 * kit.rule("cont_diff_enc_end"))
+    return width, kit.rule("gate_length_min", polarity)
 
 
 @pytest.mark.parametrize("polarity", ["n", "p"])
@@ -41,23 +40,22 @@ def only(kit, rule):
 
 
 def narrowest(kit, rule):
-    rules = kit.rules
     if rule == "cont_diff_enc_end":
-        return rules["cont_size"] + 2 * rules["cont_diff_enc_end"]
-    return rules[rule]
+        return kit.rule("cont_size") + 2 * kit.rule("cont_diff_enc_end")
+    return kit.rule(rule)
 
 
 @pytest.mark.parametrize("rule", ["gate_width_min", "diff_width", "cont_diff_enc_end"])
 def test_width_just_inside_is_accepted(kit, rule):
     eased = only(kit, rule)
-    check_size(eased, "n", narrowest(kit, rule), kit.gate_length_min("n"))
+    check_size(eased, "n", narrowest(kit, rule), kit.rule("gate_length_min", "n"))
 
 
 @pytest.mark.parametrize("rule", ["gate_width_min", "diff_width", "cont_diff_enc_end"])
 def test_width_just_narrow_is_refused(kit, rule):
     eased = only(kit, rule)
     with pytest.raises(RowError, match=rule):
-        check_size(eased, "n", narrowest(kit, rule) - kit.grid, kit.gate_length_min("n"))
+        check_size(eased, "n", narrowest(kit, rule) - kit.grid, kit.rule("gate_length_min", "n"))
 
 
 def test_size_off_the_grid_is_refused(kit):

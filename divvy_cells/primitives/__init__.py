@@ -1,8 +1,9 @@
+from .arrays import ArrayCc, ArrayId, DiffPair
 from .base import Primitive, SizeError, load_sizes
 from .guard_ring import GuardRing
 from .simple_mirror import SimpleMirror
 
-PRIMITIVES = {cls.kind: cls for cls in (SimpleMirror, GuardRing)}
+PRIMITIVES = {cls.kind: cls for cls in (SimpleMirror, GuardRing, ArrayId, ArrayCc, DiffPair)}
 POLARITIES = ("n", "p")
 SIZES = ("s", "m", "l")
 

@@ -1,4 +1,5 @@
-from ..row import Device
+from ..arrays import interdigitated
+from ..row import Device, RowError
 from .base import Primitive, SizeError
 
 
@@ -15,6 +16,7 @@ class SimpleMirror(Primitive):
         return {"A": Device("IN", "IN", rail), "B": Device("OUT", "IN", rail)}
 
     def pattern(self):
-        if self.fingers % 2:
-            raise SizeError(f"{self.name}: a mirror device needs an even number of fingers")
-        return "d" + "ABBA" * (self.fingers // 2) + "d"
+        try:
+            return interdigitated(self.fingers)
+        except RowError as error:
+            raise SizeError(f"{self.name}: {error}") from None

@@ -1,8 +1,5 @@
 from .spice import TEMPLATES
 
-LEF_LAYERS = ("li", "met1", "met2", "met3")
-
-
 def _um(nm):
     return f"{nm / 1000:.3f}"
 
@@ -81,9 +78,7 @@ def render(kit, primitive, canvas):
     # shapes joined to a pin, and obstructions
     ports = {net: {} for net in nets}
     obstructions = []
-    for metal in LEF_LAYERS:
-        if metal not in kit.layers:
-            continue
+    for metal in kit.lef:
         boxes = list(dict.fromkeys(canvas.boxes(metal)))
         pin_boxes = drawn.get(metal, {})
         extra, rest = _claim(primitive.name, metal, pin_boxes, boxes)
@@ -101,7 +96,7 @@ def render(kit, primitive, canvas):
     for net in nets:
         layers = [(names.get(metal, metal), [_rect(box) for box in rects])
                   for metal, rects in ports[net].items()]
-        use = "GROUND" if net == "VSS" else "POWER" if net == "VDD" else "SIGNAL"
+        use = "GROUND" if net == kit.polarity("n", "body") else "POWER" if net == kit.polarity("p", "body") else "SIGNAL"
         pins.append({"net": net, "use": use, "layers": layers})
     return TEMPLATES.get_template("cell.lef.j2").render(
         kit=kit.name, name=primitive.name, width=_um(x1 - x0), height=_um(y1 - y0),

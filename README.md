@@ -28,6 +28,12 @@ built SPICE and LEF views to the committed copies under `views/`, and `make setu
 package with its test dependencies (`python3 -m pip install -e '.[test]'`). The kits are taken from
 `$PDK_ROOT` (sky130A and ihp-sg13g2).
 
+The tests also compare the geometry of every cell of both kits with the digests in
+`tests/cases/geometry_digests.json`. A digest covers the sorted shapes and labels of the cell and
+not the GDS timestamps or write order. After a deliberate change to a cell, or when a cell is added or
+removed, the file is renewed from the top of the clone with
+`python3 -m divvy_cells.checks.geometry --renew tests/cases/geometry_digests.json`.
+
 ## Sign-off
 
 The project needs the `signoff` command, which judges DRC, LVS, extraction, LEF, the committed

@@ -43,6 +43,34 @@ the N-well around PMOS.
      - D G S VDD
      - one transistor (``AA``) without end dummies, whose body reaches VSS or the N-well net only
        through the ring
+   * - ``array_id``
+     - GA GB DA DB S VSS
+     - GA GB DA DB S VDD
+     - devices A (gate GA, drain DA) and B (gate GB, drain DB) with a common source S at 1:1,
+       interdigitated in one row (``dABBAd`` and its repeats)
+   * - ``array_cc``
+     - GA GB DA DB S VSS
+     - GA GB DA DB S VDD
+     - the same two devices in two rows, the second with A and B swapped (``dABBAd`` over
+       ``dBAABd``; ``dABd`` over ``dBAd`` at two fingers a device)
+   * - ``diff_pair``
+     - INP INN DP DN TAIL VSS
+     - INP INN DP DN TAIL WELL
+     - the common-centroid array with A driven by INP into DP and B by INN into DN, common source
+       TAIL; the P pair's N-well is the port WELL, so that a block can tie it to TAIL or to VDD
+
+Every row of a matched cell ends in a tied dummy at both sides. In the arrays and the pair each
+end region holds a drain (DA, DP in the first row and DB, DN in the second), because an ABBA row
+of single fingers can put no source at its ends, so the end dummies load the drains. In
+``array_id`` both ends hold DA, so A's drain carries both dummies. In the two-row cells each drain
+carries two of the four.
+
+Rows of one polarity can be stacked inside one ring. Every second row is mirrored, so that the
+gate heads of a pair of rows face each other, and each row has its own metal 2 channel. Each net
+that has a track in two rows is joined by a metal 1 spine beside the rows, with a via on each of
+its tracks. The spines are placed alternately left and right in the order DP, DN, INP, INN, TAIL
+(DA, DB, GA, GB, S in the arrays), so that the two drains and the two gates of a pair see spines
+of the same length. Every row is centred on the widest one.
 
 The ports are labelled on metal 2 tracks, one track a net, which lie over the diffusion where
 they fit and above the gate heads where they do not. The body net is labelled on the ring's metal

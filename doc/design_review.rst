@@ -67,8 +67,9 @@ Findings R1 to R13
        diffusion between devices that share no net. The layout check fails a row of two or more
        devices whose end finger is not such a tied dummy.
      - ``test_dummies_are_tied_to_the_net_they_share``, ``test_devices_that_share_no_net_get_a_break``,
-       ``test_dummies_are_tied_in_every_matched_netlist``, the ``lvs`` items of all 24 cells, the
-       ``drop_dummies`` fault of both configurations, ``test_missing_end_dummy_fails`` and
+       ``test_dummies_are_tied_in_every_matched_netlist``,
+       ``test_every_row_ends_in_a_tied_dummy_at_both_sides``, the ``lvs`` items of all 60 cells,
+       the ``drop_dummies`` fault of both configurations, ``test_missing_end_dummy_fails`` and
        ``test_end_dummy_with_its_gate_on_another_net_fails``
    * - R8
      - The SG13G2 capacitance table without same-layer coupling holds a third of Magic's
@@ -198,7 +199,7 @@ A reading of the changed plan gave five cases, C1 to C5, each found by reading a
        gate and diffusion nets traced through the cuts and metals, never by the cell's name.
      - ``test_lone_device_without_dummies_passes``, ``test_two_device_row_without_dummies_fails``,
        ``test_missing_end_dummy_fails`` and
-       ``test_drop_dummies_fails_every_mirror_and_leaves_the_ring_cells``
+       ``test_drop_dummies_fails_every_matched_cell_and_leaves_the_ring_cells``
    * - C2
      - The offset rows run the whole dc deck for each of 30 samples, and that deck was never timed.
      - The dc deck is kept lean, and one extracted run a kit is timed and budgeted.
@@ -270,3 +271,50 @@ kit.
      - the ``[[goal]]`` rows of both configurations, which hold each ``m`` and ``l`` guard ring cell
        to the area of Magic's generator (``doc/cells.rst``). The ``s`` cells stay 1.12 to 1.74
        times larger.
+
+Generator code beside the field's generators
+--------------------------------------------
+
+The row code at commit 60c19fb was read beside the generators of Magic, the IHP PCells, OpenRAM
+and gdsfactory. The items that would stop a reviewer were fixed when the row code was reworked for
+rows stacked in one ring. The geometry of the 24 cells built before the rework did not change,
+which was checked by comparing every layer of every cell before and after, and by the digests of
+``tests/cases/geometry_digests.json``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 30 35
+
+   * - finding
+     - fix
+     - covered by
+   * - Five ways to read a rule, so that a rule missing on one kit could read as 0.
+     - One ``Kit.rule(name, polarity)`` reads ``[rules.nmos]`` or ``[rules.pmos]`` first and then
+       ``[rules]``, and raises for a missing rule. A rule set per polarity cannot be read without
+       one.
+     - ``test_polarity_table_is_read_first``, ``test_polarity_rule_without_a_polarity_is_refused``
+       and ``test_rule_missing_from_one_polarity_is_named``
+   * - Kit-only layers (``hvntm``, ``npc``, ``li``, ``mcon``) and the rail names in code.
+     - The kit file names each polarity's implant, markers, ring implant and body rail in
+       ``[polarity.nmos]`` and ``[polarity.pmos]``, and the local interconnect and the poly cut
+       marker in ``[stack]``. A layer named there but missing from ``[layers]`` is refused when the
+       kit is loaded.
+     - ``test_misspelt_marker_layer_is_refused``, ``test_misspelt_stack_layer_is_refused`` and
+       ``test_unknown_polarity_key_is_refused``
+   * - Kit entries that nothing reads, and sizes in um beside rules in nm.
+     - Unread entries were removed, and ``sizes.toml`` is in nm.
+     - ``test_every_rule_of_the_kit_file_is_read``, which records every rule read while every cell
+       is drawn and checked
+   * - A grid step added to the region pitch with no reason given.
+     - The step is added only to the shapes that alternate between gate centres and region
+       centres, and only for a gate length of an odd number of grid steps. No cell of
+       ``sizes.toml`` has one.
+     - the digests of the 24 earlier cells, which did not change
+   * - ``draw_row`` as one long function, with names such as ``sd``, ``line`` and ``centre2``.
+     - ``RowDrawer`` draws in steps (diffusion and contacts, gates and heads, channel, metal 1,
+       metal 2, poly cut marker), and the implants of all rows in a ring are drawn once.
+     - every cell's DRC and LVS items
+   * - No regression test over every cell.
+     - Every pin box of every cell is on the grid and inside the boundary, and every cell's
+       geometry equals a digest in ``tests/cases/``.
+     - ``tests/test_geometry.py``

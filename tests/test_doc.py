@@ -1,5 +1,6 @@
 import importlib.util
 import json
+import re
 from pathlib import Path
 
 import pytest
@@ -36,3 +37,13 @@ def test_table_refuses_a_report_without_the_cell(make_cells, tmp_path):
 def test_table_refuses_a_missing_report(make_cells, tmp_path):
     with pytest.raises(FileNotFoundError):
         make_cells.table("sky130", "SKY130", tmp_path / "absent.json")
+
+
+def test_every_test_named_in_the_docs_exists():
+    root = Path(__file__).parent.parent
+    source = "\n".join(path.read_text() for path in (root / "tests").glob("test_*.py"))
+    named = set()
+    for page in (root / "doc").glob("*.rst"):
+        named |= set(re.findall(r"``(test_\w+)``", page.read_text()))
+    assert named
+    assert sorted(name for name in named if f"def {name}(" not in source) == []

@@ -7,10 +7,16 @@ import re
 import statistics
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+
+# the installed package can be another checkout, so take the one beside this study
+sys.path.insert(0, str(ROOT))
+
+from divvy_cells.kit import load_kit  # noqa: E402
+from divvy_cells.primitives import make  # noqa: E402
+
 RESULTS = ROOT / "studies" / "pair_offset.csv"
 BENCH = "pair_offset"
 SAMPLES = 30
@@ -154,13 +160,13 @@ def kit_mismatch(kit, polarity, pdk_root=None):
 
 
 def size(kit, polarity):
-    """The m size of the pair from sizes.toml, or the planned one while the cell is not in it yet."""
-    table = tomllib.loads((ROOT / "divvy_cells" / "sizes.toml").read_text())
-    entry = table.get("diff_pair", {}).get(polarity, {}).get(kit, {}).get(SIZE)
-    if entry is None:
-        print(f"note: sizes.toml has no diff_pair.{polarity}.{kit}.{SIZE}; the planned size is taken")
+    """Finger width and length in um and fingers a device, from the cell, or the planned ones while it is not built."""
+    try:
+        primitive = make(load_kit(kit), cell_name(polarity))
+    except KeyError:
+        print(f"note: divvy_cells has no {cell_name(polarity)} yet; the planned size is taken")
         return dict(PLANNED)
-    return {"w": float(entry["w"]), "l": float(entry["l"]), "fingers": int(entry["fingers"])}
+    return {"w": primitive.width / 1000, "l": primitive.length / 1000, "fingers": primitive.fingers}
 
 
 # signoff runs

@@ -1,4 +1,5 @@
 import argparse
+import csv
 import importlib.util
 import json
 import sys
@@ -170,6 +171,43 @@ def comparison(reports, commit):
     return "\n".join(lines) + "\n"
 
 
+OFFSET = """\
+Offset of the differential pair
+-------------------------------
+
+The input-referred offset of ``diff_pair_n_m`` and ``diff_pair_p_m`` was taken from 30 mismatch
+samples (seeds 1 to 30) of the extracted cells at tt, with ``signoff sim`` on the bench
+``benches/pair_offset.sp``. The bench holds the drains at fixed voltages (VDD - 0.8 V for the N pair
+and 0.8 V for the P pair), feeds an ideal 40 uA tail and sweeps the differential input about
+1.65 V. The offset is the input at which the two drain currents are equal. The estimate beside it
+is Pelgrom's law for the same gate area, sqrt(2) A_VT / sqrt(W L) with the sum of the fingers'
+areas, and a beta term (Id/gm) sqrt(2) A_beta / sqrt(W L) where the kit models one. The
+coefficients are read from the model library that signoff loads. SKY130 models threshold mismatch
+alone (``sw_mm_vth0_*``), and its library marks the PMOS coefficient as estimated. SG13G2 models
+threshold and mobility mismatch (``sg13g2_hv_*_delvto_mm`` and ``sg13g2_hv_*_factuo_mm``) and
+3 nm of W and L for each finger. With 30 samples each sigma is known to about 13 %. The figures are
+from ``{command}`` at commit {commit}.
+"""
+
+
+def offset(path):
+    lines = Path(path).read_text().splitlines()
+    header = dict(line[2:].split(": ", 1) for line in lines if line.startswith("# "))
+    rows = list(csv.DictReader(line for line in lines if not line.startswith("#")))
+    if not rows or "command" not in header or "commit" not in header:
+        raise SystemExit(f"{path}: no figures, command or commit")
+    text = [OFFSET.format(command=header["command"], commit=header["commit"][:7]),
+            ".. list-table:: Input-referred offset, 30 samples of the extracted cell at tt",
+            "   :header-rows: 1", "",
+            "   * - kit", "     - cell", "     - gm/Id (1/V)", "     - mean (mV)", "     - sigma (mV)",
+            "     - Pelgrom sigma (mV)", "     - sigma / Pelgrom"]
+    for row in rows:
+        text += [f"   * - {row['kit']}", f"     - ``{row['cell']}``", f"     - {float(row['gm_id']):.1f}",
+                 f"     - {float(row['vos_mean_mv']):.2f}", f"     - {float(row['vos_sigma_mv']):.2f}",
+                 f"     - {float(row['pelgrom_mv']):.2f}", f"     - {float(row['ratio']):.2f}"]
+    return "\n".join(text) + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--commit", required=True)
@@ -183,6 +221,7 @@ def main():
     reports = {kit: Path(args.build) / "signoff" / f"divvy_{kit}" / "report.json" for kit, _ in KITS}
     for kit_name, title in KITS:
         parts.append(table(kit_name, title, reports[kit_name]))
+    parts.append(offset(ROOT / "studies" / "pair_offset.csv"))
     parts.append(comparison(reports, args.commit))
     Path(args.out).write_text("\n".join(parts))
 

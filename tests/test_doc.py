@@ -47,3 +47,23 @@ def test_every_test_named_in_the_docs_exists():
         named |= set(re.findall(r"``(test_\w+)``", page.read_text()))
     assert named
     assert sorted(name for name in named if f"def {name}(" not in source) == []
+
+
+def test_gate_area_of_the_two_row_pair_by_hand(make_cells):
+    # two devices of four 5 um by 1 um fingers over two rows, four dummies left out
+    assert make_cells.gate_area(make(load_kit("sg13g2"), "diff_pair_p_m")) == pytest.approx(2 * 4 * 5 * 1)
+
+
+def test_offset_table_takes_the_committed_figures(make_cells):
+    text = make_cells.offset(Path(__file__).parent.parent / "studies" / "pair_offset.csv")
+    assert "``diff_pair_n_m``" in text and "at commit" in text
+
+
+@pytest.mark.parametrize("drop", ["# commit:", "sky130,diff_pair"])
+def test_offset_table_refuses_a_file_without_its_commit_or_figures(make_cells, tmp_path, drop):
+    lines = (Path(__file__).parent.parent / "studies" / "pair_offset.csv").read_text().splitlines()
+    path = tmp_path / "pair_offset.csv"
+    path.write_text("\n".join(line for line in lines if not line.startswith(drop) and
+                              not (drop.startswith("sky") and line.startswith("sg13g2"))) + "\n")
+    with pytest.raises(SystemExit):
+        make_cells.offset(path)

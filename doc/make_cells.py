@@ -205,6 +205,11 @@ def offset(path):
         text += [f"   * - {row['kit']}", f"     - ``{row['cell']}``", f"     - {float(row['gm_id']):.1f}",
                  f"     - {float(row['vos_mean_mv']):.2f}", f"     - {float(row['vos_sigma_mv']):.2f}",
                  f"     - {float(row['pelgrom_mv']):.2f}", f"     - {float(row['ratio']):.2f}"]
+    spans = ", ".join(f"{3 * float(row['vos_sigma_mv']):.1f} mV for ``{row['cell']}`` on {row['kit']}"
+                      for row in rows)
+    text += ["", "Three sigma of the pair alone is " + spans + ".",
+             "The X offset stretch rows of the FDCCII allow 10 mV at three sigma for the whole X path,",
+             "its mirror loads included."]
     return "\n".join(text) + "\n"
 
 

@@ -87,7 +87,7 @@ def test_large_size_has_four_times_the_gate_area(kit, kind, polarity):
 
 @pytest.mark.parametrize("argv, words", [
     (["--kit", "sky130", "--cell", "simple_mirror_x_m"], "no cell 'simple_mirror_x_m'"),
-    (["--kit", "sky130", "--cell", "cascode_mirror_n_m"], "no cell 'cascode_mirror_n_m'"),
+    (["--kit", "sky130", "--cell", "folded_mirror_n_m"], "no cell 'folded_mirror_n_m'"),
 ])
 def test_build_refuses_an_unknown_cell(tmp_path, capsys, argv, words):
     assert main(argv + ["--out", str(tmp_path)]) == 1

@@ -317,11 +317,13 @@ class LayoutCheck:
         tap_parts, count = ndimage.label(self.tap, structure=FOUR)
         filled = [ndimage.binary_fill_holes(tap_parts == part, structure=FOUR) for part in range(1, count + 1)]
         judged = {}
+        self.enclosure = {}
         for finger in fingers:
             cells = self.gates == finger.index
             place = self.raster.where(cells)
             kind = self.body_type(cells)
             parts = tuple(part for part in range(1, count + 1) if filled[part - 1][cells].all())
+            self.enclosure[finger.strip] = parts
             if not parts:
                 self.fail(f"gate at {place} is not inside a closed ring of tap diffusion")
                 continue
@@ -364,19 +366,23 @@ class LayoutCheck:
         for finger in fingers:
             strips.setdefault(finger.strip, []).append(finger)
         bands = []
+        # a band is the strips of one ring that lie side by side
         for strip, members in strips.items():
             cells = self.strips == strip
             horizontal = all(f.horizontal for f in members)
             j = np.nonzero(cells.any(axis=0 if horizontal else 1))[0]
             span = (horizontal, int(j.min()), int(j.max()))
+            ring = self.enclosure.get(strip, ())
             for band in bands:
-                if band["horizontal"] == horizontal and span[1] <= band["high"] and span[2] >= band["low"]:
+                if band["horizontal"] == horizontal and band["ring"] == ring \
+                        and span[1] <= band["high"] and span[2] >= band["low"]:
                     band["strips"].append(strip)
                     band["low"] = min(band["low"], span[1])
                     band["high"] = max(band["high"], span[2])
                     break
             else:
-                bands.append({"horizontal": horizontal, "low": span[1], "high": span[2], "strips": [strip]})
+                bands.append({"horizontal": horizontal, "low": span[1], "high": span[2], "strips": [strip],
+                              "ring": ring})
         for band in bands:
             members = [f for strip in band["strips"] for f in strips[strip]]
             devices = {(f.gate, frozenset(f.sides)) for f in members if not f.tied}

@@ -1,9 +1,10 @@
 from .arrays import ArrayCc, ArrayId, DiffPair
 from .base import Primitive, SizeError, load_sizes
 from .guard_ring import GuardRing
+from .mirrors import CascodeMirror, Iafccm
 from .simple_mirror import SimpleMirror
 
-PRIMITIVES = {cls.kind: cls for cls in (SimpleMirror, GuardRing, ArrayId, ArrayCc, DiffPair)}
+PRIMITIVES = {cls.kind: cls for cls in (SimpleMirror, GuardRing, ArrayId, ArrayCc, DiffPair, CascodeMirror, Iafccm)}
 POLARITIES = ("n", "p")
 SIZES = ("s", "m", "l")
 

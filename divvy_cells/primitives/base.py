@@ -3,9 +3,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..arrays import Row, draw_rows
-from ..draw import Canvas
+from ..draw import Canvas, moved
 from ..guard import draw_ring, inner_box
-from ..row import RowError, check_size, resolve
+from ..row import RowError, check_size, even_ceil, resolve
 
 SIZES_FILE = Path(__file__).parent.parent / "sizes.toml"
 
@@ -25,6 +25,7 @@ class Instance:
     gate: str
     source: str
     body: str
+    model: str
     width: int
     length: int
     dummy: bool
@@ -34,12 +35,28 @@ class Instance:
 class Netlist:
     name: str
     ports: list
-    model: str
     instances: list
 
 
+@dataclass(frozen=True)
+class Group:
+    """Rows of one polarity inside one ring, with the net that the ring ties their body to."""
+
+    polarity: str
+    body: str
+    rows: list
+    order: list
+
+
+@dataclass
+class Placed:
+    group: Group
+    stack: object
+    ring: object
+
+
 class Primitive:
-    """Rows of one polarity inside one guard ring; subclasses name the devices and the patterns."""
+    """Groups of rows, each of one polarity inside its own ring; subclasses name the devices and rows."""
 
     kind = ""
 
@@ -49,16 +66,19 @@ class Primitive:
         self.size = size
         table = load_sizes() if sizes is None else sizes
         try:
-            entry = table[self.kind][polarity][kit.name][size]
+            self.entry = table[self.kind][polarity][kit.name][size]
         except KeyError:
             raise SizeError(f"sizes.toml has no {self.kind} {polarity} {kit.name} {size}") from None
-        self.width = entry["w"]
-        self.length = entry["l"]
-        self.fingers = entry["fingers"]
+        self.width = self.entry["w"]
+        self.length = self.entry["l"]
+        self.fingers = self.entry["fingers"]
         if self.fingers < 1:
             raise SizeError(f"{self.name}: fingers must be at least 1")
+        self.check(polarity, self.width, self.length)
+
+    def check(self, polarity, width, length):
         try:
-            check_size(kit, polarity, self.width, self.length)
+            check_size(self.kit, polarity, width, length)
         except RowError as error:
             raise SizeError(f"{self.name}: {error}") from None
 
@@ -82,60 +102,133 @@ class Primitive:
     def rows(self):
         return [Row(self.width, self.length, self.pattern())]
 
+    def groups(self):
+        return [Group(self.polarity, self.body, self.rows(), self.track_order())]
+
     def fingers_resolved(self):
-        """Every row's diffusion segments, each a list of fingers with their region nets."""
+        """Every row's diffusion segments, group after group, each a list of fingers with their region nets."""
+        devices = self.devices()
         try:
-            return [resolve(row.pattern, self.devices()) for row in self.rows()]
+            return [resolve(row.pattern, {c: devices[c] for c in devices if c in row.pattern})
+                    for group in self.groups() for row in group.rows]
         except RowError as error:
             raise SizeError(f"{self.name}: {error}") from None
+
+    def _by_group(self):
+        resolved = iter(self.fingers_resolved())
+        return [(group, [(row, next(resolved)) for row in group.rows]) for group in self.groups()]
 
     def netlist(self):
         instances = []
         counts = {}
         devices = self.devices()
-        for row, segments in zip(self.rows(), self.fingers_resolved()):
-            for segment in segments:
-                for finger in segment:
-                    label = finger.device or "D"
-                    counts[label] = counts.get(label, 0) + 1
-                    if finger.dummy:
-                        net = finger.gate
-                        instances.append(Instance(f"D{counts[label]}", net, net, net, self.body,
-                                                  row.width, row.length, True))
-                    else:
-                        device = devices[finger.device]
-                        instances.append(Instance(f"{finger.device}{counts[label]}", device.drain, device.gate,
-                                                  device.source, self.body, row.width, row.length, False))
-        return Netlist(self.name, self.ports(), self.kit.device(self.polarity), instances)
+        for group, rows in self._by_group():
+            model = self.kit.device(group.polarity)
+            for row, segments in rows:
+                for segment in segments:
+                    for finger in segment:
+                        label = finger.device or "D"
+                        counts[label] = counts.get(label, 0) + 1
+                        if finger.dummy:
+                            net = finger.gate
+                            instances.append(Instance(f"D{counts[label]}", net, net, net, group.body, model,
+                                                      row.width, row.length, True))
+                        else:
+                            device = devices[finger.device]
+                            instances.append(Instance(f"{finger.device}{counts[label]}", device.drain,
+                                                      device.gate, device.source, group.body, model,
+                                                      row.width, row.length, False))
+        return Netlist(self.name, self.ports(), instances)
 
     def layout(self):
         canvas = Canvas(self.kit, self.name)
-        rows = [(row.width, row.length, segments) for row, segments in zip(self.rows(), self.fingers_resolved())]
-        stack = draw_rows(canvas, self.kit, self.polarity, rows, self.track_order(), joined=[self.body])
-        canvas.gates = stack.gates
-        ring = draw_ring(canvas, self.kit, self.polarity, inner_box(canvas, self.kit, self.polarity))
-        self.tie_body(canvas, stack, ring)
-        self.wells(canvas, ring)
+        by_group = self._by_group()
+        if len(by_group) == 1:
+            placed = [self.draw_group(canvas, *by_group[0])]
+        else:
+            placed = self.place_groups(canvas, by_group)
+        canvas.gates = [gate for item in placed for gate in item.stack.gates]
+        self.thick(canvas, placed)
         for net in self.ports():
-            if net in stack.tracks:
-                canvas.pin("met2", net, stack.tracks[net][0])
-        if self.body not in stack.tracks:
-            x0, y0, x1, _ = ring.outer
-            canvas.pin("met1", self.body, (x0, y0, x1, y0 + ring.metal))
+            tracks = [item.stack.tracks[net][0] for item in placed if net in item.stack.tracks]
+            if tracks:
+                canvas.pin("met2", net, tracks[0])
+                continue
+            for item in placed:
+                if item.group.body == net:
+                    x0, y0, x1, _ = item.ring.outer
+                    canvas.pin("met1", net, (x0, y0, x1, y0 + item.ring.metal))
+                    break
         canvas.finish()
         return canvas
+
+    def draw_group(self, canvas, group, rows):
+        kit, polarity = self.kit, group.polarity
+        rows = [(row.width, row.length, segments) for row, segments in rows]
+        stack = draw_rows(canvas, kit, polarity, rows, group.order, joined=[group.body])
+        ring = draw_ring(canvas, kit, polarity, inner_box(canvas, kit, polarity))
+        placed = Placed(group, stack, ring)
+        self.tie_body(canvas, placed)
+        if polarity == "p":
+            well = kit.rule("nwell_ntap_enc", polarity)
+            x0, y0, x1, y1 = ring.outer
+            canvas.rect("nwell", x0 - well, y0 - well, x1 + well, y1 + well)
+        return placed
+
+    def place_groups(self, canvas, by_group):
+        """Groups side by side from the left, bottoms aligned, each net they share joined in the gap."""
+        placed = []
+        right = None
+        for group, rows in by_group:
+            scratch = Canvas(self.kit, self.name)
+            item = self.draw_group(scratch, group, rows)
+            x0, y0, _, _ = item.ring.outer
+            if right is None:
+                dx, dy, bottom = -x0, -y0, 0
+            else:
+                dx, dy = right + self.group_gap(placed[-1].group, group, by_group) - x0, -y0
+            canvas.place(scratch, dx, dy)
+            placed.append(moved_placed(item, dx, dy))
+            right = placed[-1].ring.outer[2]
+        for first, second in zip(placed, placed[1:]):
+            join_groups(canvas, self.kit, first, second)
+            if first.group.body == second.group.body:
+                self.join_rings(canvas, first, second)
+        return placed
+
+    def join_rings(self, canvas, left, right):
+        """Two rings on one body net: their metal 1 joined along the bottom, and one N-well over both."""
+        kit, polarity = self.kit, left.group.polarity
+        metal = min(left.ring.metal, right.ring.metal)
+        y0 = max(left.ring.outer[1], right.ring.outer[1])
+        canvas.rect("met1", left.ring.outer[2] - metal, y0, right.ring.outer[0] + metal, y0 + metal)
+        if polarity == "p":
+            well = kit.rule("nwell_ntap_enc", polarity)
+            canvas.rect("nwell", left.ring.outer[0] - well, min(left.ring.outer[1], right.ring.outer[1]) - well,
+                        right.ring.outer[2] + well, max(left.ring.outer[3], right.ring.outer[3]) + well)
+
+    def group_gap(self, left, right, by_group):
+        """Ring to ring: the N-well beside the other ring's tap, and room for the joining spines."""
+        kit = self.kit
+        gap = 0
+        for group, other in ((left, right), (right, left)):
+            if group.polarity == "p" and other.polarity == "n":
+                gap = max(gap, kit.rule("nwell_ntap_enc", "p") + kit.rule("nwell_ptap_space", "n"))
+        shared = len(shared_nets(left, right, self))
+        return kit.ceil(max(gap, spine_room(kit, self.polarity, shared)))
 
     def track_order(self):
         return [self.body] if self.body in self.ports() else []
 
-    def tie_body(self, canvas, stack, ring):
+    def tie_body(self, canvas, placed):
         """Run each track of the body net out to both sides of the ring and drop a via on each."""
-        kit, polarity = self.kit, self.polarity
+        kit, polarity = self.kit, placed.group.polarity
+        ring, stack = placed.ring, placed.stack
         via = kit.rule("via1_size", polarity)
         enc = max(kit.rule("met2_via1_enc", polarity), kit.rule("met2_via1_enc_end", polarity))
         x0, y0, x1, y1 = ring.outer
         grid = kit.grid
-        for index, track in enumerate(stack.tracks.get(self.body, [])):
+        for index, track in enumerate(stack.tracks.get(placed.group.body, [])):
             vy = (track[1] + track[3] - via) // 2 // grid * grid
             left = x0 + (ring.metal - via) // 2 // grid * grid
             right = x1 - via - (ring.metal - via) // 2 // grid * grid
@@ -143,14 +236,85 @@ class Primitive:
             canvas.rect("met2", track[2], track[1], right + via + enc, track[3])
             canvas.rect("via1", left, vy, left + via, vy + via)
             canvas.rect("via1", right, vy, right + via, vy + via)
-            stack.tracks[self.body][index] = (left - enc, track[1], right + via + enc, track[3])
+            stack.tracks[placed.group.body][index] = (left - enc, track[1], right + via + enc, track[3])
 
-    def wells(self, canvas, ring):
-        kit, polarity = self.kit, self.polarity
-        enc = kit.rule("thick_diff_enc", polarity)
-        x0, y0, x1, y1 = ring.outer
-        if polarity == "p":
-            well = kit.rule("nwell_ntap_enc", polarity)
-            canvas.rect("nwell", x0 - well, y0 - well, x1 + well, y1 + well)
-            enc = max(enc, well + kit.rule("thick_nwell_enc", polarity))
+    def thick(self, canvas, placed):
+        """One thick-oxide region over every ring, reaching past the N-wells."""
+        kit = self.kit
+        enc = kit.rule("thick_diff_enc", self.polarity)
+        for item in placed:
+            if item.group.polarity == "p":
+                enc = max(enc, kit.rule("nwell_ntap_enc", "p") + kit.rule("thick_nwell_enc", "p"))
+        x0 = min(item.ring.outer[0] for item in placed)
+        y0 = min(item.ring.outer[1] for item in placed)
+        x1 = max(item.ring.outer[2] for item in placed)
+        y1 = max(item.ring.outer[3] for item in placed)
         canvas.rect("thick", x0 - enc, y0 - enc, x1 + enc, y1 + enc)
+
+
+def moved_placed(item, dx, dy):
+    stack = item.stack
+    stack.tracks = {net: [moved(box, dx, dy) for box in boxes] for net, boxes in stack.tracks.items()}
+    stack.spines = {net: moved(box, dx, dy) for net, box in stack.spines.items()}
+    stack.diffusion = [moved(box, dx, dy) for box in stack.diffusion]
+    stack.gates = [(device, moved(box, dx, dy)) for device, box in stack.gates]
+    ring = item.ring
+    ring.outer = moved(ring.outer, dx, dy)
+    ring.inner = moved(ring.inner, dx, dy)
+    ring.sides = [moved(box, dx, dy) for box in ring.sides]
+    return item
+
+
+def shared_nets(left, right, primitive):
+    nets = []
+    devices = primitive.devices()
+    for net in primitive.ports() + sorted({n for d in devices.values() for n in (d.drain, d.gate, d.source)}):
+        if net in nets or net in (left.body, right.body):
+            continue
+        if _uses(left, net, devices) and _uses(right, net, devices):
+            nets.append(net)
+    return nets
+
+
+def _uses(group, net, devices):
+    letters = {char for row in group.rows for char in row.pattern if char in devices}
+    return any(net in (devices[c].drain, devices[c].gate, devices[c].source) for c in letters)
+
+
+def spine_room(kit, polarity, count):
+    """Ring to ring width that holds count metal 1 spines, clear of both rings' metal 1."""
+    via = kit.rule("via1_size", polarity)
+    width = even_ceil(kit, max(kit.rule("met1_width", polarity), via + 2 * kit.rule("met1_via1_enc", polarity)))
+    pitch = max(width + kit.rule("met1_space", polarity), via + kit.rule("via1_space", polarity))
+    return kit.rule("met1_space", polarity) + count * pitch if count else 0
+
+
+def join_groups(canvas, kit, left, right):
+    """Join each net that both groups carry by a metal 1 spine in the gap between their rings."""
+    nets = [net for net in left.stack.tracks if net in right.stack.tracks
+            and net not in (left.group.body, right.group.body)]
+    polarity = left.group.polarity
+    via = kit.rule("via1_size", polarity)
+    width = even_ceil(kit, max(kit.rule("met1_width", polarity), via + 2 * kit.rule("met1_via1_enc", polarity)))
+    pitch = max(width + kit.rule("met1_space", polarity), via + kit.rule("via1_space", polarity))
+    via_enc_end = max(kit.rule("met1_via1_enc", polarity), kit.rule("met1_via1_enc_end", polarity))
+    track_enc_end = max(kit.rule("met2_via1_enc", polarity), kit.rule("met2_via1_enc_end", polarity))
+    margin = (width - via) // 2 // kit.grid * kit.grid
+    x = left.ring.outer[2] + kit.rule("met1_space", polarity)
+    for net in nets:
+        vx = x + margin
+        vias = []
+        for item in (left, right):
+            track = item.stack.tracks[net][0]
+            vy = track[1] + (track[3] - track[1] - via) // 2 // kit.grid * kit.grid
+            vias.append(canvas.rect("via1", vx, vy, vx + via, vy + via))
+            reach = (min(track[0], vx - track_enc_end), track[1], max(track[2], vx + via + track_enc_end), track[3])
+            item.stack.tracks[net][0] = canvas.rect("met2", *reach)
+        # tracks that nearly line up are joined on metal 2 as well, to leave no notch between them
+        low, high = sorted((left.stack.tracks[net][0], right.stack.tracks[net][0]), key=lambda box: box[1])
+        if high[1] - low[3] < kit.rule("met2_space", polarity):
+            canvas.rect("met2", vx - track_enc_end, low[1], vx + via + track_enc_end, high[3])
+        bottom = min(v[1] for v in vias) - via_enc_end
+        top = max(max(v[3] for v in vias) + via_enc_end, bottom + kit.ceil(-(-kit.rule("met1_area", polarity) // width)))
+        canvas.rect("met1", x, bottom, x + width, top)
+        x += pitch

@@ -14,7 +14,7 @@ def _value(kit, nm):
 def device_line(kit, netlist, instance):
     dev = kit.devices
     words = [f"{dev['prefix']}{instance.name}", instance.drain, instance.gate, instance.source,
-             instance.body, netlist.model, f"{dev['w_param']}={_value(kit, instance.width)}",
+             instance.body, instance.model, f"{dev['w_param']}={_value(kit, instance.width)}",
              f"{dev['l_param']}={_value(kit, instance.length)}"]
     if dev.get("extra_params"):
         words.append(dev["extra_params"])

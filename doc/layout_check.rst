@@ -41,8 +41,9 @@ Rules
        or the kit is not known
 
 Cuts and metals count as part of a ring only where they touch its tap. A row is the set of
-diffusions whose gates line up across the same band, and its fingers are ordered along the
-diffusion. Nets are traced through every cut of the ``[check]`` table, from diffusion and poly up to
+diffusions inside one ring whose gates line up across the same band, and its fingers are ordered
+along the diffusion. A lone device in a ring of its own beside a matched row, such as the load of an
+IAFCCM, is therefore judged alone (``test_lone_row_in_a_ring_of_its_own_is_not_banded_with_the_mirror``). Nets are traced through every cut of the ``[check]`` table, from diffusion and poly up to
 metal 3, so the check tells devices apart by their gate and diffusion nets and never by the cell's
 name. A finger is a device's when its gate and its two diffusions are not all on one net, and a tied
 dummy when they are. Two fingers belong to one device when they share the gate net and the pair of

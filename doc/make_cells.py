@@ -59,12 +59,39 @@ the N-well around PMOS.
      - INP INN DP DN TAIL WELL
      - the common-centroid array with A driven by INP into DP and B by INN into DN, common source
        TAIL; the P pair's N-well is the port WELL, so that a block can tie it to TAIL or to VDD
+   * - ``cascode_mirror``
+     - IN OUT VCASC VSS
+     - IN OUT VCASC VDD
+     - low-voltage cascode mirror at 1:1: mirror devices A (drain NA) and B (drain NB) with their
+       gates on IN in an ABBA row, and cascodes C (IN to NA) and E (OUT to NB) with their gates on
+       VCASC in a second row (``dCCd|dEEEEd|dCCd`` at four fingers)
+   * - ``iafccm``
+     - IN OUT VBIAS VDD VSS
+     - IN OUT VBIAS VDD VSS
+     - the cascode mirror with both cascode gates on G, driven by the regulating transistor R (gate
+       NB, drain G) against its load L of the other polarity (gate VBIAS); R and L each have a ring
+       of their own
 
 Every row of a matched cell ends in a tied dummy at both sides. In the arrays and the pair each
 end region holds a drain (DA, DP in the first row and DB, DN in the second), because an ABBA row
 of single fingers can put no source at its ends, so the end dummies load the drains. In
 ``array_id`` both ends hold DA, so A's drain carries both dummies. In the two-row cells each drain
 carries two of the four.
+
+The cascodes of a mirror share no source or drain, so their row is broken into three
+diffusions: the output cascode in the middle and the input cascode's halves on either side, each
+with a tied dummy at both ends. The IAFCCM's regulating transistor R carries ``reg_w`` of
+``sizes.toml`` in all, split into fingers no wider than the mirror's, and its load L has the size of
+the ``guard_ring`` cell of the other polarity at the same size, so that a diode-connected
+``guard_ring`` cell can bias it. Size ``m`` of both mirrors is meant for the FDCCII's Z copies at a
+design current of 100 uA.
+
+A cell can hold several rings side by side, each around rows of one polarity, with their bottoms
+aligned. Each net that two neighbouring rings carry is joined by a metal 1 spine in the gap
+between them, and two rings on the same body net are joined along their bottom sides on metal 1
+and share one N-well. The gap also keeps an N-well clear of the other ring's tap. The mirror and
+cascode rows of the IAFCCM fill their own ring, so that no diffusion lies farther from a tap than
+the two rows' height, which keeps the latch-up distance of SKY130 (LU.2 and LU.3, 15 um).
 
 Rows of one polarity can be stacked inside one ring. Every second row is mirrored, so that the
 gate heads of a pair of rows face each other, and each row has its own metal 2 channel. Each net

@@ -378,3 +378,22 @@ def test_raster_fills_a_bent_polygon_by_its_own_edges():
     assert mask[raster.cell_at(50, 250)]
     assert not mask[raster.cell_at(200, 200)]
     assert raster.mask([square]).sum() == 1
+
+
+@pytest.mark.parametrize("polarity", ["n", "p"])
+def test_lone_row_in_a_ring_of_its_own_is_not_banded_with_the_mirror(kit, built, polarity):
+    # the load row of the IAFCCM lies beside the mirror row, but in another ring
+    assert check_cell(kit, gds(built, kit, f"iafccm_{polarity}_m")) == []
+
+
+def test_rows_of_one_ring_still_band_across_a_break(tmp_path):
+    kit = load_kit("sky130")
+    primitive = make(kit, "cascode_mirror_n_m")
+    rows = primitive.fingers_resolved()
+    rows[1] = [[finger for finger in segment if not finger.dummy] for segment in rows[1]]
+    primitive.fingers_resolved = lambda: rows
+    path = tmp_path / "cell.gds"
+    primitive.layout().write_gds(path)
+    failures = check_cell(kit, path)
+    assert said(failures, "holds 2 devices and its first finger (gate VCASC)")
+    assert not said(failures, "gate IN")

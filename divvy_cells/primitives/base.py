@@ -184,9 +184,9 @@ class Primitive:
             item = self.draw_group(scratch, group, rows)
             x0, y0, _, _ = item.ring.outer
             if right is None:
-                dx, dy, bottom = -x0, -y0, 0
+                dx, dy = -x0, -y0
             else:
-                dx, dy = right + self.group_gap(placed[-1].group, group, by_group) - x0, -y0
+                dx, dy = right + self.group_gap(placed[-1], item) - x0, -y0
             canvas.place(scratch, dx, dy)
             placed.append(moved_placed(item, dx, dy))
             right = placed[-1].ring.outer[2]
@@ -207,15 +207,14 @@ class Primitive:
             canvas.rect("nwell", left.ring.outer[0] - well, min(left.ring.outer[1], right.ring.outer[1]) - well,
                         right.ring.outer[2] + well, max(left.ring.outer[3], right.ring.outer[3]) + well)
 
-    def group_gap(self, left, right, by_group):
+    def group_gap(self, left, right):
         """Ring to ring: the N-well beside the other ring's tap, and room for the joining spines."""
         kit = self.kit
         gap = 0
-        for group, other in ((left, right), (right, left)):
+        for group, other in ((left.group, right.group), (right.group, left.group)):
             if group.polarity == "p" and other.polarity == "n":
                 gap = max(gap, kit.rule("nwell_ntap_enc", "p") + kit.rule("nwell_ptap_space", "n"))
-        shared = len(shared_nets(left, right, self))
-        return kit.ceil(max(gap, spine_room(kit, self.polarity, shared)))
+        return kit.ceil(max(gap, spine_room(kit, self.polarity, len(shared_nets(left, right)))))
 
     def track_order(self):
         return [self.body] if self.body in self.ports() else []
@@ -265,20 +264,10 @@ def moved_placed(item, dx, dy):
     return item
 
 
-def shared_nets(left, right, primitive):
-    nets = []
-    devices = primitive.devices()
-    for net in primitive.ports() + sorted({n for d in devices.values() for n in (d.drain, d.gate, d.source)}):
-        if net in nets or net in (left.body, right.body):
-            continue
-        if _uses(left, net, devices) and _uses(right, net, devices):
-            nets.append(net)
-    return nets
-
-
-def _uses(group, net, devices):
-    letters = {char for row in group.rows for char in row.pattern if char in devices}
-    return any(net in (devices[c].drain, devices[c].gate, devices[c].source) for c in letters)
+def shared_nets(left, right):
+    """Nets with a track in both groups, other than a ring's body net."""
+    bodies = (left.group.body, right.group.body)
+    return [net for net in left.stack.tracks if net in right.stack.tracks and net not in bodies]
 
 
 def spine_room(kit, polarity, count):
@@ -291,8 +280,7 @@ def spine_room(kit, polarity, count):
 
 def join_groups(canvas, kit, left, right):
     """Join each net that both groups carry by a metal 1 spine in the gap between their rings."""
-    nets = [net for net in left.stack.tracks if net in right.stack.tracks
-            and net not in (left.group.body, right.group.body)]
+    nets = shared_nets(left, right)
     polarity = left.group.polarity
     via = kit.rule("via1_size", polarity)
     width = even_ceil(kit, max(kit.rule("met1_width", polarity), via + 2 * kit.rule("met1_via1_enc", polarity)))

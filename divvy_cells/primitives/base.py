@@ -214,7 +214,8 @@ class Primitive:
         for group, other in ((left.group, right.group), (right.group, left.group)):
             if group.polarity == "p" and other.polarity == "n":
                 gap = max(gap, kit.rule("nwell_ntap_enc", "p") + kit.rule("nwell_ptap_space", "n"))
-        return kit.ceil(max(gap, spine_room(kit, self.polarity, len(shared_nets(left, right)))))
+        metal = max(left.ring.metal, right.ring.metal)
+        return kit.ceil(max(gap, spine_room(kit, self.polarity, len(shared_nets(left, right)), metal)))
 
     def track_order(self):
         return [self.body] if self.body in self.ports() else []
@@ -270,25 +271,56 @@ def shared_nets(left, right):
     return [net for net in left.stack.tracks if net in right.stack.tracks and net not in bodies]
 
 
-def spine_room(kit, polarity, count):
-    """Ring to ring width that holds count metal 1 spines, clear of both rings' metal 1."""
-    via = kit.rule("via1_size", polarity)
-    width = even_ceil(kit, max(kit.rule("met1_width", polarity), via + 2 * kit.rule("met1_via1_enc", polarity)))
-    pitch = max(width + kit.rule("met1_space", polarity), via + kit.rule("via1_space", polarity))
-    return kit.rule("met1_space", polarity) + count * pitch if count else 0
+@dataclass(frozen=True)
+class Gap:
+    """Metal 1 spines between two rings: where the first starts, their pitch and what each needs."""
+
+    width: int
+    pitch: int
+    margin: int
+    first: int
+    last: int
+    via: int
+    via_enc_end: int
+    track_enc_end: int
+
+    def room(self, count):
+        return self.first + (count - 1) * self.pitch + self.width + self.last if count else 0
+
+
+def gap_spines(kit, polarity, ring_metal):
+    """Spines clear of both rings' metal 1, and their tracks clear of the metal 2 that ties a ring."""
+    rule = lambda name: kit.rule(name, polarity)
+    via = rule("via1_size")
+    width = even_ceil(kit, max(rule("met1_width"), via + 2 * rule("met1_via1_enc")))
+    margin = (width - via) // 2 // kit.grid * kit.grid
+    track_enc_end = max(rule("met2_via1_enc"), rule("met2_via1_enc_end"))
+
+    # a track that ends on one spine must clear the track of the next net that ends on the next
+    pitch = even_ceil(kit, max(width + rule("met1_space"), via + rule("via1_space"),
+                               via + 2 * track_enc_end + rule("met2_space")))
+
+    # the metal 2 that ties a body track reaches past its ring by this much
+    overhang = max(0, track_enc_end - (ring_metal - via) // 2 // kit.grid * kit.grid)
+    first = max(rule("met1_space"), overhang + rule("met2_space") + track_enc_end - margin)
+    last = max(rule("met1_space"), overhang + rule("met2_space") + track_enc_end - (width - via - margin))
+    return Gap(width, pitch, margin, kit.ceil(first), kit.ceil(last), via,
+               max(rule("met1_via1_enc"), rule("met1_via1_enc_end")), track_enc_end)
+
+
+def spine_room(kit, polarity, count, ring_metal):
+    """Ring to ring width that holds count metal 1 spines."""
+    return gap_spines(kit, polarity, ring_metal).room(count)
 
 
 def join_groups(canvas, kit, left, right):
     """Join each net that both groups carry by a metal 1 spine in the gap between their rings."""
     nets = shared_nets(left, right)
     polarity = left.group.polarity
-    via = kit.rule("via1_size", polarity)
-    width = even_ceil(kit, max(kit.rule("met1_width", polarity), via + 2 * kit.rule("met1_via1_enc", polarity)))
-    pitch = max(width + kit.rule("met1_space", polarity), via + kit.rule("via1_space", polarity))
-    via_enc_end = max(kit.rule("met1_via1_enc", polarity), kit.rule("met1_via1_enc_end", polarity))
-    track_enc_end = max(kit.rule("met2_via1_enc", polarity), kit.rule("met2_via1_enc_end", polarity))
-    margin = (width - via) // 2 // kit.grid * kit.grid
-    x = left.ring.outer[2] + kit.rule("met1_space", polarity)
+    gap = gap_spines(kit, polarity, max(left.ring.metal, right.ring.metal))
+    width, pitch, margin, via = gap.width, gap.pitch, gap.margin, gap.via
+    via_enc_end, track_enc_end = gap.via_enc_end, gap.track_enc_end
+    x = left.ring.outer[2] + gap.first
     for net in nets:
         vx = x + margin
         vias = []

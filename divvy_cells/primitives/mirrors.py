@@ -1,34 +1,53 @@
 from ..arrays import Row, interdigitated
-from ..row import Device, RowError
+from ..row import DUMMY, Device, RowError
 from .base import Group, Primitive, SizeError
 
 OTHER = {"n": "p", "p": "n"}
+
+
+def paired(first, second, fingers):
+    """Two devices of one finger count in one row, ABBA and its repeats, ABBAAB... for an odd count."""
+    return DUMMY + ((first + second + second + first) * fingers)[:2 * fingers] + DUMMY
 
 
 class CascodeMirror(Primitive):
     """Low-voltage cascode mirror at 1:1: mirror pair A, B in an ABBA row, cascode pair C, E in a row of its own.
 
     The mirror gates sit on the input cascode's drain (IN), and the cascode gates on VCASC from a
-    bias branch outside the cell, so the mirror devices keep a VDS of VCASC less one VGS.
+    bias branch outside the cell, so the mirror devices keep a VDS of VCASC less one VGS. The
+    cascodes have a gate length of their own (casc_l), so that the mirror devices can be long for
+    output resistance and matching while the cascodes keep a small VDSAT.
     """
 
     kind = "cascode_mirror"
 
+    def __init__(self, kit, polarity, size, sizes=None):
+        super().__init__(kit, polarity, size, sizes)
+        self.cascode_length = self.named("casc_l")
+        self.check(polarity, self.width, self.cascode_length)
+
+    def named(self, key):
+        try:
+            return self.entry[key]
+        except KeyError:
+            raise SizeError(f"{self.name}: sizes.toml lacks '{key}'") from None
+
     def ports(self):
         return ["IN", "OUT", "VCASC", self.body]
 
-    def cascode_gate(self):
-        return "VCASC"
+    def cascode_gates(self):
+        return "VCASC", "VCASC"
 
     def devices(self):
-        rail, gate = self.body, self.cascode_gate()
+        rail = self.body
+        input_gate, output_gate = self.cascode_gates()
         return {
             "A": Device("NA", "IN", rail), "B": Device("NB", "IN", rail),
-            "C": Device("IN", gate, "NA"), "E": Device("OUT", gate, "NB"),
+            "C": Device("IN", input_gate, "NA"), "E": Device("OUT", output_gate, "NB"),
         }
 
     def track_order(self):
-        return ["IN", "OUT", "NA", "NB", self.cascode_gate()]
+        return ["IN", "OUT", "NA", "NB", *dict.fromkeys(self.cascode_gates())]
 
     def patterns(self):
         try:
@@ -44,28 +63,26 @@ class CascodeMirror(Primitive):
         raise SizeError(f"{self.name}: the mirror has two rows, each with its own pattern")
 
     def rows(self):
-        return [Row(self.width, self.length, pattern) for pattern in self.patterns()]
+        mirror, cascode = self.patterns()
+        return [Row(self.width, self.length, mirror), Row(self.width, self.cascode_length, cascode)]
 
 
 class Iafccm(CascodeMirror):
-    """Cascode mirror whose output cascode gate is held by a regulating amplifier, both cascodes on its output.
+    """Cascode mirror whose two cascode gates are each held by a regulating amplifier.
 
-    The regulating transistor R (reg_w wide in all, split into fingers no wider than the mirror's) senses the output mirror's drain NB and drives the cascode gates G
-    against its load L, a current source of the other polarity biased from VBIAS. Both cascodes
-    share G, so the input mirror's drain NA follows NB and the two mirror devices see one VDS.
+    The regulating transistors R and S sense the mirror drains NA and NB and drive the cascode
+    gates GA and GB against their loads L and M, current sources of the other polarity biased from
+    VBIAS. Both mirror drains sit one VGS of a regulating transistor above the rail, so the mirror
+    devices see one VDS, and the output cascode's resistance is raised by the loop gain of S. Each
+    regulating transistor is reg_w wide in all, split into fingers no wider than the mirror's.
     """
 
     kind = "iafccm"
 
     def __init__(self, kit, polarity, size, sizes=None):
         super().__init__(kit, polarity, size, sizes)
-        entry = self.entry
-        try:
-            self.regulating = (entry["reg_w"], entry["reg_l"])
-            self.load = (entry["load_w"], entry["load_l"], entry["load_fingers"])
-        except KeyError as error:
-            raise SizeError(f"{self.name}: sizes.toml lacks {error}") from None
-        # the regulating W is split into fingers no wider than the mirror's
+        self.regulating = (self.named("reg_w"), self.named("reg_l"))
+        self.load = (self.named("load_w"), self.named("load_l"), self.named("load_fingers"))
         fingers = -(-self.regulating[0] // self.width)
         if self.regulating[0] % (fingers * kit.grid):
             raise SizeError(f"{self.name}: reg_w {self.regulating[0]} nm does not split into {fingers} "
@@ -77,30 +94,30 @@ class Iafccm(CascodeMirror):
     def ports(self):
         return ["IN", "OUT", "VBIAS", "VDD", "VSS"]
 
-    def cascode_gate(self):
-        return "G"
+    def cascode_gates(self):
+        return "GA", "GB"
 
     def devices(self):
         devices = super().devices()
         rail = self.body
         other = self.kit.polarity(OTHER[self.polarity], "body")
-        devices["R"] = Device("G", "NB", rail)
-        devices["L"] = Device("G", "VBIAS", other)
+        devices["R"] = Device("GA", "NA", rail)
+        devices["S"] = Device("GB", "NB", rail)
+        devices["L"] = Device("GA", "VBIAS", other)
+        devices["M"] = Device("GB", "VBIAS", other)
         return devices
 
-    def track_order(self):
-        return ["IN", "OUT", "NA", "NB", "G"]
-
     def groups(self):
-        """Mirror and cascode rows, the regulating transistor and its load, each in a ring of its own.
+        """Mirror and cascode rows, the regulating pair and the load pair, each in a ring of its own.
 
-        The regulating transistor is kept out of the mirror's ring, so that no row lies farther from a
+        The regulating pair is kept out of the mirror's ring, so that no row lies farther from a
         tap than two rows of the mirror do.
         """
         other = OTHER[self.polarity]
         width, length = self.regulating
-        regulating = Row(width // self.regulating_fingers, length, "R" * self.regulating_fingers)
+        regulating = Row(width // self.regulating_fingers, length, paired("R", "S", self.regulating_fingers))
         width, length, fingers = self.load
+        load = Row(width, length, paired("L", "M", fingers))
         return [Group(self.polarity, self.body, self.rows(), self.track_order()),
-                Group(self.polarity, self.body, [regulating], ["NB", "G"]),
-                Group(other, self.kit.polarity(other, "body"), [Row(width, length, "L" * fingers)], ["G", "VBIAS"])]
+                Group(self.polarity, self.body, [regulating], ["NA", "NB", "GA", "GB"]),
+                Group(other, self.kit.polarity(other, "body"), [load], ["GA", "GB", "VBIAS"])]

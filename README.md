@@ -10,6 +10,10 @@ current conveyor (FDCCII) whose Z outputs use improved active-feedback cascode c
 The cells, their device sizes and their areas are listed in [doc/cells.rst](doc/cells.rst), and the
 project's own layout check is described in [doc/layout_check.rst](doc/layout_check.rst).
 
+The cascode mirror and the IAFCCM at size `m` are characterised in [doc/mirrors.rst](doc/mirrors.rst),
+which `python3 doc/make_mirrors.py --commit HASH` writes from named `signoff sim` runs of the bench
+`benches/mirror.sp` on both kits.
+
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine. Each installs the Python dependencies first when
@@ -41,6 +45,11 @@ views, the specification and the planted faults. `make signoff` runs it on
 `signoff/divvy_sky130.toml` and `signoff/divvy_sg13g2.toml`. Only a run whose last line is
 SIGNOFF PASS is signed off. Everything that is not met or not built yet is listed in
 `signoff/pending`, which CI prints.
+
+The `[[spec]]` rows on the mirrors (output resistance, ratio and bandwidth of each `m` cascode
+mirror and IAFCCM) are the project's own. They stand beside the specification's rows in
+`signoff/divvy_sky130.toml` and `signoff/divvy_sg13g2.toml`, and the locked limits files are not
+changed.
 
 ## Python packages
 

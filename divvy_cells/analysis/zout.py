@@ -1,0 +1,554 @@
+"""Output resistance of the cascode mirror and the IAFCCM, by hand from the operating points of their devices.
+
+B is the output mirror device, E its cascode, A the input mirror device and C the input cascode.
+Every finger is its own instance in parallel with the others, so gm, gmb and gds of a device are
+summed over its fingers, and rds = 1 / gds.
+
+The plain cascode gives Eq. 2 of the reference paper on the FDCCII with IAFCCM outputs (Section II):
+
+    Rout_plain = rds_E + rds_B + gm_E rds_E rds_B  ~  gm_E rds_E rds_B
+
+In the IAFCCM the regulating transistor R senses NB and drives the cascode gates G against its load
+L, with the loop gain
+
+    A = gm_R / (gds_R + gds_L)
+
+Eq. 3 of the paper multiplies Eq. 2 by the loop gain:
+
+    Rout_eq3 = rds_E + rds_B + gm_E (1 + A) rds_E rds_B  ~  gm_E rds_E rds_B (1 + A)
+
+Eq. 3 does not hold for these cells, because the input cascode C shares G. A rise of NB pulls G
+down by A times as much, C takes NA down with it, and IN must rise to keep the input current in A,
+which raises the current in B too. With the input fed by an ideal source (no AC current in C and A):
+
+    k = gm_C / (gm_C + gmb_C + gds_C (1 + gds_A / gm_A))       NA / G
+    gds_B' = gds_B + gm_B (gds_A / gm_A) k A                    B with the input side's response
+    Rout = rds_E + rds_B' + (gm_E (1 + A) + gmb_E) rds_E rds_B'
+
+For matched A and B and no body effect gds_B' = gds_B (1 + A), so the loop gain cancels and Rout
+falls back to gm_E rds_E rds_B. What is left of it comes from the body effect of C (k < 1). The
+plain cascode mirror has its cascode gates on a fixed VCASC, so there A = 0, gds_B' = gds_B and Rout
+is Eq. 2 with the body effect of E added.
+
+The operating points come from the mirror_op bench, an .op of the schematics at 100 uA into IN with
+OUT at VCM, the plain mirror's VCASC set for 0.35 V across its mirror devices, and the IAFCCM's
+VBIAS from a diode-connected guard ring cell at 5 uA. The same run measures |V/I| at OUT at 1 kHz,
+the bench figure that the hand figure is held against. A device whose VDS - VDSAT is under 0.1 V at
+any corner is reported, and the command line then ends with status 1.
+"""
+
+import argparse
+import csv
+import dataclasses
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from spicelib import RawRead
+
+from ..kit import load_kit
+from ..primitives import PRIMITIVES, load_sizes
+from ..views import spice
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+BENCH = "mirror_op"
+RAW = "mirror_op.raw"
+CORNERS = ("tt", "ss", "ff")
+CELLS = ("cascode_mirror_n_m", "cascode_mirror_p_m", "iafccm_n_m", "iafccm_p_m")
+REG_W_MIN = "_reg_w_min"
+MARGIN = 0.1
+VDS_MIRROR = 0.35
+IN_CURRENT = 100e-6
+BIAS_CURRENT = 5e-6
+VCM = 1.65
+RESULTS = ROOT / "studies" / "zout.csv"
+COMMAND = "python3 -m divvy_cells.analysis.zout"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+# probe of one finger inside its subcircuit model, and the model's names of the figures used here
+KITS = {
+    "sky130": {
+        "config": "signoff/divvy_sky130.toml",
+        "deck": "benches/mirror_op_sky130.sp",
+        "probe": "@m.{path}.m{model}[{name}]",
+        "names": {"gm": "gm", "gmb": "gmbs", "gds": "gds", "vds": "vds", "vdsat": "vdsat", "id": "id"},
+    },
+    "sg13g2": {
+        "config": "signoff/divvy_sg13g2.toml",
+        "deck": "benches/mirror_op_sg13g2.sp",
+        "probe": "@n.{path}.n{model}[{name}]",
+        "names": {"gm": "gm", "gmb": "gmb", "gds": "gds", "vds": "vds", "vdsat": "vdss", "id": "ids"},
+    },
+}
+FIGURES = ("gm", "gmb", "gds", "vds", "vdsat", "id")
+
+
+class ZoutError(RuntimeError):
+    pass
+
+
+# hand formulas
+
+def _positive(name, value, zero=False):
+    if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0 or (value == 0 and not zero):
+        raise ZoutError(f"{name} must be a finite {'non-negative' if zero else 'positive'} number, not {value!r}")
+    return float(value)
+
+
+def rout_eq3(gm_e, gds_e, gds_b, gain=0.0):
+    """Eq. 2 with gain = 0, Eq. 3 with the loop gain."""
+    gm_e, gds_e, gds_b = _positive("gm_E", gm_e), _positive("gds_E", gds_e), _positive("gds_B", gds_b)
+    gain = _positive("loop gain", gain, zero=True)
+    return 1 / gds_e + 1 / gds_b + gm_e * (1 + gain) / (gds_e * gds_b)
+
+
+def loop_gain(gm_r, gds_r, gds_l):
+    return _positive("gm_R", gm_r) / (_positive("gds_R", gds_r) + _positive("gds_L", gds_l))
+
+
+def gds_mirror(gm_a, gds_a, gm_b, gds_b, gm_c, gmb_c, gds_c, gain):
+    """gds_B', the output mirror device with the input side following G."""
+    gm_a, gds_a, gm_b, gds_b = (_positive(name, value) for name, value in
+                                (("gm_A", gm_a), ("gds_A", gds_a), ("gm_B", gm_b), ("gds_B", gds_b)))
+    gm_c, gmb_c, gds_c = _positive("gm_C", gm_c), _positive("gmb_C", gmb_c, zero=True), _positive("gds_C", gds_c)
+    k = gm_c / (gm_c + gmb_c + gds_c * (1 + gds_a / gm_a))
+    return gds_b + gm_b * (gds_a / gm_a) * k * _positive("loop gain", gain, zero=True)
+
+
+def rout_cell(gm_e, gmb_e, gds_e, gds_b_loaded, gain=0.0):
+    gm_e, gmb_e = _positive("gm_E", gm_e), _positive("gmb_E", gmb_e, zero=True)
+    gds_e, gds_b = _positive("gds_E", gds_e), _positive("gds_B'", gds_b_loaded)
+    gain = _positive("loop gain", gain, zero=True)
+    return 1 / gds_e + 1 / gds_b + (gm_e * (1 + gain) + gmb_e) / (gds_e * gds_b)
+
+
+def region(vds, vdsat):
+    if vds < vdsat:
+        return "triode"
+    return "edge" if vds - vdsat < MARGIN else "saturation"
+
+
+# cells and their variants
+
+def base_cell(cell):
+    return cell.removesuffix(REG_W_MIN)
+
+
+def primitive(kit, cell):
+    """The cell's primitive; the _reg_w_min variant has the regulating transistor at the kit's least W."""
+    kind, polarity, size = base_cell(cell).rsplit("_", 2)
+    if kind not in PRIMITIVES:
+        raise ZoutError(f"no cell '{cell}'")
+    sizes = load_sizes()
+    if cell.endswith(REG_W_MIN):
+        if kind != "iafccm":
+            raise ZoutError(f"{cell}: only an IAFCCM has a regulating transistor")
+        sizes[kind][polarity][kit.name][size]["reg_w"] = kit.rule("gate_width_min", polarity)
+    return PRIMITIVES[kind](kit, polarity, size, sizes=sizes)
+
+
+def subcircuit(kit, cell):
+    text = spice.render(kit, primitive(kit, cell))
+    if cell.endswith(REG_W_MIN):
+        base = base_cell(cell)
+        text = re.sub(rf"(?m)^(\.subckt|\.ends) {base}\b", rf"\1 {cell}", text)
+        text = text.replace(" netlist() on ", f" netlist() with reg_w at gate_width_min on ", 1)
+    return text
+
+
+def devices(kit, cell):
+    """{device letter: [finger instance names]} of the cell's working devices, dummies left out."""
+    found = {}
+    for instance in primitive(kit, cell).netlist().instances:
+        if not instance.dummy:
+            found.setdefault(instance.name.rstrip("0123456789"), []).append(instance)
+    return found
+
+
+def probe(kit, cell, instance, figure):
+    path = f"x{cell}.{kit.devices['prefix']}{instance.name}".lower()
+    return KITS[kit.name]["probe"].format(path=path, model=instance.model, name=KITS[kit.name]["names"][figure]).lower()
+
+
+# bench deck
+
+def deck_cells():
+    return [*CELLS, *(f"{cell}{REG_W_MIN}" for cell in CELLS if cell.startswith("iafccm"))]
+
+
+def _bias_lines(cell):
+    polarity = base_cell(cell).split("_")[-2]
+    net = lambda name: f"{cell}_{name}"  # noqa: E731
+    lines = [f"* {cell}"]
+    if polarity == "n":
+        lines.append(f"iin_{cell} vdd {net('in')} {{iin}}")
+    else:
+        lines.append(f"iin_{cell} {net('in')} 0 {{iin}}")
+    lines.append(f"vout_{cell} {net('out')} 0 dc {{vcm}} ac 1")
+    if cell.startswith("cascode_mirror"):
+        rail = "0" if polarity == "n" else "vdd"
+        lines.append(f"vcasc_{cell} {net('vcasc')} 0 {{vdd/2}}")
+        lines.append(f"x{cell} {net('in')} {net('out')} {net('vcasc')} {rail} {cell}")
+    else:
+        size = base_cell(cell).rsplit("_", 1)[1]
+        if polarity == "n":
+            lines.append(f"xbias_{cell} {net('vbias')} {net('vbias')} vdd vdd guard_ring_p_{size}")
+            lines.append(f"ibias_{cell} {net('vbias')} 0 {{ibias}}")
+        else:
+            lines.append(f"xbias_{cell} {net('vbias')} {net('vbias')} 0 0 guard_ring_n_{size}")
+            lines.append(f"ibias_{cell} vdd {net('vbias')} {{ibias}}")
+        lines.append(f"x{cell} {net('in')} {net('out')} {net('vbias')} vdd 0 {cell}")
+    return lines
+
+
+def _casc_lines(cell):
+    """Moves VCASC until the mirror device A sees VDS_MIRROR; NA follows VCASC one for one."""
+    source = f"vcasc_{cell}"
+    if "_n_" in cell:
+        first = f"v({cell}_in) + {VDS_MIRROR}"
+        step = f"@{source}[dc] + {VDS_MIRROR} - v(x{cell}.na)"
+    else:
+        first = f"v({cell}_in) - {VDS_MIRROR}"
+        step = f"@{source}[dc] + v(vdd) - {VDS_MIRROR} - v(x{cell}.na)"
+    return first, step, source
+
+
+def deck(kit_name):
+    kit = load_kit(kit_name)
+    cells = deck_cells()
+    lines = [
+        f"operating points of the m cascode mirrors and IAFCCMs, {kit_name}",
+        f"* generated by {COMMAND} --write-deck {kit_name}",
+        "",
+        f".param vcm={VCM} iin={IN_CURRENT * 1e6:g}u ibias={BIAS_CURRENT * 1e6:g}u",
+        "",
+        "vsupply vdd 0 {vdd}",
+        "",
+    ]
+    for cell in cells:
+        lines += _bias_lines(cell) + [""]
+
+    # the variants are not library cells, so the deck carries them
+    for cell in cells:
+        if cell.endswith(REG_W_MIN):
+            lines += subcircuit(kit, cell).strip().splitlines() + [""]
+
+    lines += [".control", "set filetype=ascii", "save v(vdd)"]
+    for cell in cells:
+        nodes = ["na", "nb", "g"] if cell.startswith("iafccm") else ["na", "nb"]
+        lines.append(f"save v({cell}_in) " + " ".join(f"v(x{cell}.{node})" for node in nodes) + f" i(vout_{cell})")
+    for cell in cells:
+        for instances in devices(kit, cell).values():
+            for instance in instances:
+                lines.append("save " + " ".join(probe(kit, cell, instance, figure) for figure in FIGURES))
+
+    # vcasc of the plain mirrors, from a first op and three corrections
+    casc = [_casc_lines(cell) for cell in cells if cell.startswith("cascode_mirror")]
+    lines.append("op")
+    for first, _, source in casc:
+        lines += [f"let next = {first}", f"alter {source} dc = $&next"]
+    lines.append("repeat 3")
+    lines.append("op")
+    for _, step, source in casc:
+        lines += [f"let next = {step}", f"alter {source} dc = $&next"]
+    lines += ["end", "op", f"write {RAW}"]
+    for first, _, source in casc:
+        name = source.removeprefix("v")
+        lines += [f"let {name} = @{source}[dc]", f"print {name}"]
+
+    # output resistance at 1 kHz
+    lines.append("ac lin 1 1k 1k")
+    for cell in cells:
+        lines += [f"let rout_{cell}_mohm = 1e-6 / abs(i(vout_{cell}))", f"print rout_{cell}_mohm"]
+    lines += [".endc", "", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# operating points
+
+def read_op(path, corner=None):
+    """{name: value} of an ngspice .op raw file, with v() and i() taken off the device figures."""
+    path = Path(path)
+    if not path.is_file():
+        raise ZoutError(f"no operating point file {path}")
+    try:
+        raw = RawRead(path, traces_to_read="*", dialect="ngspice", verbose=False)
+        names = raw.get_trace_names()
+        values = {name: raw.get_trace(name).get_wave() for name in names}
+    except Exception as error:  # spicelib raises several kinds on a garbled file
+        raise ZoutError(f"can't read {path}: {error}") from None
+    if raw.get_raw_property("Plotname").strip().lower() != "operating point":
+        raise ZoutError(f"{path} holds a {raw.get_raw_property('Plotname').strip()}, not an operating point")
+    title = raw.get_raw_property("Title")
+    if corner is not None and not re.search(rf"\brun at {re.escape(corner)},", title):
+        raise ZoutError(f"{path} is the run '{title.strip()}', not one at {corner}")
+    found = {}
+    for name, wave in values.items():
+        if len(wave) != 1:
+            raise ZoutError(f"{path}: {name} has {len(wave)} points, not one")
+        value = wave[0]
+        if isinstance(value, complex) or not math.isfinite(value):
+            raise ZoutError(f"{path}: {name} is {value}, not a finite number")
+        found[re.sub(r"^[vi]\((@.*)\)$", r"\1", name).lower()] = float(value)
+    return found
+
+
+def read_figures(text):
+    """{cell: bench Rout in ohm} from the 'rout_CELL_mohm = number' lines of a run's log."""
+    figures = {}
+    for cell, value in re.findall(r"(?m)^\s*rout_(\w+?)_mohm\s*=\s*(\S+)\s*$", text):
+        if not re.fullmatch(NUMBER, value) or not math.isfinite(float(value)):
+            raise ZoutError(f"rout_{cell}_mohm = {value} is not a finite number")
+        if cell in figures:
+            raise ZoutError(f"rout_{cell}_mohm is printed twice")
+        figures[cell] = float(value) * 1e6
+    return figures
+
+
+@dataclasses.dataclass(frozen=True)
+class Device:
+    name: str
+    fingers: int
+    gm: float
+    gmb: float
+    gds: float
+    vds: float
+    vdsat: float
+
+    @property
+    def margin(self):
+        return self.vds - self.vdsat
+
+    @property
+    def region(self):
+        return region(self.vds, self.vdsat)
+
+
+@dataclasses.dataclass(frozen=True)
+class Result:
+    kit: str
+    cell: str
+    corner: str
+    devices: dict
+    rout_plain: float
+    loop_gain: float
+    rout_eq3: float
+    rout: float
+    rout_bench: float = math.nan
+
+    @property
+    def tight(self):
+        """Devices with under MARGIN of VDS - VDSAT, least margin first."""
+        return sorted((device for device in self.devices.values() if device.margin < MARGIN), key=lambda d: d.margin)
+
+
+def device_points(kit, cell, points):
+    """Each working device of the cell with its fingers summed; VDS and VDSAT of its finger with the least margin."""
+    found = {}
+    for letter, instances in devices(kit, cell).items():
+        fingers = []
+        for instance in instances:
+            figures = {}
+            for figure in FIGURES:
+                name = probe(kit, cell, instance, figure)
+                if name not in points:
+                    raise ZoutError(f"the operating point lacks {name}")
+                figures[figure] = points[name]
+            fingers.append(figures)
+        least = min(fingers, key=lambda figures: figures["vds"] - figures["vdsat"])
+        found[letter] = Device(letter, len(fingers), sum(f["gm"] for f in fingers), sum(f["gmb"] for f in fingers),
+                               sum(f["gds"] for f in fingers), least["vds"], least["vdsat"])
+    return found
+
+
+def analyse_points(kit_name, cell, corner, points, bench=math.nan):
+    kit = load_kit(kit_name)
+    found = device_points(kit, cell, points)
+    a, b, c, e = (found[letter] for letter in "ABCE")
+    gain = loop_gain(found["R"].gm, found["R"].gds, found["L"].gds) if "R" in found else 0.0
+    loaded = gds_mirror(a.gm, a.gds, b.gm, b.gds, c.gm, c.gmb, c.gds, gain)
+    return Result(kit_name, cell, corner, found, rout_plain=rout_eq3(e.gm, e.gds, b.gds),
+                  loop_gain=gain, rout_eq3=rout_eq3(e.gm, e.gds, b.gds, gain),
+                  rout=rout_cell(e.gm, e.gmb, e.gds, loaded, gain), rout_bench=bench)
+
+
+def analyse(kit_name, cell, corner, op=None, figures=None):
+    """Hand analysis of one cell at one corner, from an operating point file or a fresh run of the bench.
+
+    cell is one of CELLS, or an IAFCCM with _reg_w_min. figures, a run's log text, gives the bench figure.
+    """
+    if kit_name not in KITS:
+        raise ZoutError(f"no kit '{kit_name}'")
+    if cell not in deck_cells():
+        raise ZoutError(f"the {BENCH} bench holds no {cell}; it holds {', '.join(deck_cells())}")
+    if op is None:
+        op, figures = simulate(kit_name, corner)
+    bench = read_figures(figures).get(cell, math.nan) if figures is not None else math.nan
+    return analyse_points(kit_name, cell, corner, read_op(op, corner), bench)
+
+
+def worst(results):
+    """The result with the least Rout; the first of equals."""
+    if not results:
+        raise ZoutError("no results to pick the worst of")
+    return min(results, key=lambda result: result.rout)
+
+
+def tight_devices(results):
+    """{device: (least margin, corner)} of every device under MARGIN at any corner."""
+    found = {}
+    for result in results:
+        for device in result.tight:
+            if device.name not in found or device.margin < found[device.name][0]:
+                found[device.name] = (device.margin, result.corner)
+    return found
+
+
+# signoff runs
+
+def simulate(kit_name, corner, out=None):
+    """Runs the bench at one corner; the operating point file and the run's log text."""
+    out = out or f"build/zout/{kit_name}"
+    command = ["signoff", "sim", KITS[kit_name]["config"], BENCH, "--schematic", "--corner", corner, "--out", str(out)]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise ZoutError(f"{' '.join(command)} ended with {done.returncode}: {(done.stdout + done.stderr).strip()[-400:]}")
+    found = re.findall(r"(?m)^Not a sign-off\..*; runs in (\S+)\s*$", done.stdout)
+    if len(found) != 1:
+        raise ZoutError(f"signoff did not say where its runs are: {done.stdout.strip()[-400:]}")
+    run = ROOT / found[0] / BENCH / corner
+    try:
+        log = (run / "run.log").read_text(errors="replace")
+    except OSError as error:
+        raise ZoutError(f"no log of the {corner} run: {error}") from None
+    return run / RAW, log
+
+
+# results file
+
+COLUMNS = ["kit", "cell", "corner", "rout_plain_mohm", "loop_gain", "rout_eq3_mohm", "rout_mohm", "rout_bench_mohm",
+           "ratio", *(f"margin_{letter}" for letter in "ABCERL"), "tight"]
+
+
+def row(result):
+    figures = {
+        "kit": result.kit, "cell": result.cell, "corner": result.corner,
+        "rout_plain_mohm": f"{result.rout_plain / 1e6:.4g}", "loop_gain": f"{result.loop_gain:.4g}",
+        "rout_eq3_mohm": f"{result.rout_eq3 / 1e6:.4g}", "rout_mohm": f"{result.rout / 1e6:.4g}",
+        "rout_bench_mohm": f"{result.rout_bench / 1e6:.4g}", "ratio": f"{result.rout / result.rout_bench:.3f}",
+        "tight": " ".join(f"{device.name}:{device.region}" for device in result.tight),
+    }
+    for letter in "ABCERL":
+        device = result.devices.get(letter)
+        figures[f"margin_{letter}"] = f"{device.margin:.3f}" if device else ""
+    return figures
+
+
+def commit():
+    head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    state = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True)
+    if head.returncode or state.returncode or not re.fullmatch(r"[0-9a-f]{40}", head.stdout.strip()):
+        raise ZoutError("git can't name the commit of this checkout")
+    return head.stdout.strip() + "+changes" * bool(state.stdout.strip())
+
+
+def write_results(path, results, command, made_at):
+    with open(path, "w", newline="") as stream:
+        stream.write(f"# command: {command}\n# commit: {made_at}\n")
+        table = csv.DictWriter(stream, COLUMNS, lineterminator="\n")
+        table.writeheader()
+        for result in results:
+            table.writerow(row(result))
+
+
+def save_run(folder, kit_name, corner, op, log, command, made_at):
+    """Keeps one run's operating point and bench figures, as test cases."""
+    folder = Path(folder)
+    stem = folder / f"{BENCH}_{kit_name}_{corner}"
+    stem.with_suffix(".op").write_bytes(Path(op).read_bytes())
+    lines = [f"# command: {command}", f"# commit: {made_at}"]
+    lines += [f"rout_{cell}_mohm = {value / 1e6:.6g}" for cell, value in read_figures(log).items()]
+    stem.with_suffix(".figures").write_text("\n".join(lines) + "\n")
+
+
+# command line
+
+def print_result(results):
+    print(f"{'corner':<7} {'plain Mohm':>10} {'A':>8} {'Eq. 3 Mohm':>11} {'Rout Mohm':>10} {'bench Mohm':>10}")
+    for result in results:
+        print(f"{result.corner:<7} {result.rout_plain / 1e6:>10.4g} {result.loop_gain:>8.4g} {result.rout_eq3 / 1e6:>11.4g} "
+              f"{result.rout / 1e6:>10.4g} {result.rout_bench / 1e6:>10.4g}")
+    print()
+    print(f"{'corner':<7} {'device':<6} {'fingers':>7} {'gm uS':>8} {'gds uS':>8} {'VDS':>6} {'VDSAT':>6} {'margin':>7}  region")
+    for result in results:
+        for device in result.devices.values():
+            print(f"{result.corner:<7} {device.name:<6} {device.fingers:>7} {device.gm * 1e6:>8.2f} {device.gds * 1e6:>8.4f} "
+                  f"{device.vds:>6.3f} {device.vdsat:>6.3f} {device.margin:>7.3f}  {device.region}")
+    tight = tight_devices(results)
+    print()
+    if tight:
+        for name, (margin, corner) in sorted(tight.items()):
+            print(f"{name}: VDS - VDSAT {margin:.3f} V at {corner}, under {MARGIN} V")
+    else:
+        print(f"every device keeps {MARGIN} V of VDS - VDSAT at every corner")
+    print(f"least Rout at {worst(results).corner}")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    parser = argparse.ArgumentParser(prog=COMMAND, description="Output resistance of the m cascode mirrors and IAFCCMs by hand")
+    parser.add_argument("--kit", choices=KITS, action="append")
+    parser.add_argument("--cell", help=f"one of {', '.join(CELLS)}")
+    parser.add_argument("--reg-w-min", action="store_true", help="the IAFCCM with its regulating transistor at the kit's least W")
+    parser.add_argument("--corner", choices=CORNERS, action="append")
+    parser.add_argument("--op", type=Path, help="an operating point file in place of a run (one kit and corner)")
+    parser.add_argument("--write", type=Path, nargs="?", const=RESULTS, help="results of every cell, kit and corner")
+    parser.add_argument("--save-runs", type=Path, metavar="FOLDER", help="keep each run's operating point and figures")
+    parser.add_argument("--write-deck", choices=KITS, help="write the bench deck of one kit")
+    args = parser.parse_args(argv)
+    kits, corners = args.kit or list(KITS), args.corner or list(CORNERS)
+
+    if args.write_deck:
+        path = ROOT / KITS[args.write_deck]["deck"]
+        path.write_text(deck(args.write_deck))
+        print(f"wrote {path.relative_to(ROOT)}")
+        return 0
+
+    command = " ".join([COMMAND, *argv])
+    made_at = commit() if args.write or args.save_runs else ""
+    if args.write or args.save_runs:
+        results = []
+        for kit_name in kits:
+            for corner in corners:
+                op, log = simulate(kit_name, corner)
+                if args.save_runs:
+                    save_run(args.save_runs, kit_name, corner, op, log, command, made_at)
+                results += [analyse(kit_name, cell, corner, op, log) for cell in deck_cells()]
+        if args.write:
+            write_results(args.write, results, command, made_at)
+            print(f"wrote {args.write}")
+        return 0
+
+    if not args.cell or len(kits) != 1:
+        parser.error("give one --kit and a --cell, or --write")
+    cell = args.cell + REG_W_MIN * args.reg_w_min
+    if args.op:
+        if len(corners) != 1:
+            parser.error("--op is one corner's file, so give that --corner")
+        figures = args.op.with_suffix(".figures")
+        results = [analyse(kits[0], cell, corners[0], args.op, figures.read_text() if figures.is_file() else None)]
+    else:
+        results = [analyse(kits[0], cell, corner) for corner in corners]
+    print(f"{kits[0]} {cell}")
+    print_result(results)
+    return 1 if tight_devices(results) else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except ZoutError as error:
+        print(f"zout: {error}", file=sys.stderr)
+        sys.exit(1)

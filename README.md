@@ -8,7 +8,8 @@ library is proved by the blocks built from it, starting with a fully differentia
 current conveyor (FDCCII) whose Z outputs use improved active-feedback cascode current mirrors.
 
 The cells, their device sizes and their areas are listed in [doc/cells.rst](doc/cells.rst), and the
-project's own layout check is described in [doc/layout_check.rst](doc/layout_check.rst).
+project's own layout check is described in [doc/layout_check.rst](doc/layout_check.rst). The output
+resistance of the cascode mirrors and IAFCCMs is worked out by hand in [doc/zout.rst](doc/zout.rst).
 
 ## Set-up and use
 

@@ -52,15 +52,17 @@ def test_iafccm_holds_its_amplifier_and_load_in_rings_of_their_own(kit, polarity
     assert [group.polarity for group in groups] == [polarity, polarity, other]
     assert [group.body for group in groups] == [cell.body, cell.body, kit.polarity(other, "body")]
     models = {instance.name[:1]: instance.model for instance in cell.netlist().instances}
-    assert models["R"] == kit.device(polarity) and models["L"] == kit.device(other)
+    assert models["R"] == models["S"] == kit.device(polarity)
+    assert models["L"] == models["M"] == kit.device(other)
 
 
 def test_regulating_w_is_split_into_fingers_no_wider_than_the_mirror():
     kit = load_kit("sky130")
     cell = make(kit, "iafccm_p_m")
-    real = [i for i in cell.netlist().instances if i.name.startswith("R")]
-    assert sum(i.width for i in real) == cell.entry["reg_w"] == 20000
-    assert all(i.width <= cell.width for i in real)
+    for device in ("R", "S"):
+        real = [i for i in cell.netlist().instances if i.name.startswith(device)]
+        assert sum(i.width for i in real) == cell.entry["reg_w"] == 40000
+        assert all(i.width <= cell.width for i in real) and len(real) == 4
 
 
 @pytest.mark.parametrize("polarity", ["n", "p"])
@@ -70,6 +72,7 @@ def test_regulating_w_at_the_kit_minimum_gives_one_narrow_finger(kit, polarity):
     cell = Iafccm(kit, polarity, "m", sizes)
     real = [i for i in cell.netlist().instances if i.name.startswith("R")]
     assert [i.width for i in real] == [kit.rule("gate_width_min")]
+    assert [i.width for i in cell.netlist().instances if i.name.startswith("S")] == [kit.rule("gate_width_min")]
     assert cell.layout().boundary[2] > 0
 
 

@@ -115,12 +115,21 @@ let ratio_iafccm_p = i(vout_iafccm_p_mid)/100u
 print vds_cascode_n vds_cascode_p ratio_cascode_n ratio_cascode_p ratio_iafccm_n ratio_iafccm_p
 
 * output resistance at 1 kHz
+* Each of the three points is printed as well, so that the figure at VCM can be held against the
+* hand analysis, which works from the operating point at VCM.
 ac lin 1 1k 1k
 foreach cell cascode_n cascode_p iafccm_n iafccm_p
   compose rout_all values 1e-6/mag(i(vout_{$cell}_lo)) 1e-6/mag(i(vout_{$cell}_mid)) 1e-6/mag(i(vout_{$cell}_hi))
   let rout_{$cell}_mohm = vecmin(rout_all)
+  let rout_{$cell}_lo_mohm = rout_all[0]
+  let rout_{$cell}_mid_mohm = rout_all[1]
+  let rout_{$cell}_hi_mohm = rout_all[2]
 end
 print rout_cascode_n_mohm rout_cascode_p_mohm rout_iafccm_n_mohm rout_iafccm_p_mohm
+print rout_cascode_n_lo_mohm rout_cascode_n_mid_mohm rout_cascode_n_hi_mohm
+print rout_cascode_p_lo_mohm rout_cascode_p_mid_mohm rout_cascode_p_hi_mohm
+print rout_iafccm_n_lo_mohm rout_iafccm_n_mid_mohm rout_iafccm_n_hi_mohm
+print rout_iafccm_p_lo_mohm rout_iafccm_p_mid_mohm rout_iafccm_p_hi_mohm
 
 * current gain into 1 kohm and 0.5 pF
 ac dec 20 1k 10g

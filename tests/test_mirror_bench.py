@@ -85,6 +85,16 @@ def test_rout_is_the_least_of_the_three(figures, short, polarity, scale, least_a
     assert figures[f"rout_{short}_mohm"] == pytest.approx(expected, rel=1e-6)
 
 
+@pytest.mark.parametrize("short, polarity, scale", [
+    ("cascode_n", "n", 1), ("cascode_p", "p", 1), ("iafccm_n", "n", 0.1), ("iafccm_p", "p", 0.1),
+])
+def test_each_point_is_printed_in_its_place(figures, short, polarity, scale):
+    # 1.05 uS at VCM gives 0.952 Mohm, 0.45 uS and 1.65 uS at the two ends
+    for point, volts in (("lo", 1.35), ("mid", 1.65), ("hi", 1.95)):
+        assert figures[f"rout_{short}_{point}_mohm"] == pytest.approx(1e-6 / conductance(polarity, scale, volts), rel=1e-6)
+    assert figures[f"rout_{short}_mid_mohm"] == pytest.approx(0.95238 / scale, rel=1e-4)
+
+
 def test_bandwidth_is_the_load_pole(figures):
     pole = 1e-6 / (2 * math.pi * 1e3 * 0.5e-12)
     for short in ("cascode_n", "cascode_p", "iafccm_n", "iafccm_p"):

@@ -12,8 +12,8 @@ CASES = ROOT / "tests" / "cases"
 # made by python3 -m divvy_cells.analysis.zout --kit sky130 --corner tt --save-runs tests/cases
 OP = CASES / "mirror_op_sky130_tt.op"
 FIGURES = CASES / "mirror_op_sky130_tt.figures"
-# a factor of 2 either way must fail
-BAND = 0.35
+# made by python3 -m divvy_cells.analysis.zout --kit sky130 --corner tt --save-mirror-run tests/cases
+MIRROR = CASES / "mirror_sky130_tt.figures"
 
 
 def device(name, vds, vdsat=0.25):
@@ -30,22 +30,39 @@ def result(corner, rout, margins=None):
 def test_eq2_and_eq3_by_hand():
     # rds_E = 250 kohm, rds_B = 400 kohm, gm_E rds_E rds_B = 600 uS * 1e11 = 60 Mohm
     assert zout.rout_eq3(600e-6, 4e-6, 2.5e-6) == pytest.approx(250e3 + 400e3 + 60e6)
-    # A = 80 uS / (0.1 uS + 0.3 uS) = 200, so the product term grows 201 times
+    # A = gm_S / (gds_S + gds_M) = 80 uS / (0.1 uS + 0.3 uS) = 200, so the product term grows 201 times
     gain = zout.loop_gain(80e-6, 0.1e-6, 0.3e-6)
     assert gain == pytest.approx(200)
     assert zout.rout_eq3(600e-6, 4e-6, 2.5e-6, gain) == pytest.approx(250e3 + 400e3 + 201 * 60e6)
 
 
-def test_rederived_rout_by_hand():
-    # A and B matched at 500 uS and 2 uS, C with 500 uS, 100 uS of gmb and 1 uS, loop gain 99
-    k = 500 / (500 + 100 + 1 * (1 + 2 / 500))
-    loaded = zout.gds_mirror(500e-6, 2e-6, 500e-6, 2e-6, 500e-6, 100e-6, 1e-6, 99)
-    assert loaded == pytest.approx(2e-6 * (1 + 99 * k))
-    rout = zout.rout_cell(600e-6, 120e-6, 4e-6, loaded, 99)
-    assert rout == pytest.approx(250e3 + 1 / loaded + (600e-6 * 100 + 120e-6) / (4e-6 * loaded))
-    # without body effect the loop gain cancels and Eq. 2 is left, less most of rds_B (0.7 %)
-    loaded = zout.gds_mirror(500e-6, 2e-6, 500e-6, 2e-6, 500e-6, 0, 1e-9, 99)
-    assert zout.rout_cell(600e-6, 0, 4e-6, loaded, 99) == pytest.approx(zout.rout_eq3(600e-6, 4e-6, 2e-6), rel=0.01)
+def test_body_effect_of_the_output_cascode_by_hand():
+    # gmb_E = 120 uS adds 120 uS * 1e11 = 12 Mohm to Eq. 3, and to Eq. 2 when there is no loop
+    assert zout.rout_cell(600e-6, 120e-6, 4e-6, 2.5e-6, 200) == pytest.approx(250e3 + 400e3 + 201 * 60e6 + 12e6)
+    assert zout.rout_cell(600e-6, 120e-6, 4e-6, 2.5e-6) == pytest.approx(250e3 + 400e3 + 72e6)
+    assert zout.rout_cell(600e-6, 0, 4e-6, 2.5e-6, 200) == pytest.approx(zout.rout_eq3(600e-6, 4e-6, 2.5e-6, 200))
+
+
+def test_output_capacitance_by_hand():
+    # 1 Gohm in parallel with 1/(2 pi 1 kHz C) = 1 Gohm, so |V/I| is 1/sqrt(2) Gohm at C = 159.15 fF
+    assert zout.capacitance(1e9 / math.sqrt(2), 1e9) == pytest.approx(159.155e-15, rel=1e-4)
+    assert zout.capacitance(1e9, 1e9) == 0
+    with pytest.raises(ZoutError):
+        zout.capacitance(1.01e9, 1e9)
+
+
+def test_band_just_inside_and_just_past_in_both_orders():
+    # the band is on hand / bench, so 1 against 0.741 is 1.3495 and 1 against 0.740 is 1.3514
+    assert zout.agrees(1.349, 1) and not zout.agrees(1.351, 1)
+    assert zout.agrees(1, 0.741) and not zout.agrees(1, 0.740)
+    assert zout.agrees(0.651, 1) and not zout.agrees(0.649, 1)
+    assert not zout.agrees(1, 2) and not zout.agrees(2, 1)
+
+
+@pytest.mark.parametrize("figures", [(math.nan, 1e9), (1e9, 0), (-1e9, 1e9)])
+def test_band_refuses_a_figure_out_of_range(figures):
+    with pytest.raises(ZoutError):
+        zout.agrees(*figures)
 
 
 @pytest.mark.parametrize("figures", [(0, 4e-6, 2.5e-6), (600e-6, -4e-6, 2.5e-6), (600e-6, 4e-6, math.nan)])
@@ -147,21 +164,60 @@ def test_cell_not_in_the_bench_fails():
         zout.analyse("sky130", "iafccm_n_s", "tt", OP)
 
 
-# against the bench
+# mirror bench figures
 
-def test_iafccm_n_m_rout_against_the_bench_on_sky130_at_tt():
-    found = zout.analyse("sky130", "iafccm_n_m", "tt", OP, FIGURES.read_text())
-    assert math.isfinite(found.rout_bench)
-    assert abs(found.rout / found.rout_bench - 1) < BAND
-    # Eq. 3 is far off, because the input cascode shares G and takes the loop gain back out
-    assert found.rout_eq3 / found.rout_bench > 2
+def mirror_log(low=3402.12, middle=8105.36, high=11513.1, least=None):
+    lines = []
+    for short in ("cascode_n", "cascode_p", "iafccm_n", "iafccm_p"):
+        points = {"lo": low, "mid": middle, "hi": high}
+        lines.append(f"rout_{short}_mohm = {least or min(points.values())}")
+        lines += [f"rout_{short}_{point}_mohm = {value}" for point, value in points.items()]
+    return "\n".join(lines) + "\n"
+
+
+def test_mirror_figures_are_read_in_ohm():
+    found = zout.read_mirror_figures(mirror_log())
+    assert found["iafccm_n"] == pytest.approx(3402.12e6)
+    assert found["iafccm_n_mid"] == pytest.approx(8105.36e6)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    mirror_log().replace("rout_iafccm_p_hi_mohm", "rout_iafccm_p_top_mohm"),
+    mirror_log().replace("8105.36", "81O5.36", 1),
+    mirror_log().replace("8105.36", "nan", 1),
+    mirror_log().replace("8105.36", "-8105.36", 1),
+    mirror_log(least=3500),
+    mirror_log() + "rout_iafccm_n_mid_mohm = 8105.36\n",
+])
+def test_missing_or_garbled_mirror_figures_fail(text):
+    with pytest.raises(ZoutError):
+        zout.read_mirror_figures(text)
+
+
+# against the benches
+
+def test_iafccm_n_m_rout_against_the_mirror_bench_on_sky130_at_tt():
+    bench = zout.read_mirror_figures(MIRROR.read_text())
+    found = zout.analyse("sky130", "iafccm_n_m", "tt", OP)
+    # the hand figure is at VCM, and the mirror bench's least is at VCM - 0.3 V, where NB is lower
+    assert bench["iafccm_n"] == bench["iafccm_n_lo"] < bench["iafccm_n_mid"]
+    assert zout.agrees(found.rout, bench["iafccm_n_mid"])
+    assert zout.agrees(found.rout_eq3, bench["iafccm_n_mid"])
     assert found.loop_gain > 50
+
+
+def test_iafccm_n_m_rout_against_the_op_bench_on_sky130_at_tt():
+    found = zout.analyse("sky130", "iafccm_n_m", "tt", OP, FIGURES.read_text())
+    assert zout.agrees(found.rout, found.rout_bench)
+    # the resistive part alone is closer than |V/I| at 1 kHz
+    assert abs(found.rout / found.rout_real - 1) < abs(found.rout / found.rout_bench - 1)
 
 
 def test_reg_w_min_variant_has_one_finger_at_the_least_width():
     found = zout.analyse("sky130", "iafccm_p_m_reg_w_min", "tt", OP, FIGURES.read_text())
-    assert found.devices["R"].fingers == 1
-    assert {item.name for item in found.tight} >= {"E"}
+    assert found.devices["R"].fingers == found.devices["S"].fingers == 1
+    assert {item.name for item in found.tight} >= {"C", "E"}
     assert found.rout < 2e6
 
 
@@ -170,7 +226,11 @@ def test_committed_deck_is_the_generated_one(kit):
     assert (ROOT / zout.KITS[kit]["deck"]).read_text() == zout.deck(kit)
 
 
-def test_committed_figures_name_their_command():
-    lines = FIGURES.read_text().splitlines()
-    assert lines[0].startswith("# command: python3 -m divvy_cells.analysis.zout")
-    assert re.fullmatch(r"# commit: [0-9a-f]{40}(\+changes)?", lines[1])
+@pytest.mark.parametrize("path, command", [
+    (FIGURES, "# command: python3 -m divvy_cells.analysis.zout"),
+    (MIRROR, "# command: signoff sim signoff/divvy_sky130.toml mirror --corner tt --schematic -j 1"),
+])
+def test_committed_figures_name_their_command(path, command):
+    lines = path.read_text().splitlines()
+    assert lines[0].startswith(command)
+    assert re.fullmatch(r"# commit: [0-9a-f]{40}", lines[1])

@@ -4,37 +4,34 @@ B is the output mirror device, E its cascode, A the input mirror device and C th
 Every finger is its own instance in parallel with the others, so gm, gmb and gds of a device are
 summed over its fingers, and rds = 1 / gds.
 
-The plain cascode gives Eq. 2 of the reference paper on the FDCCII with IAFCCM outputs (Section II):
+The plain cascode mirror has its cascode gates on a fixed VCASC, which gives Eq. 2 of the reference
+paper on the FDCCII with IAFCCM outputs (Section II):
 
-    Rout_plain = rds_E + rds_B + gm_E rds_E rds_B  ~  gm_E rds_E rds_B
+    Rout_eq2 = rds_E + rds_B + gm_E rds_E rds_B  ~  gm_E rds_E rds_B
 
-In the IAFCCM the regulating transistor R senses NB and drives the cascode gates G against its load
-L, with the loop gain
+In the IAFCCM each cascode gate has an amplifier of its own. On the output side S senses NB and
+drives GB, the gate of E, against its load M, with the loop gain
 
-    A = gm_R / (gds_R + gds_L)
+    A = gm_S / (gds_S + gds_M)
 
-Eq. 3 of the paper multiplies Eq. 2 by the loop gain:
+R and L hold GA, the gate of C, in the same way from NA. Nothing on the input side depends on OUT,
+so IN stays put while OUT moves and B is a plain rds_B under E. Eq. 3 of the paper then holds:
 
     Rout_eq3 = rds_E + rds_B + gm_E (1 + A) rds_E rds_B  ~  gm_E rds_E rds_B (1 + A)
 
-Eq. 3 does not hold for these cells, because the input cascode C shares G. A rise of NB pulls G
-down by A times as much, C takes NA down with it, and IN must rise to keep the input current in A,
-which raises the current in B too. With the input fed by an ideal source (no AC current in C and A):
+The hand figure adds the body effect of E, whose bulk is on the rail while its source follows NB:
 
-    k = gm_C / (gm_C + gmb_C + gds_C (1 + gds_A / gm_A))       NA / G
-    gds_B' = gds_B + gm_B (gds_A / gm_A) k A                    B with the input side's response
-    Rout = rds_E + rds_B' + (gm_E (1 + A) + gmb_E) rds_E rds_B'
+    Rout = rds_E + rds_B + (gm_E (1 + A) + gmb_E) rds_E rds_B
 
-For matched A and B and no body effect gds_B' = gds_B (1 + A), so the loop gain cancels and Rout
-falls back to gm_E rds_E rds_B. What is left of it comes from the body effect of C (k < 1). The
-plain cascode mirror has its cascode gates on a fixed VCASC, so there A = 0, gds_B' = gds_B and Rout
-is Eq. 2 with the body effect of E added.
+For the plain cascode mirror A = 0, and Rout is Eq. 2 with the body effect of E added.
 
 The operating points come from the mirror_op bench, an .op of the schematics at 100 uA into IN with
 OUT at VCM, the plain mirror's VCASC set for 0.35 V across its mirror devices, and the IAFCCM's
 VBIAS from a diode-connected guard ring cell at 5 uA. The same run measures |V/I| at OUT at 1 kHz,
-the bench figure that the hand figure is held against. A device whose VDS - VDSAT is under 0.1 V at
-any corner is reported, and the command line then ends with status 1.
+the bench figure that the hand figure is held against, and V/Re(I), the resistive part alone. At
+several Gohm the capacitance at OUT takes a visible share of |V/I| at 1 kHz, which V/Re(I) leaves
+out. A device whose VDS - VDSAT is under 0.1 V at any corner is reported, and the command line then
+ends with status 1.
 """
 
 import argparse
@@ -54,11 +51,13 @@ from ..views import spice
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 BENCH = "mirror_op"
+MIRROR_BENCH = "mirror"
 RAW = "mirror_op.raw"
 CORNERS = ("tt", "ss", "ff")
 CELLS = ("cascode_mirror_n_m", "cascode_mirror_p_m", "iafccm_n_m", "iafccm_p_m")
 REG_W_MIN = "_reg_w_min"
 MARGIN = 0.1
+BAND = 0.35
 VDS_MIRROR = 0.35
 IN_CURRENT = 100e-6
 BIAS_CURRENT = 5e-6
@@ -83,6 +82,9 @@ KITS = {
     },
 }
 FIGURES = ("gm", "gmb", "gds", "vds", "vdsat", "id")
+# |V/I| at 1 kHz, and V/Re(I)
+BENCH_FIGURES = ("rout", "rreal")
+LETTERS = "ABCERSLM"
 
 
 class ZoutError(RuntimeError):
@@ -104,24 +106,30 @@ def rout_eq3(gm_e, gds_e, gds_b, gain=0.0):
     return 1 / gds_e + 1 / gds_b + gm_e * (1 + gain) / (gds_e * gds_b)
 
 
-def loop_gain(gm_r, gds_r, gds_l):
-    return _positive("gm_R", gm_r) / (_positive("gds_R", gds_r) + _positive("gds_L", gds_l))
+def loop_gain(gm_s, gds_s, gds_m):
+    return _positive("gm_S", gm_s) / (_positive("gds_S", gds_s) + _positive("gds_M", gds_m))
 
 
-def gds_mirror(gm_a, gds_a, gm_b, gds_b, gm_c, gmb_c, gds_c, gain):
-    """gds_B', the output mirror device with the input side following G."""
-    gm_a, gds_a, gm_b, gds_b = (_positive(name, value) for name, value in
-                                (("gm_A", gm_a), ("gds_A", gds_a), ("gm_B", gm_b), ("gds_B", gds_b)))
-    gm_c, gmb_c, gds_c = _positive("gm_C", gm_c), _positive("gmb_C", gmb_c, zero=True), _positive("gds_C", gds_c)
-    k = gm_c / (gm_c + gmb_c + gds_c * (1 + gds_a / gm_a))
-    return gds_b + gm_b * (gds_a / gm_a) * k * _positive("loop gain", gain, zero=True)
-
-
-def rout_cell(gm_e, gmb_e, gds_e, gds_b_loaded, gain=0.0):
+def rout_cell(gm_e, gmb_e, gds_e, gds_b, gain=0.0):
+    """Eq. 3 with the body effect of E; Eq. 2 with it when gain = 0."""
     gm_e, gmb_e = _positive("gm_E", gm_e), _positive("gmb_E", gmb_e, zero=True)
-    gds_e, gds_b = _positive("gds_E", gds_e), _positive("gds_B'", gds_b_loaded)
+    gds_e, gds_b = _positive("gds_E", gds_e), _positive("gds_B", gds_b)
     gain = _positive("loop gain", gain, zero=True)
     return 1 / gds_e + 1 / gds_b + (gm_e * (1 + gain) + gmb_e) / (gds_e * gds_b)
+
+
+def capacitance(rout_ac, rout_real, frequency=1e3):
+    """Capacitance at OUT that takes |V/I| at frequency down from V/Re(I) to rout_ac."""
+    rout_ac, rout_real = _positive("|V/I|", rout_ac), _positive("V/Re(I)", rout_real)
+    if rout_ac > rout_real * (1 + 1e-9):
+        raise ZoutError(f"|V/I| of {rout_ac:g} ohm is above V/Re(I) of {rout_real:g} ohm")
+    return math.sqrt(max(1 / rout_ac ** 2 - 1 / rout_real ** 2, 0.0)) / (2 * math.pi * frequency)
+
+
+def agrees(hand, bench, band=BAND):
+    """Whether the hand figure is within band of the bench figure, either way."""
+    hand, bench = _positive("hand figure", hand), _positive("bench figure", bench)
+    return abs(hand / bench - 1) < band
 
 
 def region(vds, vdsat):
@@ -237,7 +245,7 @@ def deck(kit_name):
 
     lines += [".control", "set filetype=ascii", "save v(vdd)"]
     for cell in cells:
-        nodes = ["na", "nb", "g"] if cell.startswith("iafccm") else ["na", "nb"]
+        nodes = ["na", "nb", "ga", "gb"] if cell.startswith("iafccm") else ["na", "nb"]
         lines.append(f"save v({cell}_in) " + " ".join(f"v(x{cell}.{node})" for node in nodes) + f" i(vout_{cell})")
     for cell in cells:
         for instances in devices(kit, cell).values():
@@ -258,10 +266,11 @@ def deck(kit_name):
         name = source.removeprefix("v")
         lines += [f"let {name} = @{source}[dc]", f"print {name}"]
 
-    # output resistance at 1 kHz
+    # output resistance at 1 kHz, and its resistive part
     lines.append("ac lin 1 1k 1k")
     for cell in cells:
-        lines += [f"let rout_{cell}_mohm = 1e-6 / abs(i(vout_{cell}))", f"print rout_{cell}_mohm"]
+        lines += [f"let rout_{cell}_mohm = 1e-6 / abs(i(vout_{cell}))", f"print rout_{cell}_mohm",
+                  f"let rreal_{cell}_mohm = 1e-6 / abs(real(i(vout_{cell})))", f"print rreal_{cell}_mohm"]
     lines += [".endc", "", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -295,15 +304,36 @@ def read_op(path, corner=None):
     return found
 
 
-def read_figures(text):
-    """{cell: bench Rout in ohm} from the 'rout_CELL_mohm = number' lines of a run's log."""
+def read_figures(text, figure="rout"):
+    """{cell: bench figure in ohm} from the 'FIGURE_CELL_mohm = number' lines of a run's log."""
+    if figure not in BENCH_FIGURES:
+        raise ZoutError(f"the bench prints no figure '{figure}'")
     figures = {}
-    for cell, value in re.findall(r"(?m)^\s*rout_(\w+?)_mohm\s*=\s*(\S+)\s*$", text):
+    for cell, value in re.findall(rf"(?m)^\s*{figure}_(\w+?)_mohm\s*=\s*(\S+)\s*$", text):
         if not re.fullmatch(NUMBER, value) or not math.isfinite(float(value)):
-            raise ZoutError(f"rout_{cell}_mohm = {value} is not a finite number")
+            raise ZoutError(f"{figure}_{cell}_mohm = {value} is not a finite number")
         if cell in figures:
-            raise ZoutError(f"rout_{cell}_mohm is printed twice")
+            raise ZoutError(f"{figure}_{cell}_mohm is printed twice")
         figures[cell] = float(value) * 1e6
+    return figures
+
+
+def read_mirror_figures(text):
+    """{name: ohm} of the mirror bench's Rout figures in one corner's log: iafccm_n is the least of its
+    three OUT voltages, and iafccm_n_lo, iafccm_n_mid and iafccm_n_hi are VCM - 0.3 V, VCM and VCM + 0.3 V."""
+    figures = {}
+    for name, value in re.findall(r"(?m)^\s*rout_(\w+?)_mohm\s*=\s*(\S+)\s*$", text):
+        if not re.fullmatch(NUMBER, value) or not math.isfinite(float(value)) or float(value) <= 0:
+            raise ZoutError(f"rout_{name}_mohm = {value} is not a finite positive number")
+        if name in figures:
+            raise ZoutError(f"rout_{name}_mohm is printed twice")
+        figures[name] = float(value) * 1e6
+    for short in ("cascode_n", "cascode_p", "iafccm_n", "iafccm_p"):
+        points = [figures.get(f"{short}{point}") for point in ("", "_lo", "_mid", "_hi")]
+        if None in points:
+            raise ZoutError(f"the mirror bench's log lacks a Rout figure of {short}")
+        if not math.isclose(points[0], min(points[1:]), rel_tol=1e-4):
+            raise ZoutError(f"rout_{short}_mohm is not the least of its three points")
     return figures
 
 
@@ -337,6 +367,7 @@ class Result:
     rout_eq3: float
     rout: float
     rout_bench: float = math.nan
+    rout_real: float = math.nan
 
     @property
     def tight(self):
@@ -363,21 +394,20 @@ def device_points(kit, cell, points):
     return found
 
 
-def analyse_points(kit_name, cell, corner, points, bench=math.nan):
+def analyse_points(kit_name, cell, corner, points, bench=math.nan, real=math.nan):
     kit = load_kit(kit_name)
     found = device_points(kit, cell, points)
-    a, b, c, e = (found[letter] for letter in "ABCE")
-    gain = loop_gain(found["R"].gm, found["R"].gds, found["L"].gds) if "R" in found else 0.0
-    loaded = gds_mirror(a.gm, a.gds, b.gm, b.gds, c.gm, c.gmb, c.gds, gain)
+    b, e = found["B"], found["E"]
+    gain = loop_gain(found["S"].gm, found["S"].gds, found["M"].gds) if "S" in found else 0.0
     return Result(kit_name, cell, corner, found, rout_plain=rout_eq3(e.gm, e.gds, b.gds),
                   loop_gain=gain, rout_eq3=rout_eq3(e.gm, e.gds, b.gds, gain),
-                  rout=rout_cell(e.gm, e.gmb, e.gds, loaded, gain), rout_bench=bench)
+                  rout=rout_cell(e.gm, e.gmb, e.gds, b.gds, gain), rout_bench=bench, rout_real=real)
 
 
 def analyse(kit_name, cell, corner, op=None, figures=None):
     """Hand analysis of one cell at one corner, from an operating point file or a fresh run of the bench.
 
-    cell is one of CELLS, or an IAFCCM with _reg_w_min. figures, a run's log text, gives the bench figure.
+    cell is one of CELLS, or an IAFCCM with _reg_w_min. figures, a run's log text, gives the bench figures.
     """
     if kit_name not in KITS:
         raise ZoutError(f"no kit '{kit_name}'")
@@ -385,8 +415,10 @@ def analyse(kit_name, cell, corner, op=None, figures=None):
         raise ZoutError(f"the {BENCH} bench holds no {cell}; it holds {', '.join(deck_cells())}")
     if op is None:
         op, figures = simulate(kit_name, corner)
-    bench = read_figures(figures).get(cell, math.nan) if figures is not None else math.nan
-    return analyse_points(kit_name, cell, corner, read_op(op, corner), bench)
+    bench = {figure: math.nan for figure in BENCH_FIGURES}
+    if figures is not None:
+        bench = {figure: read_figures(figures, figure).get(cell, math.nan) for figure in BENCH_FIGURES}
+    return analyse_points(kit_name, cell, corner, read_op(op, corner), bench["rout"], bench["rreal"])
 
 
 def worst(results):
@@ -408,17 +440,21 @@ def tight_devices(results):
 
 # signoff runs
 
-def simulate(kit_name, corner, out=None):
-    """Runs the bench at one corner; the operating point file and the run's log text."""
+def sim_command(kit_name, corner, bench=BENCH, out=None):
     out = out or f"build/zout/{kit_name}"
-    command = ["signoff", "sim", KITS[kit_name]["config"], BENCH, "--schematic", "--corner", corner, "--out", str(out)]
+    return ["signoff", "sim", KITS[kit_name]["config"], bench, "--corner", corner, "--schematic", "-j", "1", "--out", str(out)]
+
+
+def simulate(kit_name, corner, out=None, bench=BENCH):
+    """Runs a bench on the schematics at one corner; its operating point file and the run's log text."""
+    command = sim_command(kit_name, corner, bench, out)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0:
         raise ZoutError(f"{' '.join(command)} ended with {done.returncode}: {(done.stdout + done.stderr).strip()[-400:]}")
     found = re.findall(r"(?m)^Not a sign-off\..*; runs in (\S+)\s*$", done.stdout)
     if len(found) != 1:
         raise ZoutError(f"signoff did not say where its runs are: {done.stdout.strip()[-400:]}")
-    run = ROOT / found[0] / BENCH / corner
+    run = ROOT / found[0] / bench / corner
     try:
         log = (run / "run.log").read_text(errors="replace")
     except OSError as error:
@@ -429,7 +465,7 @@ def simulate(kit_name, corner, out=None):
 # results file
 
 COLUMNS = ["kit", "cell", "corner", "rout_plain_mohm", "loop_gain", "rout_eq3_mohm", "rout_mohm", "rout_bench_mohm",
-           "ratio", *(f"margin_{letter}" for letter in "ABCERL"), "tight"]
+           "rout_real_mohm", "c_out_ff", "ratio", "ratio_eq3", *(f"margin_{letter}" for letter in LETTERS), "tight"]
 
 
 def row(result):
@@ -437,10 +473,12 @@ def row(result):
         "kit": result.kit, "cell": result.cell, "corner": result.corner,
         "rout_plain_mohm": f"{result.rout_plain / 1e6:.4g}", "loop_gain": f"{result.loop_gain:.4g}",
         "rout_eq3_mohm": f"{result.rout_eq3 / 1e6:.4g}", "rout_mohm": f"{result.rout / 1e6:.4g}",
-        "rout_bench_mohm": f"{result.rout_bench / 1e6:.4g}", "ratio": f"{result.rout / result.rout_bench:.3f}",
+        "rout_bench_mohm": f"{result.rout_bench / 1e6:.4g}", "rout_real_mohm": f"{result.rout_real / 1e6:.4g}",
+        "c_out_ff": f"{capacitance(result.rout_bench, result.rout_real) * 1e15:.3g}",
+        "ratio": f"{result.rout / result.rout_bench:.3f}", "ratio_eq3": f"{result.rout_eq3 / result.rout_bench:.3f}",
         "tight": " ".join(f"{device.name}:{device.region}" for device in result.tight),
     }
-    for letter in "ABCERL":
+    for letter in LETTERS:
         device = result.devices.get(letter)
         figures[f"margin_{letter}"] = f"{device.margin:.3f}" if device else ""
     return figures
@@ -469,17 +507,30 @@ def save_run(folder, kit_name, corner, op, log, command, made_at):
     stem = folder / f"{BENCH}_{kit_name}_{corner}"
     stem.with_suffix(".op").write_bytes(Path(op).read_bytes())
     lines = [f"# command: {command}", f"# commit: {made_at}"]
-    lines += [f"rout_{cell}_mohm = {value / 1e6:.6g}" for cell, value in read_figures(log).items()]
+    for figure in BENCH_FIGURES:
+        lines += [f"{figure}_{cell}_mohm = {value / 1e6:.6g}" for cell, value in read_figures(log, figure).items()]
     stem.with_suffix(".figures").write_text("\n".join(lines) + "\n")
+
+
+def save_mirror_run(folder, kit_name, corner, made_at):
+    """Keeps the mirror bench's Rout figures of one corner on the schematics, as a test case."""
+    command = sim_command(kit_name, corner, MIRROR_BENCH, f"build/zout/{MIRROR_BENCH}/{kit_name}")
+    _, log = simulate(kit_name, corner, command[-1], MIRROR_BENCH)
+    lines = [f"# command: {' '.join(command)}", f"# commit: {made_at}"]
+    lines += [f"rout_{name}_mohm = {value / 1e6:.6g}" for name, value in read_mirror_figures(log).items()]
+    path = Path(folder) / f"{MIRROR_BENCH}_{kit_name}_{corner}.figures"
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
 # command line
 
 def print_result(results):
-    print(f"{'corner':<7} {'plain Mohm':>10} {'A':>8} {'Eq. 3 Mohm':>11} {'Rout Mohm':>10} {'bench Mohm':>10}")
+    print(f"{'corner':<7} {'Eq. 2 Mohm':>10} {'A':>8} {'Eq. 3 Mohm':>11} {'Rout Mohm':>10} {'bench Mohm':>10} "
+          f"{'V/Re(I) Mohm':>12}")
     for result in results:
         print(f"{result.corner:<7} {result.rout_plain / 1e6:>10.4g} {result.loop_gain:>8.4g} {result.rout_eq3 / 1e6:>11.4g} "
-              f"{result.rout / 1e6:>10.4g} {result.rout_bench / 1e6:>10.4g}")
+              f"{result.rout / 1e6:>10.4g} {result.rout_bench / 1e6:>10.4g} {result.rout_real / 1e6:>12.4g}")
     print()
     print(f"{'corner':<7} {'device':<6} {'fingers':>7} {'gm uS':>8} {'gds uS':>8} {'VDS':>6} {'VDSAT':>6} {'margin':>7}  region")
     for result in results:
@@ -506,6 +557,8 @@ def main(argv=None):
     parser.add_argument("--op", type=Path, help="an operating point file in place of a run (one kit and corner)")
     parser.add_argument("--write", type=Path, nargs="?", const=RESULTS, help="results of every cell, kit and corner")
     parser.add_argument("--save-runs", type=Path, metavar="FOLDER", help="keep each run's operating point and figures")
+    parser.add_argument("--save-mirror-run", type=Path, metavar="FOLDER",
+                        help="keep the mirror bench's Rout figures of one kit and corner")
     parser.add_argument("--write-deck", choices=KITS, help="write the bench deck of one kit")
     args = parser.parse_args(argv)
     kits, corners = args.kit or list(KITS), args.corner or list(CORNERS)
@@ -514,6 +567,13 @@ def main(argv=None):
         path = ROOT / KITS[args.write_deck]["deck"]
         path.write_text(deck(args.write_deck))
         print(f"wrote {path.relative_to(ROOT)}")
+        return 0
+
+    if args.save_mirror_run:
+        if len(kits) != 1 or len(corners) != 1:
+            parser.error("--save-mirror-run takes one --kit and one --corner")
+        path = save_mirror_run(args.save_mirror_run, kits[0], corners[0], commit())
+        print(f"wrote {path}")
         return 0
 
     command = " ".join([COMMAND, *argv])

@@ -11,6 +11,8 @@ CORNERS = ("tt", "ss", "ff")
 CELLS = (("cascode_n", "cascode_mirror_n_m"), ("cascode_p", "cascode_mirror_p_m"),
          ("iafccm_n", "iafccm_n_m"), ("iafccm_p", "iafccm_p_m"))
 FIGURES = ("rout", "ratio", "bw")
+HAND = "studies/zout.csv"
+HAND_COLUMNS = ("kit", "cell", "corner", "rout_eq3_mohm", "rout_mohm")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -79,12 +81,59 @@ def read_range(path):
     return ranges
 
 
+def read_middle(path):
+    """{short: Rout in Mohm with OUT at VCM} from one corner's run.log."""
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise FigureError(f"no run log: {error}") from None
+    middle = {}
+    for short, _ in CELLS:
+        name = f"rout_{short}_mid_mohm"
+        found = re.findall(rf"(?m)^\s*{name}\s*=\s*(\S+)\s*$", text)
+        if len(found) != 1:
+            raise FigureError(f"{path} prints {name} {len(found)} times, not once")
+        middle[short] = finite(found[0], f"{path}: {name}")
+    return middle
+
+
 def read_run(folder):
-    """Values and Z ranges of one named run: (values, {corner: ranges})."""
+    """Values, Z ranges and Rout at VCM of one named run: (values, {corner: ranges}, {corner: middle})."""
     folder = Path(folder)
     values = read_values(folder / "spec" / "values.csv")
-    ranges = {corner: read_range(folder / "spec" / "mirror" / corner / "run.log") for corner in CORNERS}
-    return values, ranges
+    logs = {corner: folder / "spec" / "mirror" / corner / "run.log" for corner in CORNERS}
+    ranges = {corner: read_range(log) for corner, log in logs.items()}
+    middle = {corner: read_middle(log) for corner, log in logs.items()}
+    return values, ranges, middle
+
+
+def read_hand(path):
+    """Hand figures from the results file of divvy_cells.analysis.zout: ({(kit, cell, corner): (Eq. 3, Rout)}, commit)."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise FigureError(f"no hand analysis results: {error}") from None
+    if len(lines) < 3 or not lines[0].startswith("# command: ") or not lines[1].startswith("# commit: "):
+        raise FigureError(f"{path} does not name the command and commit that made it")
+    made_at = lines[1].removeprefix("# commit: ").strip()
+    if not re.fullmatch(r"[0-9a-f]{40}", made_at):
+        raise FigureError(f"{path} was made at '{made_at}', not at a commit")
+    table = list(csv.DictReader(lines[2:]))
+    if not table or any(column not in table[0] for column in HAND_COLUMNS):
+        raise FigureError(f"{path} lacks one of the columns {', '.join(HAND_COLUMNS)}")
+    hand = {}
+    for fields in table:
+        if None in fields or None in fields.values():
+            raise FigureError(f"{path} has a line of the wrong length: {fields}")
+        key = (fields["kit"], fields["cell"], fields["corner"])
+        if key in hand:
+            raise FigureError(f"{path} gives {' '.join(key)} twice")
+        hand[key] = tuple(finite(fields[column], f"{path}: {' '.join(key)}") for column in HAND_COLUMNS[3:])
+    missing = [f"{kit} {cell} {corner}" for kit, _ in KITS for _, cell in CELLS for corner in CORNERS
+               if (kit, cell, corner) not in hand]
+    if missing:
+        raise FigureError(f"{path} lacks {', '.join(missing)}")
+    return hand, made_at
 
 
 def span(ends):
@@ -106,13 +155,17 @@ def kit_table(title, runs):
     return "\n".join(lines) + "\n"
 
 
-def prediction_table(all_runs):
-    lines = [".. list-table:: Output resistance at tt against the hand analysis", "   :header-rows: 1", "",
-             "   * - kit", "     - cell", "     - extracted (Mohm)", "     - hand analysis (Mohm)"]
+def prediction_table(all_runs, hand):
+    lines = [".. list-table:: Rout with OUT at VCM against the hand analysis", "   :header-rows: 1", "",
+             "   * - kit", "     - cell", "     - corner", "     - schematic (Mohm)", "     - extracted (Mohm)",
+             "     - Eq. 3 (Mohm)", "     - hand analysis (Mohm)"]
     for kit, _ in KITS:
         for short, cell in CELLS:
-            lines += [f"   * - {kit}", f"     - ``{cell}``",
-                      f"     - {all_runs[kit]['extracted'][0][short, 'rout', 'tt']:.2f}", "     -"]
+            for corner in CORNERS:
+                eq3, rout = hand[kit, cell, corner]
+                lines += [f"   * - {kit}", f"     - ``{cell}``", f"     - {corner}"]
+                lines += [f"     - {all_runs[kit][netlist][2][corner][short]:.4g}" for netlist in NETLISTS]
+                lines += ["     -" if cell.startswith("cascode") else f"     - {eq3:.4g}", f"     - {rout:.4g}"]
     return "\n".join(lines) + "\n"
 
 
@@ -124,12 +177,15 @@ Cascode mirrors
 
 ``cascode_mirror`` is a low-voltage (wide-swing) cascode current mirror at 1:1. Mirror devices A and
 B share the gate IN, and the cascodes C and E, with their gates on VCASC, carry A's current into IN
-and B's current into OUT. VCASC comes from a bias branch of the block. ``iafccm`` is the same mirror
-with its cascode gates on an inner net G, which a regulating transistor R holds against a load L of
-the other polarity. R senses B's drain (NB) and pulls G until NB has the gate-source voltage of R
-at the load current. L is biased from VBIAS, and has the size of the ``guard_ring`` cell of the
-other polarity at size ``m``, so that a diode-connected ``guard_ring`` cell fed with 5 uA sets a
-load current of 5 uA. Size ``m`` is meant for the Z copies of the FDCCII at 100 uA.
+and B's current into OUT. VCASC comes from a bias branch of the block. The mirror devices have a
+longer gate length than the cascodes. ``iafccm`` is the same mirror with a regulating amplifier on
+each cascode gate. R senses A's drain (NA) and drives GA, the gate of C, against its load L, and S
+senses B's drain (NB) and drives GB, the gate of E, against its load M. R and S have the mirror's
+polarity and hold NA and NB at their own gate-source voltage at the load current. L and M are of
+the other polarity, biased from VBIAS, and each has the size of the ``guard_ring`` cell of that
+polarity at size ``m``, so that a diode-connected ``guard_ring`` cell fed with 5 uA sets a load
+current of 5 uA. The input side's loop does not reach OUT, so the output cascode's resistance is
+raised by the loop gain of S alone. Size ``m`` is meant for the Z copies of the FDCCII at 100 uA.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -161,7 +217,8 @@ testbench names no device model. VBIAS of each IAFCCM copy comes from its own di
      - row
    * - Rout
      - \\|V/I\\| at 1 kHz with an AC voltage on OUT, the least of OUT held at VCM - 0.3 V, VCM and
-       VCM + 0.3 V
+       VCM + 0.3 V. Each of the three is printed as well (``rout_CELL_lo_mohm``,
+       ``rout_CELL_mid_mohm``, ``rout_CELL_hi_mohm``).
      - at least 2 Mohm (cascode mirror) or 20 Mohm (IAFCCM)
    * - Iout/Iin
      - DC current into OUT over the input current, OUT held at VCM
@@ -196,17 +253,23 @@ PREDICTION = """\
 Hand analysis
 -------------
 
-The hand analysis of Rout from gm and rds of each device is written in
-``divvy_cells.analysis.zout``, and its figures at tt take the last column of the table below.
+``divvy_cells.analysis.zout`` works Rout out from gm and gds of each device at the operating point
+of the schematic with OUT at VCM. The cascode mirror follows Eq. 2 of the reference paper and the
+IAFCCM follows Eq. 3, with the loop gain of S against M, and both add the body effect of E. The
+testbench columns below are \\|V/I\\| at 1 kHz with OUT at VCM (the middle of the three points of
+Rout). At several Gohm the capacitance at OUT, some 10 fF to 20 fF, takes a visible share of
+\\|V/I\\| at 1 kHz, which the hand analysis leaves out.
 """
 
 
-def render(commit, runs):
+def render(commit, runs, hand_path=HAND):
     folders = {kit: {netlist: read_run(Path(runs) / kit / netlist) for netlist in NETLISTS} for kit, _ in KITS}
+    hand, made_at = read_hand(hand_path)
     parts = [INTRO, runs_text(commit, runs), "Results\n-------\n"]
     for kit, title in KITS:
         parts.append(kit_table(title, folders[kit]))
-    parts += [PREDICTION, prediction_table(folders)]
+    parts += [PREDICTION, f"The hand figures are from ``{HAND}``, made at commit {made_at[:7]}.\n",
+              prediction_table(folders, hand)]
     return "\n".join(parts)
 
 
@@ -215,10 +278,11 @@ def main(argv=None):
     parser.add_argument("--commit", required=True)
     parser.add_argument("--runs", default="build/mirror")
     parser.add_argument("--out", default="doc/mirrors.rst")
+    parser.add_argument("--hand", default=HAND)
     args = parser.parse_args(argv)
     if not re.fullmatch(r"[0-9a-f]{7,40}", args.commit):
         raise FigureError(f"--commit takes a commit hash, not {args.commit!r}")
-    Path(args.out).write_text(render(args.commit, args.runs))
+    Path(args.out).write_text(render(args.commit, args.runs, args.hand))
     return 0
 
 

@@ -23,11 +23,26 @@ def values_text(module, rout=8.5097867481):
     return "\n".join(lines) + "\n"
 
 
-def log_text(module, low="9.0000000000e-01", high="3.2000000000e+00"):
+def log_text(module, low="9.0000000000e-01", high="3.2000000000e+00", middle="8.1053612345e+03"):
     lines = ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"]
     for short, _ in module.CELLS:
-        lines += [f"z_lo_{short}_v = {low}", f"z_hi_{short}_v = {high}"]
+        lines += [f"rout_{short}_mid_mohm = {middle}", f"z_lo_{short}_v = {low}", f"z_hi_{short}_v = {high}"]
     return "\n".join(lines) + "\n"
+
+
+def hand_text(module, rout="9062", eq3="9048"):
+    lines = ["# command: python3 -m divvy_cells.analysis.zout --write", f"# commit: {'7e437a7' + '0' * 33}",
+             "kit,cell,corner,rout_eq3_mohm,rout_mohm,tight"]
+    for kit, _ in module.KITS:
+        for _, cell in module.CELLS:
+            lines += [f"{kit},{cell},{corner},{eq3},{rout},C:edge" for corner in module.CORNERS]
+    return "\n".join(lines) + "\n"
+
+
+def render(module, root, hand=None):
+    path = root / "zout.csv"
+    path.write_text(hand or hand_text(module))
+    return module.render("f05fc9b", root, path)
 
 
 def write_runs(module, root, values=None, log=None):
@@ -44,7 +59,7 @@ def write_runs(module, root, values=None, log=None):
 def test_figures_reach_the_table_as_printed(make_mirrors, tmp_path):
     # 8.5097867481 Mohm rounds to 8.51, 354.22 MHz to 354, and the range runs from 0.9 V to 3.2 V
     write_runs(make_mirrors, tmp_path)
-    text = make_mirrors.render("f05fc9b", tmp_path)
+    text = render(make_mirrors, tmp_path)
     row = text.split("   * - ``cascode_mirror_n_m``\n     - ss\n", 1)[1].split("   * -", 1)[0].split("\n")
     assert row[:8] == ["     - 8.51", "     - 8.51", "     - 1.0007", "     - 1.0007",
                        "     - 354", "     - 354", "     - 0.9 to 3.2", "     - 0.9 to 3.2"]
@@ -54,7 +69,7 @@ def test_figures_reach_the_table_as_printed(make_mirrors, tmp_path):
 
 def test_empty_range_reads_none(make_mirrors, tmp_path):
     write_runs(make_mirrors, tmp_path, log=log_text(make_mirrors, "0", "0"))
-    assert "     - none" in make_mirrors.render("f05fc9b", tmp_path)
+    assert "     - none" in render(make_mirrors, tmp_path)
 
 
 def test_missing_values_file_fails(make_mirrors, tmp_path):
@@ -66,7 +81,41 @@ def test_missing_run_fails(make_mirrors, tmp_path):
     write_runs(make_mirrors, tmp_path)
     (tmp_path / "sg13g2" / "schematic" / "spec" / "mirror" / "ff" / "run.log").unlink()
     with pytest.raises(make_mirrors.FigureError):
-        make_mirrors.render("f05fc9b", tmp_path)
+        render(make_mirrors, tmp_path)
+
+
+def test_hand_figures_reach_their_table(make_mirrors, tmp_path):
+    # 8105.3612345 Mohm at VCM rounds to 8105, and the cascode mirror has no Eq. 3
+    write_runs(make_mirrors, tmp_path)
+    text = render(make_mirrors, tmp_path).split("Hand analysis", 1)[1]
+    row = text.split("   * - sg13g2\n     - ``iafccm_p_m``\n     - ff\n", 1)[1].split("   * -", 1)[0].split("\n")
+    assert row[:4] == ["     - 8105", "     - 8105", "     - 9048", "     - 9062"]
+    row = text.split("   * - sky130\n     - ``cascode_mirror_n_m``\n     - tt\n", 1)[1].split("   * -", 1)[0].split("\n")
+    assert row[2:4] == ["     -", "     - 9062"]
+    assert "made at commit 7e437a7" in text
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: "",
+    lambda text: text.split("\n", 2)[2],
+    lambda text: text.replace("# commit: 7e437a7" + "0" * 33, "# commit: 7e437a7+changes"),
+    lambda text: text.replace("rout_mohm", "rout_ohm"),
+    lambda text: text.replace("9062", "9O62", 1),
+    lambda text: text.replace("9062", "nan", 1),
+    lambda text: text.replace(",C:edge", "", 1),
+    lambda text: text.replace("sg13g2,iafccm_p_m,ff", "sg13g2,iafccm_p_m,fs"),
+    lambda text: text + text.split("\n")[3] + "\n",
+])
+def test_garbled_hand_results_fail(make_mirrors, tmp_path, garble):
+    path = tmp_path / "zout.csv"
+    path.write_text(garble(hand_text(make_mirrors)))
+    with pytest.raises(make_mirrors.FigureError):
+        make_mirrors.read_hand(path)
+
+
+def test_missing_hand_results_fail(make_mirrors, tmp_path):
+    with pytest.raises(make_mirrors.FigureError):
+        make_mirrors.read_hand(tmp_path / "zout.csv")
 
 
 @pytest.mark.parametrize("garble", [
@@ -93,12 +142,16 @@ def test_garbled_values_file_fails(make_mirrors, tmp_path, garble):
     lambda text: text + "z_lo_cascode_n_v = 1.0\n",
     lambda text: text.replace("9.0000000000e-01", "inf", 1),
     lambda text: text.replace("3.2000000000e+00", "0.5", 1),
+    lambda text: text.replace("rout_iafccm_n_mid_mohm", "rout_iafccm_n_lo_mohm"),
+    lambda text: text.replace("8.1053612345e+03", "8.1O5e+03", 1),
+    lambda text: text + "rout_cascode_p_mid_mohm = 2.9\n",
 ])
 def test_garbled_run_log_fails(make_mirrors, tmp_path, garble):
     path = tmp_path / "run.log"
     path.write_text(garble(log_text(make_mirrors)))
     with pytest.raises(make_mirrors.FigureError):
         make_mirrors.read_range(path)
+        make_mirrors.read_middle(path)
 
 
 def test_commit_must_be_a_hash(make_mirrors, tmp_path):

@@ -46,7 +46,9 @@ def test_body_effect_of_the_output_cascode_by_hand():
 def test_output_capacitance_by_hand():
     # 1 Gohm in parallel with 1/(2 pi 1 kHz C) = 1 Gohm, so |V/I| is 1/sqrt(2) Gohm at C = 159.15 fF
     assert zout.capacitance(1e9 / math.sqrt(2), 1e9) == pytest.approx(159.155e-15, rel=1e-4)
-    assert zout.capacitance(1e9, 1e9) == 0
+    # a gap just over 0.1 % is resolved, and one just under is not
+    assert zout.capacitance(0.9989e9, 1e9) == pytest.approx(7.48e-15, rel=0.01)
+    assert math.isnan(zout.capacitance(0.9991e9, 1e9))
     with pytest.raises(ZoutError):
         zout.capacitance(1.01e9, 1e9)
 

@@ -58,6 +58,7 @@ CELLS = ("cascode_mirror_n_m", "cascode_mirror_p_m", "iafccm_n_m", "iafccm_p_m")
 REG_W_MIN = "_reg_w_min"
 MARGIN = 0.1
 BAND = 0.35
+RESOLVED = 1e-3
 VDS_MIRROR = 0.35
 IN_CURRENT = 100e-6
 BIAS_CURRENT = 5e-6
@@ -119,11 +120,14 @@ def rout_cell(gm_e, gmb_e, gds_e, gds_b, gain=0.0):
 
 
 def capacitance(rout_ac, rout_real, frequency=1e3):
-    """Capacitance at OUT that takes |V/I| at frequency down from V/Re(I) to rout_ac."""
+    """Capacitance at OUT that takes |V/I| at frequency down from V/Re(I) to rout_ac; nan where unresolved."""
     rout_ac, rout_real = _positive("|V/I|", rout_ac), _positive("V/Re(I)", rout_real)
-    if rout_ac > rout_real * (1 + 1e-9):
+    if rout_ac > rout_real * (1 + 1e-5):
         raise ZoutError(f"|V/I| of {rout_ac:g} ohm is above V/Re(I) of {rout_real:g} ohm")
-    return math.sqrt(max(1 / rout_ac ** 2 - 1 / rout_real ** 2, 0.0)) / (2 * math.pi * frequency)
+    # the log prints six digits, so a gap under 0.1 % gives noise rather than a capacitance
+    if rout_ac > rout_real * (1 - RESOLVED):
+        return math.nan
+    return math.sqrt(1 / rout_ac ** 2 - 1 / rout_real ** 2) / (2 * math.pi * frequency)
 
 
 def agrees(hand, bench, band=BAND):
@@ -469,12 +473,13 @@ COLUMNS = ["kit", "cell", "corner", "rout_plain_mohm", "loop_gain", "rout_eq3_mo
 
 
 def row(result):
+    c_out = capacitance(result.rout_bench, result.rout_real)
     figures = {
         "kit": result.kit, "cell": result.cell, "corner": result.corner,
         "rout_plain_mohm": f"{result.rout_plain / 1e6:.4g}", "loop_gain": f"{result.loop_gain:.4g}",
         "rout_eq3_mohm": f"{result.rout_eq3 / 1e6:.4g}", "rout_mohm": f"{result.rout / 1e6:.4g}",
         "rout_bench_mohm": f"{result.rout_bench / 1e6:.4g}", "rout_real_mohm": f"{result.rout_real / 1e6:.4g}",
-        "c_out_ff": f"{capacitance(result.rout_bench, result.rout_real) * 1e15:.3g}",
+        "c_out_ff": "" if math.isnan(c_out) else f"{c_out * 1e15:.3g}",
         "ratio": f"{result.rout / result.rout_bench:.3f}", "ratio_eq3": f"{result.rout_eq3 / result.rout_bench:.3f}",
         "tight": " ".join(f"{device.name}:{device.region}" for device in result.tight),
     }

@@ -158,14 +158,14 @@ def kit_table(title, runs):
 def prediction_table(all_runs, hand):
     lines = [".. list-table:: Rout with OUT at VCM against the hand analysis", "   :header-rows: 1", "",
              "   * - kit", "     - cell", "     - corner", "     - schematic (Mohm)", "     - extracted (Mohm)",
-             "     - Eq. 3 (Mohm)", "     - hand analysis (Mohm)"]
+             "     - Eq. 2 or 3 (Mohm)", "     - hand analysis (Mohm)"]
     for kit, _ in KITS:
         for short, cell in CELLS:
             for corner in CORNERS:
                 eq3, rout = hand[kit, cell, corner]
                 lines += [f"   * - {kit}", f"     - ``{cell}``", f"     - {corner}"]
                 lines += [f"     - {all_runs[kit][netlist][2][corner][short]:.4g}" for netlist in NETLISTS]
-                lines += ["     -" if cell.startswith("cascode") else f"     - {eq3:.4g}", f"     - {rout:.4g}"]
+                lines += [f"     - {eq3:.4g}", f"     - {rout:.4g}"]
     return "\n".join(lines) + "\n"
 
 
@@ -255,10 +255,16 @@ Hand analysis
 
 ``divvy_cells.analysis.zout`` works Rout out from gm and gds of each device at the operating point
 of the schematic with OUT at VCM. The cascode mirror follows Eq. 2 of the reference paper and the
-IAFCCM follows Eq. 3, with the loop gain of S against M, and both add the body effect of E. The
-testbench columns below are \\|V/I\\| at 1 kHz with OUT at VCM (the middle of the three points of
-Rout). At several Gohm the capacitance at OUT, some 10 fF to 20 fF, takes a visible share of
-\\|V/I\\| at 1 kHz, which the hand analysis leaves out.
+IAFCCM follows Eq. 3, with the loop gain of S against M. The last column adds the body effect of E
+to either. The testbench columns are \\|V/I\\| at 1 kHz with OUT at VCM, the middle of the three
+points of Rout.
+
+The hand analysis is a resistance, and it leaves out the capacitance at OUT. At 1 kHz 10 fF has
+16 Gohm of reactance, so an IAFCCM of several Gohm reads low in the testbench. The resistive part
+of the AC run in the ``mirror_op`` testbench agrees with the hand figure within 4 % on every cell,
+kit and corner. The extracted netlists add wiring and junction capacitance to OUT, so the extracted
+figures of ``iafccm_n_m`` on SKY130 and ``iafccm_p_m`` on SG13G2 fall further, while the plain
+cascode mirrors read the same on both netlists.
 """
 
 

@@ -85,13 +85,13 @@ def test_missing_run_fails(make_mirrors, tmp_path):
 
 
 def test_hand_figures_reach_their_table(make_mirrors, tmp_path):
-    # 8105.3612345 Mohm at VCM rounds to 8105, and the cascode mirror has no Eq. 3
+    # 8105.3612345 Mohm at VCM rounds to 8105, and the cascode mirror's Eq. 2 takes the Eq. 3 column
     write_runs(make_mirrors, tmp_path)
     text = render(make_mirrors, tmp_path).split("Hand analysis", 1)[1]
     row = text.split("   * - sg13g2\n     - ``iafccm_p_m``\n     - ff\n", 1)[1].split("   * -", 1)[0].split("\n")
     assert row[:4] == ["     - 8105", "     - 8105", "     - 9048", "     - 9062"]
     row = text.split("   * - sky130\n     - ``cascode_mirror_n_m``\n     - tt\n", 1)[1].split("   * -", 1)[0].split("\n")
-    assert row[2:4] == ["     -", "     - 9062"]
+    assert row[2:4] == ["     - 9048", "     - 9062"]
     assert "made at commit 7e437a7" in text
 
 

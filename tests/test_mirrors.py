@@ -59,7 +59,7 @@ def test_regulating_w_is_split_into_fingers_no_wider_than_the_mirror():
     kit = load_kit("sky130")
     cell = make(kit, "iafccm_p_m")
     real = [i for i in cell.netlist().instances if i.name.startswith("R")]
-    assert sum(i.width for i in real) == cell.entry["reg_w"] == 20000
+    assert sum(i.width for i in real) == cell.entry["reg_w"] == 40000
     assert all(i.width <= cell.width for i in real)
 
 

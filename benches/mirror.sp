@@ -89,17 +89,17 @@ cload_iafccm_p out_iafccm_p_bw cm 0.5p
 
 .control
 * cascode bias
-* The cascode gates start at v(IN) + 0.35 V (N) or v(IN) - 0.35 V (P). That leaves the mirror
-* devices short of 0.35 V by the cascodes' body effect, so two more passes take out the error at NA.
+* The cascode gates start at v(IN) + 0.55 V (N) or v(IN) - 0.55 V (P). That leaves the mirror
+* devices short of 0.55 V by the cascodes' body effect, so two more passes take out the error at NA.
 op
-let casc_n = v(in_cascode_n_mid) + 0.35
-let casc_p = v(in_cascode_p_mid) - 0.35
+let casc_n = v(in_cascode_n_mid) + 0.55
+let casc_p = v(in_cascode_p_mid) - 0.55
 alter vcasc_n dc = casc_n
 alter vcasc_p dc = casc_p
 repeat 2
   op
-  let casc_n = v(casc_n) + 0.35 - v(xcascode_n_mid.na)
-  let casc_p = v(casc_p) - 0.35 + v(vdd) - v(xcascode_p_mid.na)
+  let casc_n = v(casc_n) + 0.55 - v(xcascode_n_mid.na)
+  let casc_p = v(casc_p) - 0.55 + v(vdd) - v(xcascode_p_mid.na)
   alter vcasc_n dc = casc_n
   alter vcasc_p dc = casc_p
 end

@@ -204,8 +204,8 @@ Testbench
 
 ``benches/mirror.sp`` holds all four ``m`` cells with ideal sources at VDD = 3.3 V and VCM = 1.65 V.
 100 uA is driven into IN of the N cells and drawn from IN of the P cells. VCASC is first set to
-v(IN) + 0.35 V (N) or v(IN) - 0.35 V (P) from an operating point, and two more operating points
-move it until the mirror devices have 0.35 V of VDS. The bias therefore tracks the corner, and the
+v(IN) + 0.55 V (N) or v(IN) - 0.55 V (P) from an operating point, and two more operating points
+move it until the mirror devices have 0.55 V of VDS. The bias therefore tracks the corner, and the
 testbench names no device model. VBIAS of each IAFCCM copy comes from its own diode-connected
 ``guard_ring_p_m`` (for ``iafccm_n_m``) or ``guard_ring_n_m`` (for ``iafccm_p_m``) at 5 uA.
 

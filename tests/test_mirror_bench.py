@@ -11,7 +11,7 @@ DECK = Path(__file__).parent.parent / "benches" / "mirror.sp"
 # Stand-ins for the cells. IN is 10 kohm to the rail, so 100 uA gives 1 V, and OUT carries
 # RATIO * 100 uA plus a * (v - 1.65)^2 + b * (v - 1.65), whose slope 2a (v - 1.65) + b is the output
 # conductance. A positive a puts the least Rout at VCM + 0.3 V and a negative a at VCM - 0.3 V.
-# NA sits 1 V from VCASC, so the cascode bias must settle at 0.35 V from the rail.
+# NA sits 1 V from VCASC, so the cascode bias must settle at 0.55 V from the rail.
 RATIO = 0.995
 STUBS = """\
 .subckt cascode_mirror_n_m IN OUT VCASC VSS
@@ -65,8 +65,8 @@ def figures(tmp_path_factory):
 
 
 def test_cascode_bias_settles_at_the_wanted_vds(figures):
-    assert figures["vds_cascode_n"] == pytest.approx(0.35, abs=1e-6)
-    assert figures["vds_cascode_p"] == pytest.approx(0.35, abs=1e-6)
+    assert figures["vds_cascode_n"] == pytest.approx(0.55, abs=1e-6)
+    assert figures["vds_cascode_p"] == pytest.approx(0.55, abs=1e-6)
 
 
 def test_ratio_keeps_its_sign_on_both_polarities(figures):

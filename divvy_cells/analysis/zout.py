@@ -26,7 +26,7 @@ The hand figure adds the body effect of E, whose bulk is on the rail while its s
 For the plain cascode mirror A = 0, and Rout is Eq. 2 with the body effect of E added.
 
 The operating points come from the mirror_op bench, an .op of the schematics at 100 uA into IN with
-OUT at VCM, the plain mirror's VCASC set for 0.35 V across its mirror devices, and the IAFCCM's
+OUT at VCM, the plain mirror's VCASC set for 0.55 V across its mirror devices, and the IAFCCM's
 VBIAS from a diode-connected guard ring cell at 5 uA. The same run measures |V/I| at OUT at 1 kHz,
 the bench figure that the hand figure is held against, and V/Re(I), the resistive part alone. At
 several Gohm the capacitance at OUT takes a visible share of |V/I| at 1 kHz, which V/Re(I) leaves
@@ -59,7 +59,7 @@ REG_W_MIN = "_reg_w_min"
 MARGIN = 0.1
 BAND = 0.35
 RESOLVED = 1e-3
-VDS_MIRROR = 0.35
+VDS_MIRROR = 0.55
 IN_CURRENT = 100e-6
 BIAS_CURRENT = 5e-6
 VCM = 1.65

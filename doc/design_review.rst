@@ -39,7 +39,9 @@ Findings R1 to R13
      - high
      - The hand analysis predicts the fault from the patched netlist, and sizes are never moved
        for it.
-     - not built yet: ``release-0.2:hand-analysis`` and ``release-0.2:fault:iafccm_shrink``
+     - ``divvy_cells/analysis/zout.py`` predicts the IAFCCM cells with the regulating transistors at
+       the kit's least width (``doc/zout.rst``); the block's own prediction and the fault are not
+       built yet: ``release-0.2:hand-analysis`` and ``release-0.2:fault:iafccm_shrink``
    * - R4
      - A wildcard pending row must go once nothing fails under it, which leaves a later failure
        with no row.
@@ -99,8 +101,10 @@ Findings R1 to R13
      - high
      - Mirrors use low-voltage cascodes biased from a bias branch, ``sizes.toml`` has a kit axis,
        and the hand analysis fails any device with VDS - VDSAT under 0.1 V.
-     - the kit axis is in ``divvy_cells/sizes.toml``; the cascodes are not built yet:
-       ``release-0.1:primitives`` and ``release-0.2:hand-analysis``
+     - the kit axis is in ``divvy_cells/sizes.toml``; ``python3 -m divvy_cells.analysis.zout``
+       ends with status 1 on a device under 0.1 V of VDS - VDSAT at tt, ss or ff, and none of the
+       ``m`` mirror cells has one (``studies/zout.csv``), and
+       ``test_margin_just_under_the_limit_is_reported_and_just_over_is_not``
    * - R13
      - A one-hour CI run uses most of a three-hour issue.
      - medium
@@ -208,8 +212,9 @@ A reading of the changed plan gave five cases, C1 to C5, each found by reading a
      - The Z branch figures were taken at half of the block's Z current.
      - The zout rows rest on the regulating loop gain, and the shrink fault is predicted from the
        block's own operating point.
-     - not built yet: ``release-0.1:primitives`` (IAFCCM), ``release-0.2:hand-analysis`` and
-       ``release-0.2:fault:iafccm_shrink``
+     - the IAFCCM cells are sized for 100 uA, and the ``mirror`` rows hold them above 20 Mohm at
+       every corner (``doc/mirrors.rst``); the block's own prediction and the fault are not built
+       yet: ``release-0.2:hand-analysis`` and ``release-0.2:fault:iafccm_shrink``
    * - C4
      - An LVS mismatch inside the SG13G2 extraction step would stop a fault's build.
      - The extraction runs the kit's deck in its extraction-only mode and never fails on a
@@ -318,3 +323,36 @@ which was checked by comparing every layer of every cell before and after, and b
      - Every pin box of every cell is on the grid and inside the boundary, and every cell's
        geometry equals a digest in ``tests/cases/``.
      - ``tests/test_geometry.py``
+
+Review of the mirrors
+---------------------
+
+The first IAFCCM put both cascodes on one gate G, driven by a single regulating transistor that
+sensed the output mirror's drain. Its ``mirror`` rows missed at commit f05fc9b: Rout of
+``iafccm_n_m`` was 18.6 Mohm at ss on SKY130, of ``iafccm_p_m`` 0.89 Mohm, and of ``iafccm_n_m``
+on SG13G2 8.3 Mohm, against 20 Mohm. The hand analysis of commit b359334 showed why. A rise of the
+output pulls G down by the loop gain, the input cascode takes NA down with it, IN rises to keep the
+input current, and the output mirror's current rises by as much as the loop removed, so Eq. 3
+overstated Rout 47 to 101 times. The input cascode also sat at the edge of saturation, because its
+VDS was the difference of the VGS of the mirror and of the regulating transistor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 30 35
+
+   * - finding
+     - fix
+     - covered by
+   * - One regulated gate on both cascodes cancels the loop gain.
+     - Each cascode has its own regulating transistor and load (R and L on the input side, S and M
+       on the output side), so nothing on the input side follows OUT.
+     - the ``iafccm_*_rout`` rows of both configurations and
+       ``test_iafccm_n_m_rout_against_the_mirror_bench_on_sky130_at_tt``
+   * - The input cascode and the plain mirrors' devices run under 0.1 V of VDS - VDSAT.
+     - The mirror devices are longer than their cascodes (``casc_l``), which raises their VGS and
+       so the input cascode's VDS, and the testbench holds the plain mirrors' devices at 0.55 V.
+     - ``studies/zout.csv``, where no device of an ``m`` mirror cell is under 0.1 V
+   * - The regulating transistor in the mirror's ring put the middle row of SKY130 PMOS cells more
+       than 15 um from a tap (LU.3).
+     - The regulating pair and the load pair each have a ring of their own beside the mirror's.
+     - the ``drc`` items of every ``iafccm`` and ``cascode_mirror`` cell

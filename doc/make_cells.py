@@ -240,6 +240,46 @@ def offset(path):
     return "\n".join(text) + "\n"
 
 
+ZOUT = """\
+Output resistance by hand
+-------------------------
+
+``divvy_cells.analysis.zout`` works out the output resistance of the ``m`` mirror cells from gm
+and gds at the operating point of the schematic, with 100 uA into IN and OUT at 1.65 V, by Eq. 2 of
+the reference paper for the cascode mirror and by Eq. 3 for the IAFCCM, both with the body effect of
+the output cascode. The table gives the least figure over tt, ss and ff, and for the IAFCCM also the
+prediction with both regulating transistors at the kit's least width, with the devices that then
+leave saturation (``doc/zout.rst``). The figures are from ``{command}`` at commit {commit}.
+"""
+
+
+def zout(path):
+    lines = Path(path).read_text().splitlines()
+    header = dict(line[2:].split(": ", 1) for line in lines if line.startswith("# "))
+    rows = list(csv.DictReader(line for line in lines if not line.startswith("#")))
+    if not rows or "command" not in header or "commit" not in header:
+        raise SystemExit(f"{path}: no figures, command or commit")
+    least = {}
+    for row in rows:
+        key = (row["kit"], row["cell"])
+        rout = float(row["rout_mohm"])
+        if key not in least or rout < least[key][0]:
+            least[key] = (rout, row["corner"], row["tight"] or "none")
+    text = [ZOUT.format(command=header["command"], commit=header["commit"][:7]),
+            ".. list-table:: Least Rout over tt, ss and ff by hand, OUT at 1.65 V",
+            "   :header-rows: 1", "",
+            "   * - kit", "     - cell", "     - Rout (Mohm)", "     - least-width Rout (Mohm)",
+            "     - out of saturation at the least width"]
+    for (kit, cell), (rout, corner, _) in least.items():
+        if cell.endswith("_reg_w_min"):
+            continue
+        shrunk = least.get((kit, f"{cell}_reg_w_min"))
+        text += [f"   * - {kit}", f"     - ``{cell}``", f"     - {rout:.4g} ({corner})",
+                 f"     - {shrunk[0]:.4g} ({shrunk[1]})" if shrunk else "     - ",
+                 f"     - {shrunk[2]}" if shrunk else "     - "]
+    return "\n".join(text) + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--commit", required=True)
@@ -254,6 +294,7 @@ def main():
     for kit_name, title in KITS:
         parts.append(table(kit_name, title, reports[kit_name]))
     parts.append(offset(ROOT / "studies" / "pair_offset.csv"))
+    parts.append(zout(ROOT / "studies" / "zout.csv"))
     parts.append(comparison(reports, args.commit))
     Path(args.out).write_text("\n".join(parts))
 

@@ -268,6 +268,49 @@ cascode mirrors read the same on both netlists.
 """
 
 
+SHRUNK = """\
+Regulating transistors at the least width
+-----------------------------------------
+
+With both regulating transistors of an IAFCCM at the kit's least gate width, in one finger each,
+the loop gain falls and R and S need a larger VGS, which moves NA and NB away from the rail. The
+table gives the hand figure, the ``mirror_op`` testbench's \\|V/I\\| at 1 kHz on the same schematic
+with OUT at VCM, and every device with under 0.1 V of VDS - VDSAT. This is the prediction for a
+fault that shrinks the regulating transistor of a Z output.
+"""
+
+
+def read_shrunk(path):
+    """Hand and testbench figures of the IAFCCMs with the regulating transistors at the least width."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise FigureError(f"no hand analysis results: {error}") from None
+    table = list(csv.DictReader(line for line in lines if not line.startswith("#")))
+    shrunk = {}
+    for fields in table:
+        if fields.get("cell", "").endswith("_reg_w_min"):
+            key = (fields["kit"], fields["cell"].removesuffix("_reg_w_min"), fields["corner"])
+            label = f"{path}: {' '.join(key)} at the least width"
+            shrunk[key] = (finite(fields["rout_mohm"], label), finite(fields["rout_bench_mohm"], label),
+                           fields.get("tight") or "none")
+    missing = [f"{kit} {cell} {corner}" for kit, _ in KITS for _, cell in CELLS if cell.startswith("iafccm")
+               for corner in CORNERS if (kit, cell, corner) not in shrunk]
+    if missing:
+        raise FigureError(f"{path} lacks the least-width figures of {', '.join(missing)}")
+    return shrunk
+
+
+def shrunk_table(shrunk):
+    lines = [".. list-table:: IAFCCM with the regulating transistors at the least width, OUT at VCM",
+             "   :header-rows: 1", "", "   * - kit", "     - cell", "     - corner", "     - hand analysis (Mohm)",
+             "     - testbench (Mohm)", "     - under 0.1 V of VDS - VDSAT"]
+    for (kit, cell, corner), (rout, bench, tight) in sorted(shrunk.items()):
+        lines += [f"   * - {kit}", f"     - ``{cell}``", f"     - {corner}", f"     - {rout:.4g}",
+                  f"     - {bench:.4g}", f"     - {tight}"]
+    return "\n".join(lines) + "\n"
+
+
 def render(commit, runs, hand_path=HAND):
     folders = {kit: {netlist: read_run(Path(runs) / kit / netlist) for netlist in NETLISTS} for kit, _ in KITS}
     hand, made_at = read_hand(hand_path)
@@ -275,7 +318,7 @@ def render(commit, runs, hand_path=HAND):
     for kit, title in KITS:
         parts.append(kit_table(title, folders[kit]))
     parts += [PREDICTION, f"The hand figures are from ``{HAND}``, made at commit {made_at[:7]}.\n",
-              prediction_table(folders, hand)]
+              prediction_table(folders, hand), SHRUNK, shrunk_table(read_shrunk(hand_path))]
     return "\n".join(parts)
 
 

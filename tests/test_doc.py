@@ -67,3 +67,22 @@ def test_offset_table_refuses_a_file_without_its_commit_or_figures(make_cells, t
                               not (drop.startswith("sky") and line.startswith("sg13g2"))) + "\n")
     with pytest.raises(SystemExit):
         make_cells.offset(path)
+
+
+def test_zout_table_takes_the_least_corner(make_cells, tmp_path):
+    path = tmp_path / "zout.csv"
+    path.write_text("# command: python3 -m divvy_cells.analysis.zout --write\n# commit: " + "a" * 40 + "\n"
+                    "kit,cell,corner,rout_mohm,tight\n"
+                    "sky130,iafccm_n_m,tt,9062,\nsky130,iafccm_n_m,ss,8551,\nsky130,iafccm_n_m,ff,9346,\n"
+                    "sky130,iafccm_n_m_reg_w_min,tt,0.91,C:triode\nsky130,iafccm_n_m_reg_w_min,ss,0.88,E:triode\n")
+    text = make_cells.zout(path)
+    assert "     - 8551 (ss)" in text and "     - 0.88 (ss)" in text and "     - E:triode" in text
+    path.write_text(path.read_text().replace("ss,8551", "ss,9999").replace("ff,9346", "ff,8000"))
+    assert "     - 8000 (ff)" in make_cells.zout(path)
+
+
+def test_zout_table_refuses_a_file_without_its_commit(make_cells, tmp_path):
+    path = tmp_path / "zout.csv"
+    path.write_text("kit,cell,corner,rout_mohm,tight\nsky130,iafccm_n_m,tt,9062,\n")
+    with pytest.raises(SystemExit):
+        make_cells.zout(path)

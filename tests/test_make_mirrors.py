@@ -32,10 +32,13 @@ def log_text(module, low="9.0000000000e-01", high="3.2000000000e+00", middle="8.
 
 def hand_text(module, rout="9062", eq3="9048"):
     lines = ["# command: python3 -m divvy_cells.analysis.zout --write", f"# commit: {'7e437a7' + '0' * 33}",
-             "kit,cell,corner,rout_eq3_mohm,rout_mohm,tight"]
+             "kit,cell,corner,rout_eq3_mohm,rout_mohm,rout_bench_mohm,tight"]
     for kit, _ in module.KITS:
         for _, cell in module.CELLS:
-            lines += [f"{kit},{cell},{corner},{eq3},{rout},C:edge" for corner in module.CORNERS]
+            lines += [f"{kit},{cell},{corner},{eq3},{rout},8105,C:edge" for corner in module.CORNERS]
+            if cell.startswith("iafccm"):
+                lines += [f"{kit},{cell}_reg_w_min,{corner},0.85,0.9127,0.9117,C:triode E:triode"
+                          for corner in module.CORNERS]
     return "\n".join(lines) + "\n"
 
 
@@ -158,3 +161,28 @@ def test_commit_must_be_a_hash(make_mirrors, tmp_path):
     write_runs(make_mirrors, tmp_path)
     with pytest.raises(make_mirrors.FigureError):
         make_mirrors.main(["--commit", "HEAD", "--runs", str(tmp_path), "--out", str(tmp_path / "out.rst")])
+
+
+def test_least_width_figures_reach_their_table(make_mirrors, tmp_path):
+    # 0.9127 Mohm by hand and 0.9117 Mohm on the testbench print to four figures
+    write_runs(make_mirrors, tmp_path)
+    text = render(make_mirrors, tmp_path).split("Regulating transistors at the least width", 1)[1]
+    row = text.split("   * - sky130\n     - ``iafccm_p_m``\n     - ss\n", 1)[1].split("   * -", 1)[0].split("\n")
+    assert row[:3] == ["     - 0.9127", "     - 0.9117", "     - C:triode E:triode"]
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: "\n".join(line for line in text.split("\n") if "sky130,iafccm_n_m_reg_w_min,ff" not in line),
+    lambda text: text.replace("0.9127", "O.9127", 1),
+    lambda text: text.replace("0.9117", "inf", 1),
+])
+def test_garbled_least_width_figures_fail(make_mirrors, tmp_path, garble):
+    path = tmp_path / "zout.csv"
+    path.write_text(garble(hand_text(make_mirrors)))
+    with pytest.raises(make_mirrors.FigureError):
+        make_mirrors.read_shrunk(path)
+
+
+def test_missing_least_width_file_fails(make_mirrors, tmp_path):
+    with pytest.raises(make_mirrors.FigureError):
+        make_mirrors.read_shrunk(tmp_path / "zout.csv")

@@ -275,8 +275,8 @@ def zout(path):
             continue
         shrunk = least.get((kit, f"{cell}_reg_w_min"))
         text += [f"   * - {kit}", f"     - ``{cell}``", f"     - {rout:.4g} ({corner})",
-                 f"     - {shrunk[0]:.4g} ({shrunk[1]})" if shrunk else "     - ",
-                 f"     - {shrunk[2]}" if shrunk else "     - "]
+                 f"     - {shrunk[0]:.4g} ({shrunk[1]})" if shrunk else "     - no regulating transistor",
+                 f"     - {shrunk[2]}" if shrunk else "     - no regulating transistor"]
     return "\n".join(text) + "\n"
 
 

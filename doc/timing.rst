@@ -1,10 +1,10 @@
 Timing
 ======
 
-Each step of ``.ci/run`` was timed on a clean clone of commit c226a49 with ``CI=true bash .ci/run``,
-an empty HOME and a copy of the shared folder beside the clone, on an 8-core machine. The sign-off
-checks are the ``seconds`` of each check in the ``report.json`` of that run. The plan of CI is 30
-minutes on a 2-core machine.
+Each step of ``.ci/run`` was timed on a clean clone of commit 0fe819f with ``CI=true bash .ci/run``,
+an empty HOME and a copy of the shared folder beside the clone, on an 8-core machine that two other
+jobs were sharing. The sign-off checks are the ``seconds`` of each check in the ``report.json`` of
+that run. The plan of CI is 30 minutes on a 2-core machine.
 
 .. list-table:: Steps of ``.ci/run``
    :header-rows: 1
@@ -17,16 +17,16 @@ minutes on a 2-core machine.
      - 6
    * - cells and layout check, both kits
      - ``make``
-     - 5
+     - 23
    * - tests
      - ``make test``
-     - 25
+     - 102
    * - sign-off, both configurations
      - ``make signoff``
-     - 25
+     - 138
    * - whole run
      - ``bash .ci/run``
-     - 60
+     - 269
 
 .. list-table:: Sign-off checks (s)
    :header-rows: 1
@@ -38,36 +38,41 @@ minutes on a 2-core machine.
      - 0.1
      - 0.1
    * - drc
-     - 5.2
-     - 5.4
+     - 10.4
+     - 8.5
    * - lvs
-     - 2.5
-     - 1.8
+     - 4.4
+     - 3.6
    * - pex
-     - 2.5
-     - 1.8
+     - 4.4
+     - 3.6
    * - lef
-     - 0.7
-     - 0.4
+     - 1.3
+     - 0.9
    * - rebuilt
-     - 0.8
-     - 0.4
+     - 1.3
+     - 1.0
    * - goals
      - 0.0
      - 0.0
    * - faults
-     - 7.4
-     - 5.4
+     - 33.6
+     - 12.9
    * - spec
-     - 0.0
-     - 0.0
+     - 39.9
+     - 50.3
 
-The spec check only reports the rows that have no bench yet, so it takes no simulation time. The
-``pair_offset`` bench is named in both configurations but used by no row, so sign-off does not run
-it. The study that uses it, ``python3 studies/pair_offset.py``, took about 45 s for 30 samples of
-both pairs on both kits, one ngspice run at a time. The faults check rebuilds the 30 cells of its
-own kit and runs the layout check on them, twice, for ``drop_guard_ring`` and ``drop_dummies``. The
-tests spend most of their time in the layout check's mutation cases (``tests/test_layout_check.py``,
-about 9 s), in the fault patch cases (``tests/test_faults.py``, about 8 s), which build one kit
-twice from a patched copy, and in the geometry digests of every cell (``tests/test_geometry.py``,
-about 2 s), from ``python3 -m pytest -q --durations=0`` on the same clone.
+The spec check runs the ``mirror`` bench on the extracted ``m`` mirror cells at tt, ss and ff, one
+ngspice run a corner, and reports the rows that have no bench yet. The ``pair_offset`` and
+``mirror_op`` benches are named in both configurations but used by no row, so sign-off does not run
+them. The studies that use them are run by hand: ``python3 studies/pair_offset.py`` took about 45 s
+for 30 samples of both pairs on both kits, and ``python3 -m divvy_cells.analysis.zout --write``
+about 14 s for every ``m`` mirror cell at three corners on both kits, one ngspice run at a time. The
+faults check rebuilds the 42 cells of its own kit and runs the layout check on them, twice, for
+``drop_guard_ring`` and ``drop_dummies``.
+
+The tests spend most of their time in the fault patch cases (``tests/test_faults.py``, about 31 s),
+which build one kit twice from a patched copy, in the layout check's cases
+(``tests/test_layout_check.py``, about 35 s), whose raster grows with the long SKY130 PMOS mirror
+cells, and in the digests and pin cases of every cell (``tests/test_geometry.py``), from
+``python3 -m pytest -q --durations=15`` on the working tree of 073d8d5 and later.

@@ -71,8 +71,8 @@ about 14 s for every ``m`` mirror cell at three corners on both kits, one ngspic
 faults check rebuilds the 42 cells of its own kit and runs the layout check on them, twice, for
 ``drop_guard_ring`` and ``drop_dummies``.
 
-The tests spend most of their time in the fault patch cases (``tests/test_faults.py``, about 31 s),
-which build one kit twice from a patched copy, in the layout check's cases
-(``tests/test_layout_check.py``, about 35 s), whose raster grows with the long SKY130 PMOS mirror
-cells, and in the digests and pin cases of every cell (``tests/test_geometry.py``), from
-``python3 -m pytest -q --durations=15`` on the working tree of 073d8d5 and later.
+The tests spend most of their time in the layout check's cases (``tests/test_layout_check.py``,
+44 s alone), whose raster grows with the long SKY130 PMOS mirror cells, in the fault patch cases
+(``tests/test_faults.py``, 30 s alone), which build one kit twice from a patched copy, and in the
+digests and pin cases of every cell (``tests/test_geometry.py``, 8 s alone). Each file was timed
+alone with ``python3 -m pytest -q tests/FILE.py`` on the working tree of bb046a5.

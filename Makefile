@@ -4,9 +4,9 @@ CELL ?=
 PACKAGES = klayout.db, gdstk, numpy, scipy, spicelib, jinja2, pytest
 CONFIGS = sky130 sg13g2
 
-.PHONY: all setup deps cells check-layout views test signoff
+.PHONY: all setup deps cells check-layout lvs-klayout views test signoff
 
-all: cells check-layout
+all: cells check-layout lvs-klayout
 
 setup:
 	$(PYTHON) -m pip install -e '.[test]'
@@ -20,11 +20,15 @@ cells: deps
 check-layout: deps
 	$(PYTHON) -m divvy_cells.checks.layout $(addprefix --kit ,$(KIT)) $(addprefix --cell ,$(CELL))
 
+lvs-klayout: deps
+	$(PYTHON) -m divvy_cells.checks.klayout_lvs $(addprefix --kit ,$(KIT)) $(addprefix --cell ,$(CELL))
+
 views: cells
 	for kit in $(KIT); do \
 	  mkdir -p views/$$kit/spice views/$$kit/lef; \
 	  cp build/$$kit/spice/*.spice views/$$kit/spice/; \
 	  cp build/$$kit/lef/*.lef views/$$kit/lef/; \
+	  if [ -d build/$$kit/cdl ]; then mkdir -p views/$$kit/cdl; cp build/$$kit/cdl/*.cdl views/$$kit/cdl/; fi; \
 	done
 
 test: deps

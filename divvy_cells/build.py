@@ -4,12 +4,13 @@ from pathlib import Path
 
 from .kit import KITS, KitError, load_kit
 from .primitives import cell_names, make
-from .views import lef, spice
+from .views import cdl, lef, spice
 
 
 def build(kit_name, cells, out):
     kit = load_kit(kit_name)
-    folders = {view: Path(out) / kit_name / view for view in ("gds", "spice", "lef")}
+    views = ("gds", "spice", "lef") + (("cdl",) if kit.cdl else ())
+    folders = {view: Path(out) / kit_name / view for view in views}
     for folder in folders.values():
         folder.mkdir(parents=True, exist_ok=True)
     for cell in cells:
@@ -18,6 +19,8 @@ def build(kit_name, cells, out):
         canvas.write_gds(folders["gds"] / f"{cell}.gds")
         (folders["spice"] / f"{cell}.spice").write_text(spice.render(kit, primitive))
         (folders["lef"] / f"{cell}.lef").write_text(lef.render(kit, primitive, canvas))
+        if kit.cdl:
+            (folders["cdl"] / f"{cell}.cdl").write_text(cdl.render(kit, primitive))
         print(f"{kit_name} {cell}: {canvas.boundary[2] / 1000:.3f} x {canvas.boundary[3] / 1000:.3f} um")
 
 

@@ -80,6 +80,8 @@ class Canvas:
         cx = (box[0] + box[2]) // 2 // grid * grid
         cy = (box[1] + box[3]) // 2 // grid * grid
         self.label(f"{metal}_label", net, cx, cy)
+        if f"{metal}_text" in self.kit.layers:
+            self.label(f"{metal}_text", net, cx, cy)
         self.pins.append((net, metal, box))
 
     def boxes(self, layer):

@@ -30,6 +30,8 @@ class Kit:
     stack: dict
     lef: dict
     check: dict = field(default_factory=dict)
+    cdl: dict = field(default_factory=dict)
+    lvs: dict = field(default_factory=dict)
 
     @property
     def local(self):
@@ -104,6 +106,13 @@ def _check_stack(path, data, layers):
     return stack
 
 
+def _check_cdl(path, data):
+    cdl = data.get("cdl", {})
+    if cdl and (set(cdl) != {"prefix", "value_style"} or cdl["value_style"] not in ("u", "um")):
+        raise KitError(f"kit file {path}: [cdl] must hold prefix and value_style (u or um) and nothing else")
+    return cdl
+
+
 def _check_rules(path, table, grid, where):
     for rule, value in table.items():
         if not isinstance(value, int) or isinstance(value, bool) or value % grid:
@@ -149,5 +158,6 @@ def load_kit(name, path=None):
         name=data["name"], signoff_kit=data["signoff_kit"], grid=grid, devices=data["devices"],
         layers=layers, rules=rules, polarity_rules=polarity_rules,
         polarities=_check_polarities(path, data, layers), stack=_check_stack(path, data, layers),
-        lef=data.get("lef", {}), check=data.get("check", {}),
+        lef=data.get("lef", {}), check=data.get("check", {}), cdl=_check_cdl(path, data),
+        lvs=data.get("lvs", {}),
     )

@@ -112,12 +112,16 @@ def gate_area(primitive):
     return sum(i.width * i.length for i in primitive.netlist().instances if not i.dummy) / 1e6
 
 
-def table(kit_name, title, report):
+def table(kit_name, title, report, lvs=None):
+    """One kit's cells; lvs is the summary of the kit's own LVS deck, where the kit has one."""
     kit = load_kit(kit_name)
     figures = json.loads(Path(report).read_text())["figures"]
+    results = json.loads(Path(lvs).read_text()) if lvs else {}
     lines = [f".. list-table:: {title}", "   :header-rows: 1", "",
              "   * - cell", "     - device", "     - finger W (um)", "     - L (um)",
              "     - fingers a device", "     - area (um2)", "     - gate area / area"]
+    if lvs:
+        lines.append("     - kit LVS deck")
     for cell in cell_names():
         primitive = make(kit, cell)
         area = figures[f"{cell}.area_um2"]
@@ -125,6 +129,8 @@ def table(kit_name, title, report):
                   f"     - {primitive.width / 1000:g}", f"     - {primitive.length / 1000:g}",
                   f"     - {primitive.fingers}", f"     - {area:.2f}",
                   f"     - {gate_area(primitive) / area:.3f}"]
+        if lvs:
+            lines.append(f"     - {results[cell]}")
     return "\n".join(lines) + "\n"
 
 
@@ -287,12 +293,15 @@ def main():
     parser.add_argument("--out", default="doc/cells.rst")
     args = parser.parse_args()
     parts = [INTRO, "Sizes and areas\n---------------\n",
-             f"The areas are the ``CELL.area_um2`` figures of ``make signoff`` at commit {args.commit}.\n"
+             f"The areas are the ``CELL.area_um2`` figures of ``make signoff`` at commit {args.commit}, and\n"
+             "the column of the kit's LVS deck on SG13G2 is the result of ``make lvs-klayout`` at the same\n"
+             "commit, which runs the kit's KLayout LVS deck on every cell against its CDL view.\n"
              "The gate area is W x L x fingers summed over the real devices of the cell's netlist, and\n"
              "dummies are not counted.\n"]
     reports = {kit: Path(args.build) / "signoff" / f"divvy_{kit}" / "report.json" for kit, _ in KITS}
     for kit_name, title in KITS:
-        parts.append(table(kit_name, title, reports[kit_name]))
+        lvs = Path(args.build) / kit_name / "lvs_klayout" / "summary.json" if load_kit(kit_name).lvs else None
+        parts.append(table(kit_name, title, reports[kit_name], lvs))
     parts.append(offset(ROOT / "studies" / "pair_offset.csv"))
     parts.append(zout(ROOT / "studies" / "zout.csv"))
     parts.append(comparison(reports, args.commit))

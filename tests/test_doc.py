@@ -86,3 +86,16 @@ def test_zout_table_refuses_a_file_without_its_commit(make_cells, tmp_path):
     path.write_text("kit,cell,corner,rout_mohm,tight\nsky130,iafccm_n_m,tt,9062,\n")
     with pytest.raises(SystemExit):
         make_cells.zout(path)
+
+
+def test_table_takes_the_kit_deck_result_of_every_cell(make_cells, tmp_path):
+    report = tmp_path / "report.json"
+    from divvy_cells.primitives import cell_names
+    report.write_text(json.dumps({"figures": {f"{cell}.area_um2": 10.0 for cell in cell_names()}}))
+    lvs = tmp_path / "summary.json"
+    lvs.write_text(json.dumps({cell: "match" for cell in cell_names()} | {"guard_ring_n_m": "mismatch"}))
+    text = make_cells.table("sg13g2", "IHP SG13G2", report, lvs)
+    assert text.split("``guard_ring_n_m``", 1)[1].split("   * -", 1)[0].rstrip().endswith("- mismatch")
+    lvs.write_text(json.dumps({"guard_ring_n_m": "match"}))
+    with pytest.raises(KeyError):
+        make_cells.table("sg13g2", "IHP SG13G2", report, lvs)

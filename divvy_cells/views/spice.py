@@ -6,16 +6,17 @@ TEMPLATES = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).par
                                keep_trailing_newline=True)
 
 
-def _value(kit, nm):
+def value(style, nm):
+    """A length in um as a netlist writes it, with the unit where the style table asks for one."""
     number = f"{nm / 1000:.3f}".rstrip("0").rstrip(".")
-    return number + ("u" if kit.devices["value_style"] == "u" else "")
+    return number + ("u" if style["value_style"] == "u" else "")
 
 
 def device_line(kit, netlist, instance):
     dev = kit.devices
     words = [f"{dev['prefix']}{instance.name}", instance.drain, instance.gate, instance.source,
-             instance.body, instance.model, f"{dev['w_param']}={_value(kit, instance.width)}",
-             f"{dev['l_param']}={_value(kit, instance.length)}"]
+             instance.body, instance.model, f"{dev['w_param']}={value(dev, instance.width)}",
+             f"{dev['l_param']}={value(dev, instance.length)}"]
     if dev.get("extra_params"):
         words.append(dev["extra_params"])
     return " ".join(words)

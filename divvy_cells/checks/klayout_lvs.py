@@ -1,0 +1,112 @@
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from ..kit import KITS, KitError, load_kit
+from ..primitives import cell_names
+
+OUTCOME = re.compile(r"\|\s*Outcome\s*\|\s*Comparison mode: (PASS|FAIL) \(([^)]*)\)")
+
+
+class LvsError(Exception):
+    """The deck cannot judge the cell."""
+
+
+def deck_command(kit, gds, cdl, run_dir, cell):
+    """The deck's command line; the kit file names the deck under PDK_ROOT and its options."""
+    interpreter = os.environ.get("PYTHON_EXE")
+    if not interpreter:
+        raise LvsError("PYTHON_EXE is not set, so there is no Python with klayout to run the deck")
+    if not os.environ.get("PDK_ROOT"):
+        raise LvsError("PDK_ROOT is not set, so the deck cannot be found")
+    deck = Path(os.environ["PDK_ROOT"]) / kit.lvs["deck"]
+    if not deck.is_file():
+        raise LvsError(f"the kit's LVS deck {deck} is missing")
+    for path in (gds, cdl):
+        if not Path(path).is_file():
+            raise LvsError(f"{path} is missing")
+    return [interpreter, str(deck), f"--layout={gds}", f"--netlist={cdl}", f"--run_dir={run_dir}",
+            f"--topcell={cell}", *kit.lvs["options"]]
+
+
+def outcome(log, report):
+    """True for a match and False for a mismatch, from the deck's summary and its report file."""
+    found = OUTCOME.findall(log)
+    if len(found) != 1:
+        raise LvsError(f"the deck's log holds {len(found)} comparison outcomes, not one")
+    if not Path(report).is_file():
+        raise LvsError(f"the deck wrote no report {report}")
+    verdict, words = found[0]
+    if (verdict == "PASS") != (words == "netlists match"):
+        raise LvsError(f"the deck's outcome '{verdict} ({words})' is not understood")
+    return verdict == "PASS"
+
+
+def run_cell(kit, build, cell):
+    gds = Path(build) / kit.name / "gds" / f"{cell}.gds"
+    cdl = Path(build) / kit.name / "cdl" / f"{cell}.cdl"
+    run_dir = Path(build) / kit.name / "lvs_klayout" / cell
+    run_dir.mkdir(parents=True, exist_ok=True)
+    command = deck_command(kit, gds, cdl, run_dir, cell)
+    result = subprocess.run(command, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (run_dir / "deck.log").write_text(log)
+    if result.returncode:
+        raise LvsError(f"the deck ended with status {result.returncode} (log {run_dir / 'deck.log'})")
+    return outcome(log, run_dir / f"{gds.stem}.lvsdb")
+
+
+def judge(kit, build, cell):
+    try:
+        return "match" if run_cell(kit, build, cell) else "mismatch"
+    except (LvsError, OSError) as error:
+        return f"error: {error}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m divvy_cells.checks.klayout_lvs")
+    parser.add_argument("--kit", action="append", required=True)
+    parser.add_argument("--cell", action="append")
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--jobs", type=int, default=2)
+    args = parser.parse_args(argv)
+
+    failed = 0
+    for kit_name in args.kit:
+        try:
+            if kit_name not in KITS:
+                raise KitError(f"unknown kit '{kit_name}' (known: {', '.join(KITS)})")
+            kit = load_kit(kit_name)
+        except KitError as error:
+            print(f"FAIL {kit_name}: {error}")
+            failed += 1
+            continue
+        if not kit.lvs:
+            print(f"{kit_name}: the kit file names no LVS deck of the kit's own, so there is nothing to run")
+            continue
+        cells = args.cell or cell_names()
+        with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+            results = dict(zip(cells, pool.map(lambda cell: judge(kit, args.build, cell), cells)))
+        for cell, result in results.items():
+            print(f"{'pass' if result == 'match' else 'FAIL'} {kit_name} {cell}: {result}")
+            failed += result != "match"
+        # a run of some cells updates their entries and keeps the others
+        summary = Path(args.build) / kit_name / "lvs_klayout" / "summary.json"
+        summary.parent.mkdir(parents=True, exist_ok=True)
+        try:
+            known = json.loads(summary.read_text())
+        except (OSError, ValueError):
+            known = {}
+        known.update(results)
+        summary.write_text(json.dumps(known, indent=1, sort_keys=True) + "\n")
+    print(f"kit LVS deck: {'all cells match' if not failed else f'{failed} failed'}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

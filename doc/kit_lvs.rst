@@ -1,0 +1,41 @@
+The kit's LVS deck on SG13G2
+============================
+
+Every SG13G2 cell is also compared by the kit's own KLayout LVS deck (``run_lvs.py`` of the kit's
+``libs.tech/klayout/tech/lvs``), beside signoff's Magic and netgen LVS. ``make lvs-klayout`` runs
+the deck in flat mode with top-level pins made from the text labels, so the ports must match by
+name, on the built GDS of each cell against its CDL view, two cells at a time, each in
+``build/sg13g2/lvs_klayout/<cell>``. It fails a cell on a mismatch, on a deck or interpreter that
+cannot be found, on a run that ends with an error, on a log without exactly one comparison outcome
+and on a missing ``.lvsdb`` report. The results of the last run are kept in
+``build/sg13g2/lvs_klayout/summary.json``, which the cells page reads.
+
+Three things of the deck shape the views:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - the deck
+     - the cells
+   * - makes devices only from M, C, R, Q, L and D lines, so an ``X`` line of the SPICE view calls
+       an empty subcircuit
+     - the CDL view (``build/sg13g2/cdl/<cell>.cdl``, committed under ``views/sg13g2/cdl``) is
+       written from ``netlist()`` with M lines, by ``divvy_cells.views.cdl``
+   * - takes net names only from the text purpose (Metal2 10/25 and the like), while Magic takes
+       ports from the pin purpose
+     - every pin label is written on both purposes of its metal
+   * - drops a device whose drain, gate, source and body share one net from the layout's netlist
+       only
+     - the CDL view leaves such devices out and says so in its second line
+
+No cell of the library has a device whose four terminals share one net, because every end dummy
+sits on a source or drain net and its body on the rail. A P mirror drawn AABB, whose end dummies
+sit on VDD with their body, shows the rule: it matches with those dummies left out
+(``test_dummies_on_their_body_net_are_left_out_of_the_cdl``) and fails with them kept
+(``test_cdl_that_keeps_dummies_on_their_body_net_fails``). The ordinary dummies stay in the view
+(``test_dummies_off_their_body_net_stay_in_the_cdl``), and a CDL view whose IN and OUT nets are
+exchanged fails (``test_cdl_with_two_ports_swapped_fails``).
+
+All 42 SG13G2 cells matched in ``make lvs-klayout`` at commit 7b11b2e, in 69 s of wall time with
+two cells at a time.

@@ -22,14 +22,14 @@ one of them is missing.
 
 | command | what it does |
 |---|---|
-| `make` | builds every cell of both kits into `build/<kit>/gds`, `build/<kit>/spice` and `build/<kit>/lef`, then runs the layout check on them |
+| `make` | builds every cell of both kits into `build/<kit>/gds`, `build/<kit>/spice` and `build/<kit>/lef` (and `build/sg13g2/cdl`), runs the layout check on them, and runs the SG13G2 kit's own KLayout LVS deck on every SG13G2 cell |
 | `make test` | runs the tests |
 
 `make cells KIT=sky130 CELL=simple_mirror_n_m` builds one cell on one kit, and `make check-layout`
 with the same variables checks what was built. The layout check reads each GDS on its own and fails
 a cell whose gates do not sit inside a closed tap ring of the body's type, unbroken on every layer of
-the ring, or whose row of two or more devices lacks a tied dummy at either end. `make views` copies the
-built SPICE and LEF views to the committed copies under `views/`, and `make setup` installs the
+the ring, or whose row of two or more devices lacks a tied dummy at either end. `make lvs-klayout` runs the kit's KLayout LVS deck (`run_lvs.py` under `$PDK_ROOT`, with `$PYTHON_EXE`) on every SG13G2 cell against its CDL view, two cells at a time, each in `build/sg13g2/lvs_klayout/<cell>`, and fails on a mismatch, on a deck that cannot run and on a missing report; [doc/kit_lvs.rst](doc/kit_lvs.rst) describes it. `make views` copies the
+built SPICE, LEF and CDL views to the committed copies under `views/`, and `make setup` installs the
 package with its test dependencies (`python3 -m pip install -e '.[test]'`). The kits are taken from
 `$PDK_ROOT` (sky130A and ihp-sg13g2).
 

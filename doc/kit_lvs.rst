@@ -37,5 +37,5 @@ sit on VDD with their body, shows the rule: it matches with those dummies left o
 (``test_dummies_off_their_body_net_stay_in_the_cdl``), and a CDL view whose IN and OUT nets are
 exchanged fails (``test_cdl_with_two_ports_swapped_fails``).
 
-All 42 SG13G2 cells matched in ``make lvs-klayout`` at commit 7b11b2e, in 69 s of wall time with
+All 42 SG13G2 cells matched in ``make lvs-klayout KIT=sg13g2`` at commit 78b3bd3, in 73 s of wall time with
 two cells at a time.

@@ -18,7 +18,10 @@ cells: deps
 	$(PYTHON) -m divvy_cells.build $(addprefix --kit ,$(KIT)) $(addprefix --cell ,$(CELL))
 
 check-layout: deps
-	$(PYTHON) -m divvy_cells.checks.layout $(addprefix --kit ,$(KIT)) $(addprefix --cell ,$(CELL))
+	status=0; \
+	$(PYTHON) -m divvy_cells.checks.layout $(addprefix --kit ,$(KIT)) $(addprefix --cell ,$(CELL)) || status=1; \
+	$(if $(filter sg13g2,$(KIT)),$(PYTHON) -m divvy_cells.checks.ihp_rules --kit sg13g2 $(addprefix --cell ,$(CELL)) || status=1;) \
+	exit $$status
 
 views: cells
 	for kit in $(KIT); do \

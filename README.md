@@ -8,7 +8,10 @@ library is proved by the blocks built from it, starting with a fully differentia
 current conveyor (FDCCII) whose Z outputs use improved active-feedback cascode current mirrors.
 
 The cells, their device sizes and their areas are listed in [doc/cells.rst](doc/cells.rst), and the
-project's own layout check is described in [doc/layout_check.rst](doc/layout_check.rst). The output
+project's own layout check is described in [doc/layout_check.rst](doc/layout_check.rst). The SG13G2
+cells are also measured against the latch-up rule LU.b and the spaces beside wide metal lines by the
+script of [doc/ihp_rules.rst](doc/ihp_rules.rst), which `make check-layout` runs after the layout
+check. The output
 resistance of the cascode mirrors and IAFCCMs is worked out by hand in [doc/zout.rst](doc/zout.rst).
 
 The cascode mirror and the IAFCCM at size `m` are characterised in [doc/mirrors.rst](doc/mirrors.rst),

@@ -1,7 +1,7 @@
 Timing
 ======
 
-Each step of ``.ci/run`` was timed on a clean clone of commit 0fe819f with ``CI=true bash .ci/run``,
+Each step of ``.ci/run`` was timed on a clean clone of commit 3b11364 with ``CI=true bash .ci/run``,
 an empty HOME and a copy of the shared folder beside the clone, on an 8-core machine that two other
 jobs were sharing. The sign-off checks are the ``seconds`` of each check in the ``report.json`` of
 that run. The plan of CI is 30 minutes on a 2-core machine.
@@ -15,18 +15,18 @@ that run. The plan of CI is 30 minutes on a 2-core machine.
    * - set-up
      - ``make setup``
      - 6
-   * - cells and layout check, both kits
+   * - cells, layout checks and the SG13G2 kit's LVS deck
      - ``make``
-     - 23
+     - 106
    * - tests
      - ``make test``
-     - 102
+     - 114
    * - sign-off, both configurations
      - ``make signoff``
-     - 138
+     - 128
    * - whole run
      - ``bash .ci/run``
-     - 269
+     - 354
 
 .. list-table:: Sign-off checks (s)
    :header-rows: 1
@@ -38,29 +38,33 @@ that run. The plan of CI is 30 minutes on a 2-core machine.
      - 0.1
      - 0.1
    * - drc
-     - 10.4
-     - 8.5
+     - 10.9
+     - 7.3
    * - lvs
-     - 4.4
-     - 3.6
+     - 3.7
+     - 2.9
    * - pex
-     - 4.4
-     - 3.6
+     - 3.7
+     - 2.9
    * - lef
-     - 1.3
-     - 0.9
+     - 1.1
+     - 0.7
    * - rebuilt
-     - 1.3
-     - 1.0
+     - 1.2
+     - 0.8
    * - goals
      - 0.0
      - 0.0
    * - faults
-     - 33.6
-     - 12.9
+     - 32.4
+     - 14.7
    * - spec
-     - 39.9
-     - 50.3
+     - 33.7
+     - 46.8
+
+Most of ``make`` is the kit's LVS deck on the 42 SG13G2 cells, two at a time, which took 73 s alone
+(``make lvs-klayout KIT=sg13g2`` at commit 78b3bd3). The SG13G2 rules script takes about 1.4 s for
+all 42 cells (``python3 -m divvy_cells.checks.ihp_rules --kit sg13g2`` at commit 29e43b0).
 
 The spec check runs the ``mirror`` bench on the extracted ``m`` mirror cells at tt, ss and ff, one
 ngspice run a corner, and reports the rows that have no bench yet. The ``pair_offset`` and

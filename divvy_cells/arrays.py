@@ -115,43 +115,68 @@ def draw_rows(canvas, kit, polarity, rows, order, joined=()):
     return Stack(tracks=tracks, spines=spines, diffusion=diffusion, gates=gates)
 
 
-def _spines(canvas, kit, polarity, tracks, nets):
-    """Metal 1 spines, alternately left and right of the rows, from the inside out."""
+@dataclass(frozen=True)
+class SpineSize:
+    """A metal 1 spine that takes a via from metal 2 tracks: its width, where the via sits and the enclosures."""
+
+    via: int
+    width: int
+    low_margin: int
+    high_margin: int
+    via_enc_end: int
+    track_enc_end: int
+    least_length: int
+    pitch: int
+
+
+def spine_size(kit, polarity):
     rule = lambda name: kit.rule(name, polarity)
     via = rule("via1_size")
     width = even_ceil(kit, max(rule("met1_width"), via + 2 * rule("met1_via1_enc")))
-    via_enc_end = max(rule("met1_via1_enc"), rule("met1_via1_enc_end"))
-    track_enc_end = max(rule("met2_via1_enc"), rule("met2_via1_enc_end"))
     low_margin = (width - via) // 2 // kit.grid * kit.grid
-    high_margin = width - via - low_margin
-    pitch = max(width + rule("met1_space"), via + rule("via1_space"))
+    return SpineSize(
+        via=via, width=width, low_margin=low_margin, high_margin=width - via - low_margin,
+        via_enc_end=max(rule("met1_via1_enc"), rule("met1_via1_enc_end")),
+        track_enc_end=max(rule("met2_via1_enc"), rule("met2_via1_enc_end")),
+        least_length=kit.ceil(-(-rule("met1_area") // width)),
+        pitch=max(width + rule("met1_space"), via + rule("via1_space")))
+
+
+def draw_spine(canvas, kit, size, x0, tracks):
+    """A spine from x0 with a via on each track, each track drawn out over its via.
+
+    Returns the spine and the tracks as they now reach.
+    """
+    vx = x0 + size.low_margin
+    vias = []
+    reached = []
+    for track in tracks:
+        vy = track[1] + (track[3] - track[1] - size.via) // 2 // kit.grid * kit.grid
+        vias.append(canvas.rect("via1", vx, vy, vx + size.via, vy + size.via))
+        reach = (min(track[0], vx - size.track_enc_end), track[1],
+                 max(track[2], vx + size.via + size.track_enc_end), track[3])
+        reached.append(canvas.rect("met2", *reach))
+    bottom = min(v[1] for v in vias) - size.via_enc_end
+    top = max(max(v[3] for v in vias) + size.via_enc_end, bottom + size.least_length)
+    return canvas.rect("met1", x0, bottom, x0 + size.width, top), reached
+
+
+def _spines(canvas, kit, polarity, tracks, nets):
+    """Metal 1 spines, alternately left and right of the rows, from the inside out."""
+    size = spine_size(kit, polarity)
+    space = kit.rule("met1_space", polarity)
+    via_space = kit.rule("via1_space", polarity)
 
     # clear of the rows' metal 1 and of their vias
     metal = canvas.boxes("met1")
     vias = canvas.boxes("via1")
-    left_edge = min(min(box[0] for box in metal) - rule("met1_space"),
-                    min(box[0] for box in vias) - rule("via1_space") + high_margin)
-    right_edge = max(max(box[2] for box in metal) + rule("met1_space"),
-                     max(box[2] for box in vias) + rule("via1_space") - low_margin)
+    left_edge = min(min(box[0] for box in metal) - space, min(box[0] for box in vias) - via_space + size.high_margin)
+    right_edge = max(max(box[2] for box in metal) + space, max(box[2] for box in vias) + via_space - size.low_margin)
 
     spines = {}
     shared = [net for net in nets if len(tracks[net]) > 1]
     for count, net in enumerate(shared):
         step = count // 2
-        if count % 2 == 0:
-            x1 = left_edge - step * pitch
-            x0 = x1 - width
-        else:
-            x0 = right_edge + step * pitch
-            x1 = x0 + width
-        vx = x0 + low_margin
-        vias = []
-        for index, track in enumerate(tracks[net]):
-            vy = track[1] + (track[3] - track[1] - via) // 2 // kit.grid * kit.grid
-            vias.append(canvas.rect("via1", vx, vy, vx + via, vy + via))
-            reach = (min(track[0], vx - track_enc_end), track[1], max(track[2], vx + via + track_enc_end), track[3])
-            tracks[net][index] = canvas.rect("met2", *reach)
-        bottom = min(v[1] for v in vias) - via_enc_end
-        top = max(v[3] for v in vias) + via_enc_end
-        spines[net] = canvas.rect("met1", x0, bottom, x1, top)
+        x0 = left_edge - step * size.pitch - size.width if count % 2 == 0 else right_edge + step * size.pitch
+        spines[net], tracks[net] = draw_spine(canvas, kit, size, x0, tracks[net])
     return spines

@@ -113,6 +113,15 @@ def _check_cdl(path, data):
     return cdl
 
 
+def _check_lvs(path, data):
+    lvs = data.get("lvs", {})
+    if lvs and not (set(lvs) == {"deck", "options"} and isinstance(lvs["deck"], str)
+                    and isinstance(lvs["options"], list) and all(isinstance(o, str) for o in lvs["options"])):
+        raise KitError(f"kit file {path}: [lvs] must hold the deck's path under PDK_ROOT and its options, "
+                       "and nothing else")
+    return lvs
+
+
 def _check_rules(path, table, grid, where):
     for rule, value in table.items():
         if not isinstance(value, int) or isinstance(value, bool) or value % grid:
@@ -159,5 +168,5 @@ def load_kit(name, path=None):
         layers=layers, rules=rules, polarity_rules=polarity_rules,
         polarities=_check_polarities(path, data, layers), stack=_check_stack(path, data, layers),
         lef=data.get("lef", {}), check=data.get("check", {}), cdl=_check_cdl(path, data),
-        lvs=data.get("lvs", {}),
+        lvs=_check_lvs(path, data),
     )

@@ -1,7 +1,5 @@
 from dataclasses import dataclass
 
-from .kit import KitError
-
 DUMMY = "d"
 BREAK = "|"
 

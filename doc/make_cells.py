@@ -247,8 +247,8 @@ def offset(path):
 
 
 ZOUT = """\
-Output resistance by hand
--------------------------
+Output resistance from the formulas
+-----------------------------------
 
 ``divvy_cells.analysis.zout`` works out the output resistance of the ``m`` mirror cells from gm
 and gds at the operating point of the schematic, with 100 uA into IN and OUT at 1.65 V, by Eq. 2 of
@@ -272,7 +272,7 @@ def zout(path):
         if key not in least or rout < least[key][0]:
             least[key] = (rout, row["corner"], row["tight"] or "none")
     text = [ZOUT.format(command=header["command"], commit=header["commit"][:7]),
-            ".. list-table:: Least Rout over tt, ss and ff by hand, OUT at 1.65 V",
+            ".. list-table:: Least Rout over tt, ss and ff from the formulas, OUT at 1.65 V",
             "   :header-rows: 1", "",
             "   * - kit", "     - cell", "     - Rout (Mohm)", "     - least-width Rout (Mohm)",
             "     - out of saturation at the least width"]

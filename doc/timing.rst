@@ -69,7 +69,7 @@ all 42 cells (``python3 -m divvy_cells.checks.ihp_rules --kit sg13g2`` at commit
 The spec check runs the ``mirror`` bench on the extracted ``m`` mirror cells at tt, ss and ff, one
 ngspice run a corner, and reports the rows that have no bench yet. The ``pair_offset`` and
 ``mirror_op`` benches are named in both configurations but used by no row, so sign-off does not run
-them. The studies that use them are run by hand: ``python3 studies/pair_offset.py`` took about 45 s
+them. The studies that use them are run outside CI: ``python3 studies/pair_offset.py`` took about 45 s
 for 30 samples of both pairs on both kits, and ``python3 -m divvy_cells.analysis.zout --write``
 about 14 s for every ``m`` mirror cell at three corners on both kits, one ngspice run at a time. The
 faults check rebuilds the 42 cells of its own kit and runs the layout check on them, twice, for

@@ -1,9 +1,9 @@
 Output resistance of the mirrors
 ================================
 
-The output resistance of the ``cascode_mirror`` and ``iafccm`` cells is worked out by hand in
-``divvy_cells/analysis/zout.py`` from the operating points of their devices, and held against the
-same cells' \|V/I\| at 1 kHz. The module's docstring gives the formulas.
+The output resistance of the ``cascode_mirror`` and ``iafccm`` cells is worked out by
+``divvy_cells/analysis/zout.py`` from small-signal formulas on the operating points of their
+devices, and held against the same cells' \|V/I\| at 1 kHz. The module's docstring gives the formulas.
 
 Each finger is its own instance, so gm, gmb and gds of a device are summed over its fingers. The
 cascode mirror has its cascode gates on a fixed VCASC and follows Eq. 2 of the reference paper on
@@ -60,9 +60,9 @@ more than 0.1 %.
 Results
 -------
 
-``studies/zout.csv`` holds every figure of every ``m`` cell at tt, ss and ff on both kits, with the
-commit and command that made it, and the datasheet of the mirrors (``doc/mirrors.rst``) sets the
-hand figures beside the testbench's.
+``studies/zout.csv`` holds every figure of every ``m`` cell at tt, ss and ff on both kits. The
+figures below are from ``python3 -m divvy_cells.analysis.zout --write`` at commit 21a692e, and
+the datasheet of the mirrors (``doc/mirrors.rst``) sets the hand figures beside the testbench's.
 
 The hand figure is within 4 % of V/Re(I) on every cell, kit and corner, and within 13 % of \|V/I\|
 at 1 kHz except on ``iafccm_p_m`` of SG13G2. There Eq. 3 gives 22 to 23 Gohm and \|V/I\| reads 2.5
@@ -99,4 +99,4 @@ garbled bench figures, each of which must fail. It reads the committed runs of S
 ``tests/cases``. ``test_iafccm_n_m_rout_against_the_mirror_bench_on_sky130_at_tt`` holds Rout of
 ``iafccm_n_m`` within 35 % of the ``mirror`` bench's figure at VCM. That bench's
 ``rout_iafccm_n_mohm`` is the least of three OUT voltages, 3402 Mohm at VCM - 0.3 V, where NB is
-lowest, so the test takes ``rout_iafccm_n_mid_mohm`` (8105 Mohm) instead, against 9062 Mohm by hand.
+lowest, so the test takes ``rout_iafccm_n_mid_mohm`` (8105 Mohm) instead, against 9062 Mohm from the formulas.

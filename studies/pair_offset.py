@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # the installed package can be another checkout, so take the one beside this study
 sys.path.insert(0, str(ROOT))
 
+from divvy_cells.analysis import runs  # noqa: E402
 from divvy_cells.kit import load_kit  # noqa: E402
 from divvy_cells.primitives import make  # noqa: E402
 
@@ -256,12 +257,7 @@ def result_rows(kit, figures, schematic, pdk_root=None):
 
 
 def commit():
-    head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    state = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True)
-    if head.returncode or state.returncode or not re.fullmatch(r"[0-9a-f]{40}", head.stdout.strip()):
-        raise StudyError("git can't name the commit of this checkout")
-    changed = [line for line in state.stdout.splitlines() if not line.endswith(RESULTS.name)]
-    return head.stdout.strip() + "+changes" * bool(changed)
+    return runs.commit(ROOT, StudyError, results=[RESULTS.name])
 
 
 def write_results(path, rows, command, made_at):

@@ -13,9 +13,8 @@ from divvy_cells.checks.layout import CheckError
 from divvy_cells.kit import load_kit
 
 KIT = load_kit("sg13g2")
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-DECK = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
-DECK_PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+DECK = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
+DECK_PYTHON = os.environ.get("PYTHON_EXE", "")
 
 
 def draw(path, boxes, name="cell"):
@@ -252,8 +251,10 @@ def deck_markers(tmp_path_factory):
         boxes += [(layer, (x0, y0 + index * PITCH, x1, y1 + index * PITCH))
                   for layer, (x0, y0, x1, y1) in tie() + case]
     path = draw(folder / "lu.gds", boxes, name="lu")
-    if not DECK.is_file():
-        raise RuntimeError(f"the kit's DRC deck {DECK} is missing")
+    if not os.environ.get("PDK_ROOT") or not DECK.is_file():
+        raise RuntimeError(f"the kit's DRC deck {DECK} is missing (PDK_ROOT must name the kits)")
+    if not DECK_PYTHON:
+        raise RuntimeError("PYTHON_EXE must name a Python with klayout to run the kit's DRC deck")
     run = subprocess.run([DECK_PYTHON, str(DECK), f"--path={path}", "--table=latchup", "--mp=1",
                           "--density_thr=1", f"--run_dir={folder / 'run'}"],
                          cwd=folder, capture_output=True, text=True)

@@ -126,3 +126,25 @@ def test_every_rule_of_the_kit_file_is_read(kit, monkeypatch, tmp_path):
     assert check_cell(kit, path) == []
     names = set(kit.rules) | {name for table in kit.polarity_rules.values() for name in table}
     assert sorted(names - read) == []
+
+
+@pytest.mark.parametrize("table", [
+    '[lvs]\ndeck = "a/run_lvs.py"\n',
+    '[lvs]\ndeck = "a/run_lvs.py"\noptions = "--top_lvl_pins"\n',
+    '[lvs]\ndeck = "a/run_lvs.py"\noptions = []\nmode = "flat"\n',
+    '[cdl]\nprefix = "M"\nvalue_style = "nm"\n',
+    '[cdl]\nprefix = "M"\n',
+])
+def test_garbled_deck_or_cdl_table_is_refused(tmp_path, table):
+    path = variant(tmp_path)
+    path.write_text(path.read_text() + "\n" + table)
+    with pytest.raises(KitError, match=r"\[lvs\]|\[cdl\]"):
+        load_kit("nokit", path)
+
+
+def test_deck_and_cdl_tables_load(tmp_path):
+    path = variant(tmp_path)
+    path.write_text(path.read_text() + '\n[lvs]\ndeck = "a/run_lvs.py"\noptions = ["--top_lvl_pins"]\n'
+                    '\n[cdl]\nprefix = "M"\nvalue_style = "u"\n')
+    kit = load_kit("nokit", path)
+    assert kit.lvs["options"] == ["--top_lvl_pins"] and kit.cdl["prefix"] == "M"

@@ -164,7 +164,7 @@ def test_commit_must_be_a_hash(make_mirrors, tmp_path):
 
 
 def test_least_width_figures_reach_their_table(make_mirrors, tmp_path):
-    # 0.9127 Mohm by hand and 0.9117 Mohm on the testbench print to four figures
+    # 0.9127 Mohm from the formulas and 0.9117 Mohm on the testbench print to four figures
     write_runs(make_mirrors, tmp_path)
     text = render(make_mirrors, tmp_path).split("Regulating transistors at the least width", 1)[1]
     row = text.split("   * - sky130\n     - ``iafccm_p_m``\n     - ss\n", 1)[1].split("   * -", 1)[0].split("\n")

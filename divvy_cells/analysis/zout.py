@@ -1,4 +1,4 @@
-"""Output resistance of the cascode mirror and the IAFCCM, by hand from the operating points of their devices.
+"""Output resistance of the cascode mirror and the IAFCCM, from small-signal formulas on the operating points of their devices.
 
 B is the output mirror device, E its cascode, A the input mirror device and C the input cascode.
 Every finger is its own instance in parallel with the others, so gm, gmb and gds of a device are
@@ -45,6 +45,7 @@ from pathlib import Path
 
 from spicelib import RawRead
 
+from . import runs
 from ..kit import load_kit
 from ..primitives import PRIMITIVES, load_sizes
 from ..views import spice
@@ -490,11 +491,7 @@ def row(result):
 
 
 def commit():
-    head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    state = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True)
-    if head.returncode or state.returncode or not re.fullmatch(r"[0-9a-f]{40}", head.stdout.strip()):
-        raise ZoutError("git can't name the commit of this checkout")
-    return head.stdout.strip() + "+changes" * bool(state.stdout.strip())
+    return runs.commit(ROOT, ZoutError)
 
 
 def write_results(path, results, command, made_at):
@@ -554,7 +551,7 @@ def print_result(results):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    parser = argparse.ArgumentParser(prog=COMMAND, description="Output resistance of the m cascode mirrors and IAFCCMs by hand")
+    parser = argparse.ArgumentParser(prog=COMMAND, description="Output resistance of the m cascode mirrors and IAFCCMs from small-signal formulas")
     parser.add_argument("--kit", choices=KITS, action="append")
     parser.add_argument("--cell", help=f"one of {', '.join(CELLS)}")
     parser.add_argument("--reg-w-min", action="store_true", help="the IAFCCM with its regulating transistor at the kit's least W")

@@ -7,10 +7,9 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-import gdstk
-
 from ..kit import KITS, load_kit
 from ..primitives import cell_names, make
+from .layout import read_top
 
 RENEW = "python3 -m divvy_cells.checks.geometry --renew tests/cases/geometry_digests.json"
 HEX = re.compile(r"[0-9a-f]{64}")
@@ -29,27 +28,17 @@ class Shapes:
 
 
 def read_cell(path):
-    path = Path(path)
-    if not path.is_file():
-        raise GeometryError(f"{path} is missing")
-    try:
-        library = gdstk.read_gds(str(path))
-    except Exception as error:
-        raise GeometryError(f"{path} cannot be read as GDS: {error}") from None
-    tops = library.top_level()
-    if len(tops) != 1:
-        raise GeometryError(f"{path} has {len(tops)} top cells, not one")
-    scale = library.unit / 1e-9
+    top, scale = read_top(path, GeometryError)
     polygons = []
-    for polygon in tops[0].get_polygons():
+    for polygon in top.get_polygons():
         points = tuple((round(x * scale), round(y * scale)) for x, y in polygon.points)
         polygons.append((polygon.layer, polygon.datatype, points))
     labels = []
-    for label in tops[0].get_labels():
+    for label in top.get_labels():
         x, y = label.origin
         labels.append((label.layer, label.texttype, label.text, round(x * scale), round(y * scale)))
     if not polygons:
-        raise GeometryError(f"{path}: cell {tops[0].name} is empty")
+        raise GeometryError(f"{path}: cell {top.name} is empty")
     return Shapes(polygons, labels)
 
 

@@ -1,14 +1,12 @@
 import argparse
 import sys
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import gdstk
 import numpy as np
 from scipy import ndimage
 
-from ..kit import KITS, KitError, load_kit
-from ..primitives import cell_names
+from .cli import command_kits, gds_paths
 from .layout import FOUR, CheckError, Raster, Shapes
 
 KIT = "sg13g2"
@@ -319,21 +317,11 @@ def main(argv=None):
 
     failed = 0
     checked = 0
-    for kit_name in args.kit:
-        try:
-            if kit_name not in KITS:
-                raise KitError(f"unknown kit '{kit_name}' (known: {', '.join(KITS)})")
-            if kit_name != KIT:
-                raise KitError(f"the rules are those of SG13G2, so kit {kit_name} is refused")
-            kit = load_kit(kit_name)
-        except KitError as error:
-            print(f"FAIL {kit_name}: {error}")
+    for kit_name, kit in command_kits(args.kit, only=KIT):
+        if kit is None:
             failed += 1
             continue
-        if args.gds:
-            paths = [Path(p) for p in args.gds]
-        else:
-            paths = [Path(args.build) / kit_name / "gds" / f"{cell}.gds" for cell in args.cell or cell_names()]
+        paths = gds_paths(args.build, kit_name, args.cell, args.gds)
         print(f"{kit_name} rule figures in um: LU.b is the farthest N+Activ from a tie (at most "
               f"{_um(LU_B)}), the others the least space less the rule's, n/a where the rule does not apply")
         for path in paths:

@@ -7,8 +7,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from ..kit import KITS, KitError, load_kit
 from ..primitives import cell_names
+from .cli import command_kits
 
 OUTCOME = re.compile(r"\|\s*Outcome\s*\|\s*Comparison mode: (PASS|FAIL) \(([^)]*)\)")
 
@@ -77,13 +77,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     failed = 0
-    for kit_name in args.kit:
-        try:
-            if kit_name not in KITS:
-                raise KitError(f"unknown kit '{kit_name}' (known: {', '.join(KITS)})")
-            kit = load_kit(kit_name)
-        except KitError as error:
-            print(f"FAIL {kit_name}: {error}")
+    for kit_name, kit in command_kits(args.kit):
+        if kit is None:
             failed += 1
             continue
         if not kit.lvs:

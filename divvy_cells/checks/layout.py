@@ -7,8 +7,7 @@ import gdstk
 import numpy as np
 from scipy import ndimage
 
-from ..kit import KITS, KitError, load_kit
-from ..primitives import cell_names
+from .cli import command_kits, gds_paths
 
 FOUR = ndimage.generate_binary_structure(2, 1)
 
@@ -31,23 +30,28 @@ class Finger:
         return len(self.sides) == 2 and self.sides[0] == self.sides[1] == self.gate
 
 
+def read_top(path, error=None):
+    """The one top cell of a GDS file and the scale of its units to nm; error names the exception to raise."""
+    error = error or CheckError
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path} is missing")
+    try:
+        library = gdstk.read_gds(str(path))
+    except Exception as reason:
+        raise error(f"{path} cannot be read as GDS: {reason}") from None
+    tops = library.top_level()
+    if len(tops) != 1:
+        raise error(f"{path} has {len(tops)} top cells, not one")
+    return tops[0], library.unit / 1e-9
+
+
 class Shapes:
     """Polygons of one flat cell by the kit's layer names, in integer nm."""
 
     def __init__(self, kit, path):
-        path = Path(path)
-        if not path.is_file():
-            raise CheckError(f"{path} is missing")
-        try:
-            library = gdstk.read_gds(str(path))
-        except Exception as error:
-            raise CheckError(f"{path} cannot be read as GDS: {error}") from None
-        tops = library.top_level()
-        if len(tops) != 1:
-            raise CheckError(f"{path} has {len(tops)} top cells, not one")
-        top = tops[0]
+        top, scale = read_top(path)
         self.name = top.name
-        scale = library.unit / 1e-9
         names = {}
         for name, number in kit.layers.items():
             names.setdefault(tuple(number), []).append(name)
@@ -412,20 +416,11 @@ def main(argv=None):
 
     failed = 0
     checked = 0
-    for kit_name in args.kit:
-        try:
-            if kit_name not in KITS:
-                raise KitError(f"unknown kit '{kit_name}' (known: {', '.join(KITS)})")
-            kit = load_kit(kit_name)
-        except KitError as error:
-            print(f"FAIL {kit_name}: {error}")
+    for kit_name, kit in command_kits(args.kit):
+        if kit is None:
             failed += 1
             continue
-        if args.gds:
-            paths = [Path(p) for p in args.gds]
-        else:
-            paths = [Path(args.build) / kit_name / "gds" / f"{cell}.gds" for cell in args.cell or cell_names()]
-        for path in paths:
+        for path in gds_paths(args.build, kit_name, args.cell, args.gds):
             checked += 1
             try:
                 failures = check_cell(kit, path)

@@ -2,7 +2,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..arrays import Row, draw_rows
+from ..arrays import Row, SpineSize, draw_rows, draw_spine, spine_size
 from ..draw import Canvas, moved
 from ..guard import draw_ring, inner_box
 from ..row import RowError, check_size, even_ceil, resolve
@@ -273,39 +273,31 @@ def shared_nets(left, right):
 
 @dataclass(frozen=True)
 class Gap:
-    """Metal 1 spines between two rings: where the first starts, their pitch and what each needs."""
+    """Metal 1 spines between two rings: their size, pitch, and the room before the first and after the last."""
 
-    width: int
+    size: SpineSize
     pitch: int
-    margin: int
     first: int
     last: int
-    via: int
-    via_enc_end: int
-    track_enc_end: int
 
     def room(self, count):
-        return self.first + (count - 1) * self.pitch + self.width + self.last if count else 0
+        return self.first + (count - 1) * self.pitch + self.size.width + self.last if count else 0
 
 
 def gap_spines(kit, polarity, ring_metal):
     """Spines clear of both rings' metal 1, and their tracks clear of the metal 2 that ties a ring."""
     rule = lambda name: kit.rule(name, polarity)
-    via = rule("via1_size")
-    width = even_ceil(kit, max(rule("met1_width"), via + 2 * rule("met1_via1_enc")))
-    margin = (width - via) // 2 // kit.grid * kit.grid
-    track_enc_end = max(rule("met2_via1_enc"), rule("met2_via1_enc_end"))
+    size = spine_size(kit, polarity)
+    reach = size.track_enc_end
 
     # a track that ends on one spine must clear the track of the next net that ends on the next
-    pitch = even_ceil(kit, max(width + rule("met1_space"), via + rule("via1_space"),
-                               via + 2 * track_enc_end + rule("met2_space")))
+    pitch = even_ceil(kit, max(size.pitch, size.via + 2 * reach + rule("met2_space")))
 
     # the metal 2 that ties a body track reaches past its ring by this much
-    overhang = max(0, track_enc_end - (ring_metal - via) // 2 // kit.grid * kit.grid)
-    first = max(rule("met1_space"), overhang + rule("met2_space") + track_enc_end - margin)
-    last = max(rule("met1_space"), overhang + rule("met2_space") + track_enc_end - (width - via - margin))
-    return Gap(width, pitch, margin, kit.ceil(first), kit.ceil(last), via,
-               max(rule("met1_via1_enc"), rule("met1_via1_enc_end")), track_enc_end)
+    overhang = max(0, reach - (ring_metal - size.via) // 2 // kit.grid * kit.grid)
+    first = max(rule("met1_space"), overhang + rule("met2_space") + reach - size.low_margin)
+    last = max(rule("met1_space"), overhang + rule("met2_space") + reach - size.high_margin)
+    return Gap(size, pitch, kit.ceil(first), kit.ceil(last))
 
 
 def spine_room(kit, polarity, count, ring_metal):
@@ -315,26 +307,17 @@ def spine_room(kit, polarity, count, ring_metal):
 
 def join_groups(canvas, kit, left, right):
     """Join each net that both groups carry by a metal 1 spine in the gap between their rings."""
-    nets = shared_nets(left, right)
     polarity = left.group.polarity
     gap = gap_spines(kit, polarity, max(left.ring.metal, right.ring.metal))
-    width, pitch, margin, via = gap.width, gap.pitch, gap.margin, gap.via
-    via_enc_end, track_enc_end = gap.via_enc_end, gap.track_enc_end
+    size = gap.size
     x = left.ring.outer[2] + gap.first
-    for net in nets:
-        vx = x + margin
-        vias = []
-        for item in (left, right):
-            track = item.stack.tracks[net][0]
-            vy = track[1] + (track[3] - track[1] - via) // 2 // kit.grid * kit.grid
-            vias.append(canvas.rect("via1", vx, vy, vx + via, vy + via))
-            reach = (min(track[0], vx - track_enc_end), track[1], max(track[2], vx + via + track_enc_end), track[3])
-            item.stack.tracks[net][0] = canvas.rect("met2", *reach)
+    for net in shared_nets(left, right):
+        _, (left.stack.tracks[net][0], right.stack.tracks[net][0]) = draw_spine(
+            canvas, kit, size, x, [left.stack.tracks[net][0], right.stack.tracks[net][0]])
+
         # tracks that nearly line up are joined on metal 2 as well, to leave no notch between them
         low, high = sorted((left.stack.tracks[net][0], right.stack.tracks[net][0]), key=lambda box: box[1])
         if high[1] - low[3] < kit.rule("met2_space", polarity):
-            canvas.rect("met2", vx - track_enc_end, low[1], vx + via + track_enc_end, high[3])
-        bottom = min(v[1] for v in vias) - via_enc_end
-        top = max(max(v[3] for v in vias) + via_enc_end, bottom + kit.ceil(-(-kit.rule("met1_area", polarity) // width)))
-        canvas.rect("met1", x, bottom, x + width, top)
-        x += pitch
+            vx = x + size.low_margin
+            canvas.rect("met2", vx - size.track_enc_end, low[1], vx + size.via + size.track_enc_end, high[3])
+        x += gap.pitch

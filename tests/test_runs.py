@@ -1,0 +1,41 @@
+import subprocess
+
+import pytest
+
+from divvy_cells.analysis import runs
+
+
+class Refused(Exception):
+    pass
+
+
+def repository(tmp_path):
+    for command in (["git", "init", "-q"], ["git", "config", "user.email", "ci@example.invalid"],
+                    ["git", "config", "user.name", "ci"]):
+        subprocess.run(command, cwd=tmp_path, check=True)
+    for name in ("code.py", "results.csv"):
+        (tmp_path / name).write_text("one\n")
+    subprocess.run(["git", "add", "."], cwd=tmp_path, check=True)
+    subprocess.run(["git", "commit", "-q", "-m", "one"], cwd=tmp_path, check=True)
+    return subprocess.run(["git", "rev-parse", "HEAD"], cwd=tmp_path, capture_output=True, text=True,
+                          check=True).stdout.strip()
+
+
+def test_clean_checkout_gives_its_commit(tmp_path):
+    head = repository(tmp_path)
+    (tmp_path / "untracked.txt").write_text("x\n")
+    assert runs.commit(tmp_path, Refused) == head
+
+
+def test_changed_file_is_marked_unless_it_is_a_result(tmp_path):
+    head = repository(tmp_path)
+    (tmp_path / "results.csv").write_text("two\n")
+    assert runs.commit(tmp_path, Refused) == head + "+changes"
+    assert runs.commit(tmp_path, Refused, results=["results.csv"]) == head
+    (tmp_path / "code.py").write_text("two\n")
+    assert runs.commit(tmp_path, Refused, results=["results.csv"]) == head + "+changes"
+
+
+def test_folder_outside_git_is_refused(tmp_path):
+    with pytest.raises(Refused, match="commit"):
+        runs.commit(tmp_path, Refused)

@@ -12,7 +12,7 @@ project's own layout check is described in [doc/layout_check.rst](doc/layout_che
 cells are also measured against the latch-up rule LU.b and the spaces beside wide metal lines by the
 script of [doc/ihp_rules.rst](doc/ihp_rules.rst), which `make check-layout` runs after the layout
 check. The output
-resistance of the cascode mirrors and IAFCCMs is worked out by hand in [doc/zout.rst](doc/zout.rst).
+resistance of the cascode mirrors and IAFCCMs is worked out from small-signal formulas in [doc/zout.rst](doc/zout.rst).
 
 The cascode mirror and the IAFCCM at size `m` are characterised in [doc/mirrors.rst](doc/mirrors.rst),
 which `python3 doc/make_mirrors.py --commit HASH` writes from named `signoff sim` runs of the bench

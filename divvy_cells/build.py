@@ -1,7 +1,9 @@
 import argparse
+import shutil
 import sys
 from pathlib import Path
 
+from .blocks import BLOCKS, block_names
 from .kit import KITS, KitError, load_kit
 from .primitives import cell_names, make
 from .views import cdl, lef, spice
@@ -14,6 +16,11 @@ def build(kit_name, cells, out):
     for folder in folders.values():
         folder.mkdir(parents=True, exist_ok=True)
     for cell in cells:
+        # a block is a hand-written schematic of primitives, the same on both kits, with no layout yet
+        if cell in BLOCKS:
+            shutil.copyfile(BLOCKS[cell], folders["spice"] / f"{cell}.spice")
+            print(f"{kit_name} {cell}: schematic")
+            continue
         primitive = make(kit, cell)
         canvas = primitive.layout()
         canvas.write_gds(folders["gds"] / f"{cell}.gds")
@@ -30,7 +37,7 @@ def main(argv=None):
     parser.add_argument("--cell", action="append")
     parser.add_argument("--out", default="build")
     args = parser.parse_args(argv)
-    cells = args.cell or cell_names()
+    cells = args.cell or cell_names() + block_names()
     try:
         for kit in args.kit or KITS:
             build(kit, cells, args.out)

@@ -3,7 +3,6 @@ fdccii ac: current follower bandwidth with 0.5 pF on each Z, and the voltage fol
 .param vcm=1.65 ibias=20u form=0
 
 vsupply vdd 0 {vdd}
-vform nform 0 {form}
 vcm cm 0 {vcm}
 ibias vdd ib {ibias}
 ibias_follower vdd ibf {ibias}
@@ -25,8 +24,11 @@ rxp_follower xpf cm 10k
 rxn_follower xnf cm 10k
 xfollower vdd 0 ibf y1 cm cm cm xpf xnf cm cm fdccii
 
+* the long form (--at form=1) for the datasheets
+.csparam long_form = {form}
+
 .control
-if v(nform)[0] > 0.5
+if long_form > 0.5
   ac dec 50 1k 3g
 else
   ac dec 10 1k 3g

@@ -1,10 +1,9 @@
 fdccii dc: follower and current gains, Eq. 1 slopes, tracking, offsets and supply current
 
-.param vcm=1.65 ibias=20u step=10m ix=10u swing=0.5 form=0
+.param vcm=1.65 ibias=20u form=0
 
 vsupply vdd 0 {vdd}
 vcm cm 0 {vcm}
-vform nform 0 {form}
 ibias vdd ib {ibias}
 * each Y is VCM plus a swept source
 vy1 y1 cm 0
@@ -27,6 +26,9 @@ rzp zpl cm 1k
 rzn znl cm 1k
 
 xdut vdd 0 ib y1 y2 y3 y4 xp xn zp zn fdccii
+
+* the long form (--at form=1) for the datasheets
+.csparam long_form = {form}
 
 .control
 op
@@ -66,7 +68,7 @@ let rx_minus_ohm = 1 / ((i(vprobe_xn)[2] - i(vprobe_xn)[0]) / (v(xn)[2] - v(xn)[
 print iz_minus_ratio rx_minus_ohm
 
 * tracking over Y1 = VCM +-0.5 V with the offset at VCM removed, in 10 mV steps in the long form
-if v(nform)[0] > 0.5
+if long_form > 0.5
   dc vy1 -0.5 0.5 10m
   let centre = 50
 else

@@ -4,7 +4,6 @@ fdccii settle: X and Z after small steps on Y1 and in the X current, with X open
 .param ystep=10m istep=10u ty=50n tx=550n
 
 vsupply vdd 0 {vdd}
-vform nform 0 {form}
 vcm cm 0 {vcm}
 
 * a step on Y1 at ty, then a step of current into XP at tx
@@ -33,8 +32,11 @@ xopen vdd 0 ib_open y1 cm cm cm x_open xn_open z_open zn_open fdccii
 xr vdd 0 ib_r y1 cm cm cm x_r xn_r z_r zn_r fdccii
 xrc vdd 0 ib_rc y1 cm cm cm x_rc xn_rc z_rc zn_rc fdccii
 
+* the long form (--at form=1) for the datasheets
+.csparam long_form = {form}
+
 .control
-if v(nform)[0] > 0.5
+if long_form > 0.5
   tran 0.1n 1050n 0 0.1n
 else
   tran 0.2n 1050n 0 0.2n

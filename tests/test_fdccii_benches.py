@@ -1,0 +1,83 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+BLOCK = "divvy_cells/blocks/fdccii.spice"
+FAULTS = ROOT / "tests" / "faults"
+ROW = re.compile(r"^row (\w+), (met|missed) on the schematic: (.*)$")
+SLOPES = ["eq1_xp_y1", "eq1_xp_y2", "eq1_xp_y3", "null_xp_y4", "eq1_xn_y1", "eq1_xn_y2", "null_xn_y3", "eq1_xn_y4"]
+
+
+def subcells(text):
+    """Cells named by the instance lines of a schematic."""
+    return sorted({line.split()[-1] for line in text.splitlines() if line[:1].lower() == "x"})
+
+
+def project_copy(folder, kit, patch=None):
+    """The configurations, benches and package in a folder, the block patched, and the block's cells built."""
+    copy = folder / "project"
+    for part in ("divvy_cells", "benches", "signoff"):
+        shutil.copytree(ROOT / part, copy / part, ignore=shutil.ignore_patterns("__pycache__"))
+    if patch:
+        done = subprocess.run(["patch", "-p1", "--no-backup-if-mismatch", "-i", str(FAULTS / patch)], cwd=copy,
+                              capture_output=True, text=True)
+        assert done.returncode == 0, done.stdout + done.stderr
+    cells = subcells((copy / BLOCK).read_text())
+    command = [sys.executable, "-m", "divvy_cells.build", "--kit", kit, "--out", "build", "--cell", "fdccii"]
+    for cell in cells:
+        command += ["--cell", cell]
+    done = subprocess.run(command, cwd=copy, capture_output=True, text=True, env={**os.environ, "PYTHONPATH": str(copy)})
+    assert done.returncode == 0, done.stdout + done.stderr
+    return copy
+
+
+def rows(copy, kit, bench):
+    """{row: (met, text)} of one bench on the schematic at tt, without mismatch."""
+    command = ["signoff", "sim", f"signoff/divvy_{kit}.toml", bench, "--schematic", "--corner", "tt", "--samples", "0",
+               "-j", "1", "--out", "build/sim"]
+    done = subprocess.run(command, cwd=copy, capture_output=True, text=True)
+    assert "Not a sign-off." in done.stdout, done.stdout[-2000:] + done.stderr[-2000:]
+    found = {}
+    for line in done.stdout.splitlines():
+        match = ROW.match(line)
+        if match:
+            found[match[1]] = (match[2] == "met", match[3])
+    # signoff sim ends with status 1 when a row that is not a stretch row is missed
+    assert done.returncode in (0, 1) and found, done.stdout[-2000:]
+    return found
+
+
+def test_subcells_reads_the_instance_lines():
+    text = "* title\nxone A B simple_mirror_n_m\n.subckt top A B\nXtwo A B C guard_ring_p_c\n.ends top\n"
+    assert subcells(text) == ["guard_ring_p_c", "simple_mirror_n_m"]
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_exchanged_y3_y4_fail_the_slope_rows(tmp_path, kit):
+    found = rows(project_copy(tmp_path, kit, "exchange_y3_y4.patch"), kit, "dc")
+    assert set(SLOPES) <= set(found)
+    # a sweep of Y1 alone still passes the exchanged cell
+    for name in ("vx_vy_plus", "vx_vy_minus", "eq1_xp_y1", "eq1_xn_y1", "eq1_xp_y2", "eq1_xn_y2"):
+        assert found[name][0], (name, found[name])
+    for name in ("eq1_xp_y3", "null_xp_y4", "null_xn_y3", "eq1_xn_y4"):
+        assert not found[name][0], (name, found[name])
+
+
+def test_clean_copy_meets_the_slope_rows(tmp_path):
+    found = rows(project_copy(tmp_path, "sg13g2"), "sg13g2", "dc")
+    assert {name: found[name][0] for name in SLOPES} == {name: True for name in SLOPES}
+
+
+def test_follower_without_miller_capacitor_fails_settling(tmp_path):
+    found = rows(project_copy(tmp_path, "sky130", "drop_miller.patch"), "sky130", "settle")
+    assert len(found) == 16
+    for load in ("open", "rc"):
+        assert not found[f"settle_y_x_{load}"][0], found[f"settle_y_x_{load}"]
+        assert not found[f"settle_i_x_{load}"][0], found[f"settle_i_x_{load}"]
+

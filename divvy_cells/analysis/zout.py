@@ -445,14 +445,16 @@ def tight_devices(results):
 
 # signoff runs
 
-def sim_command(kit_name, corner, bench=BENCH, out=None):
+def sim_command(kit_name, corner, bench=BENCH, out=None, samples=None):
+    """samples = 0 leaves out the rows with mismatch samples, whose runs give nothing read here."""
     out = out or f"build/zout/{kit_name}"
-    return ["signoff", "sim", KITS[kit_name]["config"], bench, "--corner", corner, "--schematic", "-j", "1", "--out", str(out)]
+    command = ["signoff", "sim", KITS[kit_name]["config"], bench, "--corner", corner, "--schematic", "-j", "1", "--out", str(out)]
+    return command + (["--samples", str(samples)] if samples is not None else [])
 
 
-def simulate(kit_name, corner, out=None, bench=BENCH):
+def simulate(kit_name, corner, out=None, bench=BENCH, samples=None):
     """Runs a bench on the schematics at one corner; its operating point file and the run's log text."""
-    command = sim_command(kit_name, corner, bench, out)
+    command = sim_command(kit_name, corner, bench, out, samples)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0:
         raise ZoutError(f"{' '.join(command)} ended with {done.returncode}: {(done.stdout + done.stderr).strip()[-400:]}")

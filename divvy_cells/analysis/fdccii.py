@@ -319,7 +319,7 @@ def _instance_devices(kit, points, copy, instance, cell):
     try:
         return zout.device_points(kit, cell, instance_points(points, copy, instance, cell))
     except ZoutError as error:
-        raise ZoutError(f"{copy}.{instance}: {error}") from None
+        raise ZoutError(str(error).replace(f".x{cell}.", f".{copy}.{instance}.")) from None
 
 
 def _one(devices, instance, terminal, net):

@@ -40,8 +40,9 @@ Findings R1 to R13
      - The hand analysis predicts the fault from the patched netlist, and sizes are never moved
        for it.
      - ``divvy_cells/analysis/zout.py`` predicts the IAFCCM cells with the regulating transistors at
-       the kit's least width (``doc/zout.rst``); the block's own prediction and the fault are not
-       built yet: ``release-0.2:hand-analysis`` and ``release-0.2:fault:iafccm_shrink``
+       the kit's least width (``doc/zout.rst``), and ``divvy_cells/analysis/fdccii.py`` predicts
+       the block (Z outputs of the FDCCII, below); the fault is not planted yet:
+       ``release-0.2:fault:iafccm_shrink``
    * - R4
      - A wildcard pending row must go once nothing fails under it, which leaves a later failure
        with no row.
@@ -213,8 +214,8 @@ A reading of the changed plan gave five cases, C1 to C5, each found by reading a
      - The zout rows rest on the regulating loop gain, and the shrink fault is predicted from the
        block's own operating point.
      - the IAFCCM cells are sized for 100 uA, and the ``mirror`` rows hold them above 20 Mohm at
-       every corner (``doc/mirrors.rst``); the block's own prediction and the fault are not built
-       yet: ``release-0.2:hand-analysis`` and ``release-0.2:fault:iafccm_shrink``
+       every corner (``doc/mirrors.rst``); the block's own prediction is given in Z outputs of the
+       FDCCII, below, and the fault is not planted yet: ``release-0.2:fault:iafccm_shrink``
    * - C4
      - An LVS mismatch inside the SG13G2 extraction step would stop a fault's build.
      - The extraction runs the kit's deck in its extraction-only mode and never fails on a
@@ -356,3 +357,127 @@ VDS was the difference of the VGS of the mirror and of the regulating transistor
        than 15 um from a tap (LU.3).
      - The regulating pair and the load pair each have a ring of their own beside the mirror's.
      - the ``drc`` items of every ``iafccm`` and ``cascode_mirror`` cell
+
+Z outputs of the FDCCII
+-----------------------
+
+Each Z output of the FDCCII is driven by two ``iafccm`` cells of size ``m`` with OUT on Z. A P
+IAFCCM sources the copy of the X current, folded through an N IAFCCM, and an N IAFCCM sinks the
+fixed bias. Rz is the output resistance of the two cells in parallel, each worked out from its own
+devices B, E, S and M with Eq. 3 of the reference paper and the body effect of E, as in Output
+resistance of the mirrors. The operating points are the block's own, from the ``fdccii_op`` bench.
+That bench holds the block in the conditions of the ``dc`` bench (every Y at VCM, 10 kohm from each
+X to VCM and 20 uA into IBIAS), with each Z held at VCM by a test source in place of its 1 kohm.
+Beside it is a copy of the block in which every IAFCCM has its regulating transistors R and S at the
+kit's least gate width, which is the iafccm_shrink fault (R3 and C3). The testbench figure is \|V/I\|
+at 1 kHz.
+
+The figures below are from ``python3 -m divvy_cells.analysis.fdccii --write`` at commit 2ee6185.
+Every Y is at VCM, so ZP and ZN agree to four digits and one figure stands for both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit
+     - corner
+     - Rz, hand (Mohm)
+     - Rz, testbench (Mohm)
+     - shrunk Rz, hand (Mohm)
+     - shrunk Rz, testbench (Mohm)
+   * - SKY130
+     - tt
+     - 1171
+     - 1117
+     - 0.787
+     - 0.7866
+   * - SKY130
+     - ss
+     - 1002
+     - 965.8
+     - 0.7985
+     - 0.7988
+   * - SKY130
+     - ff
+     - 1304
+     - 1232
+     - 0.9536
+     - 0.9511
+   * - SG13G2
+     - tt
+     - 1818
+     - 1711
+     - 5.267
+     - 5.267
+   * - SG13G2
+     - ss
+     - 1964
+     - 1826
+     - 5.589
+     - 5.589
+   * - SG13G2
+     - ff
+     - 1628
+     - 1553
+     - 7.419
+     - 7.418
+
+The hand figure of the normal block is 4 % to 8 % above \|V/I\| and within 1.4 % of V/Re(I), so
+the gap is the capacitance at Z. The shrunk figure is within 0.3 % of the testbench. In the shrunk
+copy the devices of the Z IAFCCMs below are out of saturation, and A, B, R and S stay saturated
+everywhere.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 22 23 23 22
+
+   * - kit
+     - cell
+     - tt
+     - ss
+     - ff
+   * - SKY130
+     - P IAFCCM, source
+     - C, E, L and M in triode
+     - C, E, L and M in triode
+     - C, E and L in triode, M at the edge
+   * - SKY130
+     - N IAFCCM, sink
+     - C and L in triode
+     - C and L in triode, E at the edge
+     - C in triode
+   * - SG13G2
+     - P IAFCCM, source
+     - C, E, L and M in triode
+     - C, E, L and M in triode
+     - C, E and L in triode, M at the edge
+   * - SG13G2
+     - N IAFCCM, sink
+     - C and L in triode
+     - C and L in triode
+     - C and L in triode
+
+The shrunk P IAFCCM loses most of its loop gain (0.41 on SKY130 and 0.47 on SG13G2 at tt) and its E
+is in triode on both kits, while the N IAFCCM keeps its E saturated and 585 Mohm (SKY130) or
+722 Mohm (SG13G2) at tt. On SKY130 the P IAFCCM falls to 0.79 Mohm, and the shrunk Rz of 0.79 to
+0.95 Mohm is under the 2 Mohm of the ``zout`` rows at every corner. On SG13G2 the P IAFCCM keeps
+5.3 Mohm at tt, and the shrunk Rz of 5.3 to 7.4 Mohm stays above 2 Mohm at every corner. The
+``zout`` rows therefore catch the iafccm_shrink fault on SKY130 only, and the fault must be planted
+on that kit.
+
+In the normal block every transistor keeps at least 0.1 V of VDS - VDSAT at tt, ss and ff on both
+kits. The least margin is that of C of the Z source IAFCCMs on SKY130 (0.137 V at every corner) and
+of C of the fold IAFCCMs on SG13G2 (0.127 V at ff). The two Miller capacitors are PMOS devices with
+drain, source and well on X. They are found as such from the netlists and are left out of the check.
+
+The same command gives the X outputs. With X unloaded the hand Rx is 31 to 34 ohm on SKY130 and 56
+to 59 ohm on SG13G2, within 4 % of the ``dc`` bench, and the follower's loop gain into 10 kohm is
+273 to 302 on SKY130 and 161 to 170 on SG13G2. The ratio of the single devices gm(A of pair 1) /
+gm(B of pair 2) puts Vx/Vy at 1.021 to 1.026 on SKY130, above the testbench's 0.998, because A and B
+of a pair carry unequal currents. On SG13G2 the same formula lands within 0.002 of the testbench.
+Each pair's own transconductance, 2 gm_A gm_B / (gm_A + gm_B), gives Vx/Vy within 0.001 of the
+testbench on both kits.
+
+``test_rz_against_the_fdccii_op_bench_at_tt``, ``test_rx_against_the_dc_bench_at_tt`` and
+``test_shrunk_rz_goes_under_the_limit_on_sky130_alone`` hold these figures on the kept runs of both
+kits at tt, and ``test_capacitors_of_the_block_are_left_out_of_the_margins`` holds the choice of
+the capacitors.

@@ -39,7 +39,7 @@ xrc vdd 0 ib_rc y1 cm cm cm x_rc xn_rc z_rc zn_rc fdccii
 if long_form > 0.5
   tran 0.1n 1050n 0 0.1n
 else
-  tran 0.2n 1050n 0 0.2n
+  tran 0.5n 1050n 0 0.5n
 end
 
 * settling time: the last time outside 1 % of the step, up to 450 ns after it

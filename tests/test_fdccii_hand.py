@@ -147,8 +147,8 @@ def test_least_margin_over_corners_in_both_orders():
 def test_capacitor_is_found_by_its_nets_not_its_name():
     text = "\n".join([
         ".subckt fdccii VDD VSS XP XN GP BP",
-        "xcomp XP GP XP XP guard_ring_p_c",
-        "xmiller_p XP GP XN XN guard_ring_p_c",
+        "xcomp XP GP XP XP guard_ring_p_miller",
+        "xmiller_p XP GP XN XN guard_ring_p_miller",
         "xbias_p BP BP VDD VDD guard_ring_p_m",
         ".ends fdccii",
     ])
@@ -163,7 +163,7 @@ def test_capacitors_of_the_block_are_left_out_of_the_margins(kept):
     # with drain and source on one net, VDS is 0 and the capacitor would always be reported
     kit = load_kit(kept.kit)
     points = zout.read_op(case(kept.kit)[0])
-    capacitor = fdccii._instance_devices(kit, points, "xdut", "xmiller_p", "guard_ring_p_c")["A"]
+    capacitor = fdccii._instance_devices(kit, points, "xdut", "xmiller_p", "guard_ring_p_miller")["A"]
     assert capacitor.margin < zout.MARGIN
     assert not kept.tight
 

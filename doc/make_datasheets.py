@@ -1,0 +1,264 @@
+import argparse
+import csv
+import math
+import re
+import statistics
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KITS = {"sky130": "SKY130", "sg13g2": "IHP SG13G2"}
+CORNERS = ("tt", "ss", "ff")
+SAMPLES = 30
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+HAND = ROOT / "studies" / "fdccii_hand.csv"
+
+# bench, figure, what it is, unit
+FIGURES = [
+    ("dc", "vx_vy_plus", "Vx/Vy, XP against Y1, 10 kohm on X", ""),
+    ("dc", "vx_vy_minus", "Vx/Vy, minus XN against Y1, 10 kohm on X", ""),
+    ("dc", "eq1_xp_y1", "XP against Y1, sign of Eq. 1 taken out", ""),
+    ("dc", "eq1_xp_y2", "XP against Y2, sign of Eq. 1 taken out", ""),
+    ("dc", "eq1_xp_y3", "XP against Y3, sign of Eq. 1 taken out", ""),
+    ("dc", "null_xp_y4", "XP against Y4", ""),
+    ("dc", "eq1_xn_y1", "XN against Y1, sign of Eq. 1 taken out", ""),
+    ("dc", "eq1_xn_y2", "XN against Y2, sign of Eq. 1 taken out", ""),
+    ("dc", "null_xn_y3", "XN against Y3", ""),
+    ("dc", "eq1_xn_y4", "XN against Y4, sign of Eq. 1 taken out", ""),
+    ("dc", "iz_plus_ratio", "Iz+/Ix at DC", ""),
+    ("dc", "iz_minus_ratio", "-Iz-/Ix at DC", ""),
+    ("dc", "rx_plus_ohm", "Rx of XP", "ohm"),
+    ("dc", "rx_minus_ohm", "Rx of XN", "ohm"),
+    ("dc", "vx_offset_plus_mv", "V(XP) - V(Y1), no mismatch", "mV"),
+    ("dc", "vx_offset_minus_mv", "V(XN) - VCM, no mismatch", "mV"),
+    ("dc", "x_track_plus_pct", "XP tracking error over VCM +-0.5 V", "%"),
+    ("dc", "x_track_minus_pct", "XN tracking error over VCM +-0.5 V", "%"),
+    ("dc", "idd_ma", "supply current, IBIAS included", "mA"),
+    ("zout", "rz_plus_mohm", "Z+ output resistance at 1 kHz", "Mohm"),
+    ("zout", "rz_minus_mohm", "Z- output resistance at 1 kHz", "Mohm"),
+    ("ac", "iz_bw_plus_mhz", "Iz+/Ix -3 dB, 0.5 pF on Z+", "MHz"),
+    ("ac", "iz_bw_minus_mhz", "Iz-/Ix -3 dB, 0.5 pF on Z-", "MHz"),
+    ("ac", "vx_bw_plus_mhz", "Vx/Vy -3 dB, XP, 10 kohm on X", "MHz"),
+    ("ac", "vx_bw_minus_mhz", "Vx/Vy -3 dB, XN, 10 kohm on X", "MHz"),
+    ("ac", "vx_peak_plus_db", "Vx/Vy peaking, XP", "dB"),
+    ("ac", "vx_peak_minus_db", "Vx/Vy peaking, XN", "dB"),
+]
+LOADS = {"open": "X open", "r": "10 kohm", "rc": "10 kohm and 2 pF"}
+for node in ("x_open", "x_r", "x_rc", "xn_open", "xn_r", "xn_rc", "z_r", "z_rc", "zn_r", "zn_rc"):
+    terminal, load = node.split("_")
+    FIGURES.append(("settle", f"settle_y_{node}_ns", f"{terminal.upper() + 'P' * (len(terminal) == 1)} "
+                    f"after 10 mV on Y1, {LOADS[load]}", "ns"))
+for node in ("x_open", "x_r", "x_rc", "z_open", "z_r", "z_rc"):
+    terminal, load = node.split("_")
+    FIGURES.append(("settle", f"settle_i_{node}_ns", f"{terminal.upper()}P after 10 uA into XP, {LOADS[load]}", "ns"))
+MISMATCH = ["vx_offset_plus_mv", "vx_offset_minus_mv", "vx_vy_plus", "vx_vy_minus", "iz_plus_ratio", "iz_minus_ratio",
+            "idd_ma"]
+
+
+class DatasheetError(RuntimeError):
+    pass
+
+
+def read_log(path):
+    """{name: value} of the 'name = number' lines of one run's log."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"no log {path}")
+    figures = {}
+    for name, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*(\S+)\s*$", path.read_text(errors="replace")):
+        if not re.fullmatch(NUMBER, value) or not math.isfinite(float(value)):
+            raise DatasheetError(f"{path}: {name} = {value} is not a finite number")
+        figures[name] = float(value)
+    return figures
+
+
+def bench_figures(run, bench, corner, names):
+    figures = read_log(Path(run) / "spec" / bench / corner / "run.log")
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise DatasheetError(f"the {bench} run at {corner} printed no {', '.join(missing)}")
+    return {name: figures[name] for name in names}
+
+
+def spread(values):
+    """Mean, standard deviation of the samples (n - 1) and three times it."""
+    if len(values) < 2:
+        raise DatasheetError(f"{len(values)} samples give no spread")
+    sigma = statistics.stdev(values)
+    return statistics.fmean(values), sigma, 3 * sigma
+
+
+def samples(run, corner="tt", count=SAMPLES):
+    found = {name: [] for name in MISMATCH}
+    for sample in range(1, count + 1):
+        figures = bench_figures(run, "dc", f"{corner}_sample_{sample}", MISMATCH)
+        for name in MISMATCH:
+            found[name].append(figures[name])
+    return {name: spread(values) for name, values in found.items()}
+
+
+def limits(kit):
+    """{bench.figure: (min, max, stretch)} of the rows of both configuration files that judge one run."""
+    rows = {}
+    for path in (ROOT / "signoff" / f"divvy_{kit}.limits.toml", ROOT / "signoff" / f"divvy_{kit}.toml"):
+        for row in tomllib.loads(path.read_text()).get("spec", []):
+            # rows on mismatch samples judge a statistic, never one run's figure
+            if "samples" not in row:
+                rows[row["figure"]] = (row.get("min"), row.get("max"), row.get("stretch", False))
+    return rows
+
+
+def limit_text(bound):
+    low, high, stretch = bound
+    parts = ([f"at least {low:g}"] if low is not None else []) + ([f"at most {high:g}"] if high is not None else [])
+    return ", ".join(parts) + (" (stretch)" if stretch else "")
+
+
+def worst(values, bound):
+    """The corner whose value lies nearest its bound, or past it farthest; the first of equals."""
+    low, high, _ = bound
+    if low is None and high is None:
+        raise DatasheetError("a figure without a bound has no worst corner")
+
+    def slack(item):
+        value = item[1]
+        return min(value - low if low is not None else math.inf, high - value if high is not None else math.inf)
+
+    return min(values.items(), key=slack)[0]
+
+
+def number(value):
+    if value == 0 or 1e-3 <= abs(value) < 1e5:
+        return f"{value:.5g}"
+    return f"{value:.3e}"
+
+
+def hand_rows(kit, path=HAND):
+    lines = Path(path).read_text().splitlines()
+    header = [line for line in lines if line.startswith("#")]
+    table = list(csv.DictReader(line for line in lines if not line.startswith("#")))
+    rows = {row["corner"]: row for row in table if row["kit"] == kit}
+    if set(rows) != set(CORNERS):
+        raise DatasheetError(f"{path} lacks a corner of {kit}: it has {sorted(rows)}")
+    return header, rows
+
+
+def list_table(title, header, rows, widths=None):
+    lines = [f".. list-table:: {title}", "   :header-rows: 1"]
+    if widths:
+        lines.append(f"   :widths: {' '.join(str(width) for width in widths)}")
+    lines.append("")
+    for row in [header, *rows]:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines + [""]
+
+
+PORTS = [
+    ("VDD", "supply", "3.3 V"),
+    ("VSS", "supply", "ground and substrate"),
+    ("IBIAS", "input", "reference current of 20 uA into the pin, the only bias input"),
+    ("Y1, Y2, Y3, Y4", "input", "high-impedance voltage inputs"),
+    ("XP, XN", "in and out", "low-impedance voltage outputs and current inputs"),
+    ("ZP, ZN", "output", "high-impedance current outputs"),
+]
+
+DESIGN = """\
+The FDCCII is the schematic ``divvy_cells/blocks/fdccii.spice``, built from the library's
+primitives only. With every voltage taken about VCM and every current flowing into the block, it
+gives V(XP) = V(Y1) - V(Y2) + V(Y3), V(XN) = -V(Y1) + V(Y2) + V(Y4), I(ZP) = I(XP) and
+I(ZN) = I(XN), as Eq. 1 of the reference paper has it.
+
+Each X is a two-stage follower. Two NMOS pairs (``diff_pair_n_m``), one driven by Y1 and Y2 and the
+other by Y3 (or Y4) and X, share a PMOS mirror load (``simple_mirror_p_load``) and have their tails
+in one common-centroid cell (``array_cc_n_tail``), so that both pairs have one gm. The load drives a
+class-A PMOS output device (``array_cc_p_m``), which has a 100 uA sink and a copy of itself on the
+same gate. The Miller capacitor (``guard_ring_p_miller``) is a PMOS in accumulation, with its gate
+on the output device's gate and its well, source and drain on X. The copy's current is folded
+through an NMOS IAFCCM into a PMOS IAFCCM that sources it into Z, and an NMOS IAFCCM sinks the
+fixed current from Z, so that both sides of Z are regulated cascodes. Every bias comes from IBIAS
+through guard ring cells and arrays, and the IAFCCMs' regulating loads run at 5 uA.
+"""
+
+
+def render(kit, run, commit, command, hand=HAND):
+    name = KITS[kit]
+    bounds = limits(kit)
+    corner_figures = {corner: {} for corner in CORNERS}
+    for bench in dict.fromkeys(bench for bench, *_ in FIGURES):
+        names = [figure for owner, figure, *_ in FIGURES if owner == bench]
+        for corner in CORNERS:
+            corner_figures[corner].update(bench_figures(run, bench, corner, names))
+    mismatch = samples(run)
+    hand_header, hand = hand_rows(kit, hand)
+
+    lines = [".. generated by doc/make_datasheets.py from a sign-off run and studies/fdccii_hand.csv", "",
+             f"FDCCII on {name}", "=" * len(f"FDCCII on {name}"), "", DESIGN]
+    lines += list_table("Ports, in the order of the subcircuit line", ["port", "direction", "function"],
+                        [list(port) for port in PORTS], [15, 15, 70])
+    lines += ["Every figure below is of the schematic, simulated with the models that sign-off uses, at "
+              "VDD = 3.3 V, 27 C and VCM = 1.65 V with 20 uA into IBIAS. The column of the extracted cell "
+              "waits for the layout. The conditions of each figure are those of its bench, and those of the "
+              "specification's rows are in the row's own text. The worst corner is the one nearest its "
+              "bound.", ""]
+    rows = []
+    for bench, figure, about, unit in FIGURES:
+        bound = bounds.get(f"{bench}.{figure}")
+        values = {corner: corner_figures[corner][figure] for corner in CORNERS}
+        rows.append([f"{about} (``{bench}.{figure}``)", limit_text(bound) if bound else "",
+                     *(number(values[corner]) for corner in CORNERS), worst(values, bound) if bound else "", unit])
+    lines += list_table("Figures at each corner, schematic", ["figure", "limit", "tt", "ss", "ff", "worst", "unit"],
+                        rows, [40, 14, 9, 9, 9, 7, 7])
+
+    lines += [f"The mismatch figures are {SAMPLES} samples of the ``dc`` bench at tt, with signoff's fixed "
+              "seeds. The standard deviation is that of the samples (n - 1). The offset rows of the "
+              "specification are judged by signoff on the mean plus and minus three sigma.", ""]
+    rows = [[f"``dc.{figure}``", number(mean), number(sigma), number(three)]
+            for figure, (mean, sigma, three) in mismatch.items()]
+    lines += list_table("Mismatch at tt", ["figure", "mean", "sigma", "3 sigma"], rows, [40, 20, 20, 20])
+
+    lines += ["The hand analysis works each figure out from gm and gds at the block's own operating point, "
+              "from the ``fdccii_op`` bench (Hand analysis of the block, in the design review). "
+              "The shrunk Rz is that of the block with the regulating transistors of every IAFCCM at the "
+              "kit's least width, which is the iafccm_shrink fault.", ""]
+    rows = []
+    for corner in CORNERS:
+        row = hand[corner]
+        rows.append([corner, f"{row['rx_plus_ohm']} / {row['rx_plus_bench_ohm']}", row["loop_gain_plus"],
+                     f"{row['vx_vy_pairs_plus']} / {row['vx_vy_plus_bench']}",
+                     f"{row['rz_plus_mohm']} / {row['rz_plus_bench_mohm']}",
+                     f"{row['rz_plus_shrink_mohm']} / {row['rz_plus_shrink_bench_mohm']}",
+                     f"{row['least_margin_v']} ({row['least_margin_device']})"])
+    lines += list_table("Hand analysis against the testbenches, XP and ZP",
+                        ["corner", "Rx, hand / bench (ohm)", "loop gain, 10 kohm", "Vx/Vy, hand / bench",
+                         "Rz, hand / bench (Mohm)", "shrunk Rz, hand / bench (Mohm)", "least VDS - VDSAT (V)"], rows)
+
+    lines += ["Runs", "----", "",
+              f"The figures at each corner and the mismatch samples are from ``{command}`` at commit {commit}. "
+              "The hand analysis is from the run that the first lines of ``studies/fdccii_hand.csv`` name:", "",
+              *(f"   {line.lstrip('# ')}" for line in hand_header), ""]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 doc/make_datasheets.py")
+    parser.add_argument("--commit", required=True, help="the commit of the sign-off runs")
+    parser.add_argument("--kit", choices=KITS, action="append")
+    args = parser.parse_args(argv)
+    for kit in args.kit or KITS:
+        run = ROOT / "build" / "signoff" / f"divvy_{kit}"
+        command = f"signoff run signoff/divvy_{kit}.toml"
+        path = ROOT / "doc" / "datasheets" / kit / "fdccii.rst"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        try:
+            path.write_text(render(kit, run, args.commit, command))
+        except (DatasheetError, OSError, KeyError) as error:
+            print(f"make_datasheets: {kit}: {error}", file=sys.stderr)
+            return 1
+        print(f"wrote {path.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -4,7 +4,7 @@ CELL ?=
 PACKAGES = klayout.db, gdstk, numpy, scipy, spicelib, jinja2, pytest
 CONFIGS = sky130 sg13g2
 
-.PHONY: all setup deps cells check-layout lvs-klayout views test signoff
+.PHONY: all setup deps cells check-layout lvs-klayout views test signoff characterise
 
 all: cells check-layout lvs-klayout
 
@@ -43,3 +43,12 @@ signoff:
 	  signoff run signoff/divvy_$$config.toml || status=1; \
 	done; \
 	exit $$status
+
+# the long form of each FDCCII bench on the schematic; the extracted column waits for the layout
+characterise: cells
+	for config in $(CONFIGS); do \
+	  for bench in dc zout ac settle; do \
+	    signoff sim signoff/divvy_$$config.toml $$bench --schematic --at form=1 -j 2 \
+	      --out build/characterise/$$config/$$bench || exit 1; \
+	  done; \
+	done

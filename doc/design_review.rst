@@ -54,7 +54,9 @@ Findings R1 to R13
      - ``[[bench]]`` has no key to pick the short or the long form.
      - medium
      - Each deck defaults to ``.param form = 0``, and the long form runs with ``--at form=1``.
-     - not built yet: ``release-0.2:benches``
+     - the ``dc``, ``ac`` and ``settle`` benches read the form through ``.csparam long_form``, and
+       ``make characterise`` runs the long forms on the schematic; the extracted column waits for
+       the layout (``release-0.2:datasheets``)
    * - R6
      - A bare tap ring holds no device, so signoff's LVS refuses it.
      - high
@@ -84,8 +86,10 @@ Findings R1 to R13
      - A single-stage X follower cannot meet Vx/Vy into 10 kohm and the supply current together.
      - high
      - Each X output is driven by a two-stage follower, and Iz/Ix takes Ix at the X terminal.
-     - not built yet: ``release-0.2:fdccii:sky130``, ``release-0.2:fdccii:sg13g2`` and
-       ``release-0.2:hand-analysis``
+     - the schematic ``divvy_cells/blocks/fdccii.spice`` meets Vx/Vy and the supply row at tt, ss
+       and ff on both kits (``doc/datasheets``), and ``divvy_cells/analysis/fdccii.py`` gives Rx
+       and the loop gain; the layout is not built yet: ``release-0.2:fdccii:sky130`` and
+       ``release-0.2:fdccii:sg13g2``
    * - R10
      - One modulator deck cannot name both kits' MIM capacitor and switch.
      - medium
@@ -96,7 +100,7 @@ Findings R1 to R13
      - high
      - Short bench forms bounded by count, one ``.op`` a mismatch sample, fault builds of one cell
        on one kit, and measured step times.
-     - ``doc/timing.rst`` (the Release 0.1 steps), the benches are not built yet
+     - ``doc/timing.rst``, with every step of CI and each FDCCII bench
    * - R12
      - Stacked SKY130 PMOS cascodes leave saturation at ss.
      - high
@@ -132,12 +136,16 @@ is built yet, so each case is held as a rule for the part and as a pending row.
        looks at its dynamics.
      - A transient bench on the extracted cell at every corner steps Y and the X current with X
        open, at 10 kohm and at the greatest stated capacitance, and fails unless X and Z settle.
-     - not built yet: ``release-0.2:settling``
+     - the ``settle`` bench and its 16 rows on the schematic at every corner, and
+       ``test_follower_without_miller_capacitor_fails_settling``; the extracted cell waits for the
+       layout: ``release-0.2:settling``
    * - S2
      - Only Y1 is swept, so an exchange of Y3 and Y4 or a wrong gain from Y2 to Y4 escapes.
      - The dc bench sweeps each of Y1 to Y4 in turn and holds all eight slopes to the paper's
        Eq. 1: six of magnitude at least 0.98 with the right sign and two near zero.
-     - not built yet: ``release-0.2:y-functions``
+     - the eight ``eq1_*`` and ``null_*`` rows of the ``dc`` bench, and
+       ``test_exchanged_y3_y4_fail_the_slope_rows``, in which Y3 and Y4 exchanged pass every row
+       on Y1 and Y2 and fail the four on Y3 and Y4
    * - S3
      - The modulator's differential integrators have no common-mode control, so a common-mode
        current drifts both nodes to a rail.
@@ -208,7 +216,8 @@ A reading of the changed plan gave five cases, C1 to C5, each found by reading a
    * - C2
      - The offset rows run the whole dc deck for each of 30 samples, and that deck was never timed.
      - The dc deck is kept lean, and one extracted run a kit is timed and budgeted.
-     - not built yet: ``release-0.2:benches``
+     - the ``dc`` bench is one ``.op`` and seven three-point sweeps, and ``doc/timing.rst`` gives
+       its run on the schematic; the extracted run waits for the layout
    * - C3
      - The Z branch figures were taken at half of the block's Z current.
      - The zout rows rest on the regulating loop gain, and the shrink fault is predicted from the
@@ -372,7 +381,7 @@ Beside it is a copy of the block in which every IAFCCM has its regulating transi
 kit's least gate width, which is the iafccm_shrink fault (R3 and C3). The testbench figure is \|V/I\|
 at 1 kHz.
 
-The figures below are from ``python3 -m divvy_cells.analysis.fdccii --write`` at commit 2ee6185.
+The figures below are from ``python3 -m divvy_cells.analysis.fdccii --write`` at commit af5c1b7.
 Every Y is at VCM, so ZP and ZN agree to four digits and one figure stands for both.
 
 .. list-table::
@@ -386,40 +395,40 @@ Every Y is at VCM, so ZP and ZN agree to four digits and one figure stands for b
      - shrunk Rz, testbench (Mohm)
    * - SKY130
      - tt
-     - 1171
-     - 1117
-     - 0.787
-     - 0.7866
+     - 1162
+     - 1109
+     - 0.7841
+     - 0.7837
    * - SKY130
      - ss
-     - 1002
-     - 965.8
-     - 0.7985
-     - 0.7988
+     - 994
+     - 958.9
+     - 0.7958
+     - 0.7961
    * - SKY130
      - ff
-     - 1304
-     - 1232
-     - 0.9536
-     - 0.9511
+     - 1294
+     - 1224
+     - 0.9483
+     - 0.9458
    * - SG13G2
      - tt
-     - 1818
-     - 1711
-     - 5.267
-     - 5.267
+     - 1816
+     - 1709
+     - 5.227
+     - 5.226
    * - SG13G2
      - ss
-     - 1964
-     - 1826
-     - 5.589
-     - 5.589
+     - 1962
+     - 1823
+     - 5.552
+     - 5.552
    * - SG13G2
      - ff
-     - 1628
-     - 1553
-     - 7.419
-     - 7.418
+     - 1626
+     - 1551
+     - 7.305
+     - 7.304
 
 The hand figure of the normal block is 4 % to 8 % above \|V/I\| and within 1.4 % of V/Re(I), so
 the gap is the capacitance at Z. The shrunk figure is within 0.3 % of the testbench. In the shrunk
@@ -449,7 +458,7 @@ everywhere.
      - P IAFCCM, source
      - C, E, L and M in triode
      - C, E, L and M in triode
-     - C, E and L in triode, M at the edge
+     - C, E, L and M in triode
    * - SG13G2
      - N IAFCCM, sink
      - C and L in triode
@@ -466,16 +475,15 @@ on that kit.
 
 In the normal block every transistor keeps at least 0.1 V of VDS - VDSAT at tt, ss and ff on both
 kits. The least margin is that of C of the Z source IAFCCMs on SKY130 (0.137 V at every corner) and
-of C of the fold IAFCCMs on SG13G2 (0.127 V at ff). The two Miller capacitors are PMOS devices with
+of C of the fold IAFCCMs on SG13G2 (0.128 V at ff). The two Miller capacitors are PMOS devices with
 drain, source and well on X. They are found as such from the netlists and are left out of the check.
 
-The same command gives the X outputs. With X unloaded the hand Rx is 31 to 34 ohm on SKY130 and 56
-to 59 ohm on SG13G2, within 4 % of the ``dc`` bench, and the follower's loop gain into 10 kohm is
-273 to 302 on SKY130 and 161 to 170 on SG13G2. The ratio of the single devices gm(A of pair 1) /
-gm(B of pair 2) puts Vx/Vy at 1.021 to 1.026 on SKY130, above the testbench's 0.998, because A and B
-of a pair carry unequal currents. On SG13G2 the same formula lands within 0.002 of the testbench.
-Each pair's own transconductance, 2 gm_A gm_B / (gm_A + gm_B), gives Vx/Vy within 0.001 of the
-testbench on both kits.
+The same command gives the X outputs. With X unloaded the hand Rx is 20 to 22 ohm on SKY130 and 52
+to 55 ohm on SG13G2, within 2 % of the ``dc`` bench, and the follower's loop gain into 10 kohm is
+428 to 457 on SKY130 and 172 to 181 on SG13G2. The ratio of the single devices gm(A of pair 1) /
+gm(B of pair 2) puts Vx/Vy within 0.0016 of the testbench. A and B of a pair carry slightly unequal
+currents, and each pair's own transconductance, 2 gm_A gm_B / (gm_A + gm_B), gives Vx/Vy within
+0.0001 of the testbench on both kits.
 
 ``test_rz_against_the_fdccii_op_bench_at_tt``, ``test_rx_against_the_dc_bench_at_tt`` and
 ``test_shrunk_rz_goes_under_the_limit_on_sky130_alone`` hold these figures on the kept runs of both

@@ -1,0 +1,132 @@
+import importlib.util
+import math
+from pathlib import Path
+
+import pytest
+
+SCRIPT = Path(__file__).parent.parent / "doc" / "make_datasheets.py"
+
+
+@pytest.fixture(scope="module")
+def sheets():
+    spec = importlib.util.spec_from_file_location("make_datasheets", SCRIPT)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def write_run(folder, sheets, corners=("tt", "ss", "ff"), samples=30, drop=None):
+    """A run folder with every figure that the datasheet reads, each at 1.5 unless dropped."""
+    for bench in dict.fromkeys(bench for bench, *_ in sheets.FIGURES):
+        names = [figure for owner, figure, *_ in sheets.FIGURES if owner == bench]
+        for corner in corners:
+            log = folder / "spec" / bench / corner / "run.log"
+            log.parent.mkdir(parents=True)
+            log.write_text("".join(f"{name} = 1.5\n" for name in names if name != drop))
+    for sample in range(1, samples + 1):
+        log = folder / "spec" / "dc" / f"tt_sample_{sample}" / "run.log"
+        log.parent.mkdir(parents=True)
+        log.write_text("".join(f"{name} = {sample}\n" for name in sheets.MISMATCH))
+    return folder
+
+
+def write_hand(path, corners=("tt", "ss", "ff")):
+    columns = ["kit", "corner", "rx_plus_ohm", "rx_plus_bench_ohm", "loop_gain_plus", "vx_vy_pairs_plus",
+               "vx_vy_plus_bench", "rz_plus_mohm", "rz_plus_bench_mohm", "rz_plus_shrink_mohm",
+               "rz_plus_shrink_bench_mohm", "least_margin_v", "least_margin_device"]
+    lines = ["# command: python3 -m divvy_cells.analysis.fdccii --write", "# commit: abc1234", ",".join(columns)]
+    lines += [",".join(["sky130", corner] + ["1"] * (len(columns) - 2)) for corner in corners]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_log_figures_are_read(sheets, tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Doing analysis\nidd_ma = 1.2e+00\n  rx_plus_ohm = 31.2  \nnote = text\n")
+    with pytest.raises(sheets.DatasheetError, match="note = text"):
+        sheets.read_log(log)
+    log.write_text("Doing analysis\nidd_ma = 1.2e+00\n  rx_plus_ohm = 31.2  \n")
+    assert sheets.read_log(log) == {"idd_ma": 1.2, "rx_plus_ohm": 31.2}
+
+
+def test_missing_log_fails(sheets, tmp_path):
+    with pytest.raises(sheets.DatasheetError, match="no log"):
+        sheets.read_log(tmp_path / "absent.log")
+
+
+def test_garbled_number_fails(sheets, tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("idd_ma = 1.2.3\n")
+    with pytest.raises(sheets.DatasheetError, match="not a finite number"):
+        sheets.read_log(log)
+    log.write_text("idd_ma = nan\n")
+    with pytest.raises(sheets.DatasheetError, match="not a finite number"):
+        sheets.read_log(log)
+
+
+def test_missing_figure_fails(sheets, tmp_path):
+    run = write_run(tmp_path, sheets, drop="rz_minus_mohm")
+    with pytest.raises(sheets.DatasheetError, match="printed no rz_minus_mohm"):
+        sheets.bench_figures(run, "zout", "tt", ["rz_plus_mohm", "rz_minus_mohm"])
+
+
+def test_spread_against_a_hand_calculation(sheets):
+    mean, sigma, three = sheets.spread([1.0, 2.0, 4.0])
+    # mean 7/3; squares of the deviations 16/9, 1/9 and 25/9 over n - 1 = 2
+    assert mean == pytest.approx(7 / 3)
+    assert sigma == pytest.approx(math.sqrt(42 / 18))
+    assert three == pytest.approx(3 * math.sqrt(42 / 18))
+    with pytest.raises(sheets.DatasheetError):
+        sheets.spread([1.0])
+
+
+def test_missing_sample_fails(sheets, tmp_path):
+    run = write_run(tmp_path, sheets, samples=29)
+    with pytest.raises(sheets.DatasheetError, match="no log"):
+        sheets.samples(run)
+
+
+@pytest.mark.parametrize("order", [("tt", "ss", "ff"), ("ff", "ss", "tt")])
+def test_worst_corner_in_both_orders(sheets, order):
+    lower = {"tt": 0.99, "ss": 0.985, "ff": 0.995}
+    upper = {"tt": 1.2, "ss": 1.25, "ff": 1.1}
+    both = {"tt": 1.001, "ss": 1.012, "ff": 0.991}
+    assert sheets.worst({corner: lower[corner] for corner in order}, (0.98, None, False)) == "ss"
+    assert sheets.worst({corner: upper[corner] for corner in order}, (None, 1.5, False)) == "ss"
+    # 0.991 is 0.011 above 0.98, and 1.012 is 0.008 under 1.02
+    assert sheets.worst({corner: both[corner] for corner in order}, (0.98, 1.02, False)) == "ss"
+
+
+def test_worst_corner_past_the_bound_and_without_one(sheets):
+    assert sheets.worst({"tt": 199.0, "ss": 201.0, "ff": 250.0}, (None, 200, False)) == "ff"
+    assert sheets.worst({"tt": 6.0, "ss": 6.0, "ff": 5.0}, (None, 200, False)) == "tt"
+    with pytest.raises(sheets.DatasheetError):
+        sheets.worst({"tt": 1.0}, (None, None, False))
+
+
+def test_limit_text(sheets):
+    assert sheets.limit_text((0.98, 1.02, False)) == "at least 0.98, at most 1.02"
+    assert sheets.limit_text((None, 10, True)) == "at most 10 (stretch)"
+
+
+def test_rows_on_samples_give_no_limit_to_one_run(sheets):
+    bounds = sheets.limits("sky130")
+    assert bounds["dc.idd_ma"] == (None, 1.5, False)
+    assert "dc.vx_offset_plus_mv" not in bounds
+    assert bounds["settle.settle_i_x_rc_ns"] == (None, 200, False)
+
+
+def test_hand_rows_need_every_corner(sheets, tmp_path):
+    with pytest.raises(sheets.DatasheetError, match="lacks a corner"):
+        sheets.hand_rows("sky130", write_hand(tmp_path / "hand.csv", corners=("tt", "ss")))
+
+
+def test_datasheet_of_a_complete_run(sheets, tmp_path):
+    run = write_run(tmp_path / "run", sheets)
+    text = sheets.render("sky130", run, "abc1234", "signoff run signoff/divvy_sky130.toml",
+                         write_hand(tmp_path / "hand.csv"))
+    assert "FDCCII on SKY130" in text
+    assert "``signoff run signoff/divvy_sky130.toml`` at commit abc1234" in " ".join(text.split())
+    assert "commit: abc1234" in text
+    # samples 1 to 30: mean 15.5
+    assert "     - 15.5\n" in text

@@ -18,6 +18,25 @@ The cascode mirror and the IAFCCM at size `m` are characterised in [doc/mirrors.
 which `python3 doc/make_mirrors.py --commit HASH` writes from named `signoff sim` runs of the bench
 `benches/mirror.sp` on both kits.
 
+## The FDCCII
+
+The FDCCII is the hand-written schematic `divvy_cells/blocks/fdccii.spice`, one deck of the
+primitives' subcircuits for both kits, with the ports `VDD VSS IBIAS Y1 Y2 Y3 Y4 XP XN ZP ZN`. It has
+no layout yet, so sign-off holds the schematic to every row that names it. Three primitive sizes
+are its own (`array_cc_n_tail`, `simple_mirror_p_load` and `guard_ring_p_miller`), and they are
+built, checked and signed off like every other cell. `make cells` copies the schematic into
+`build/<kit>/spice`.
+
+Its benches are `benches/dc.sp`, `zout.sp`, `ac.sp` and `settle.sp`, each a `[[bench]]` of both
+configurations. Each runs its short form by default, and `make characterise` runs the long forms on
+the schematic. `python3 -m divvy_cells.analysis.fdccii` works out Rx, the follower's loop gain, Rz
+of both Z outputs and the margin of every device from the block's own operating point (the
+`fdccii_op` bench, written by `--write-deck KIT`), and predicts the iafccm_shrink fault. The
+datasheets [doc/datasheets/sky130/fdccii.rst](doc/datasheets/sky130/fdccii.rst) and
+[doc/datasheets/sg13g2/fdccii.rst](doc/datasheets/sg13g2/fdccii.rst) are written by
+`python3 doc/make_datasheets.py --commit HASH` from the sign-off runs in `build/signoff` and
+`studies/fdccii_hand.csv`.
+
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine. Each installs the Python dependencies first when
@@ -51,7 +70,8 @@ SIGNOFF PASS is signed off. Everything that is not met or not built yet is liste
 `signoff/pending`, which CI prints.
 
 The `[[spec]]` rows on the mirrors (output resistance, ratio and bandwidth of each `m` cascode
-mirror and IAFCCM) are the project's own. They stand beside the specification's rows in
+mirror and IAFCCM) and on the FDCCII (the eight slopes of Eq. 1 and the settling after small
+steps) are the project's own. They stand beside the specification's rows in
 `signoff/divvy_sky130.toml` and `signoff/divvy_sg13g2.toml`, and the locked limits files are not
 changed.
 

@@ -1,10 +1,11 @@
 Timing
 ======
 
-Each step of ``.ci/run`` was timed on a clean clone of commit 3b11364 with ``CI=true bash .ci/run``,
-an empty HOME and a copy of the shared folder beside the clone, on an 8-core machine that two other
-jobs were sharing. The sign-off checks are the ``seconds`` of each check in the ``report.json`` of
-that run. The plan of CI is 30 minutes on a 2-core machine.
+Each step of ``.ci/run`` was timed on a clean clone of commit 4d6a6f0 with ``taskset -c 0,1 env
+HOME=EMPTY CI=true bash .ci/run``, so on two cores of an 8-core machine, with a copy of the shared
+folder beside the clone, while other jobs ran on the other cores. The sign-off checks are the
+``seconds`` of each check in the ``report.json`` of that run. The plan of CI is 30 minutes on a
+2-core machine, and the run took 19 minutes 48 seconds.
 
 .. list-table:: Steps of ``.ci/run``
    :header-rows: 1
@@ -17,16 +18,16 @@ that run. The plan of CI is 30 minutes on a 2-core machine.
      - 6
    * - cells, layout checks and the SG13G2 kit's LVS deck
      - ``make``
-     - 106
+     - 118
    * - tests
      - ``make test``
-     - 114
+     - 225
    * - sign-off, both configurations
      - ``make signoff``
-     - 128
+     - 839
    * - whole run
      - ``bash .ci/run``
-     - 354
+     - 1188
 
 .. list-table:: Sign-off checks (s)
    :header-rows: 1
@@ -35,48 +36,102 @@ that run. The plan of CI is 30 minutes on a 2-core machine.
      - ``divvy_sky130``
      - ``divvy_sg13g2``
    * - lock
-     - 0.1
+     - 0.2
      - 0.1
    * - drc
-     - 10.9
-     - 7.3
+     - 34.0
+     - 46.8
    * - lvs
-     - 3.7
-     - 2.9
+     - 39.3
+     - 50.1
    * - pex
-     - 3.7
-     - 2.9
+     - 39.2
+     - 50.0
    * - lef
-     - 1.1
-     - 0.7
+     - 1.6
+     - 1.5
    * - rebuilt
-     - 1.2
-     - 0.8
+     - 0.5
+     - 0.7
    * - goals
      - 0.0
      - 0.0
    * - faults
-     - 32.4
-     - 14.7
+     - 39.5
+     - 17.9
    * - spec
-     - 33.7
-     - 46.8
+     - 339.9
+     - 440.9
 
-Most of ``make`` is the kit's LVS deck on the 42 SG13G2 cells, two at a time, which took 73 s alone
-(``make lvs-klayout KIT=sg13g2`` at commit 78b3bd3). The SG13G2 rules script takes about 1.4 s for
-all 42 cells (``python3 -m divvy_cells.checks.ihp_rules --kit sg13g2`` at commit 29e43b0).
+The spec check is now mostly the FDCCII's benches on its schematic. Each configuration runs the
+``dc`` bench 33 times (tt, ss and ff, and the 30 mismatch samples of the offset rows at tt), and the
+``zout``, ``ac`` and ``settle`` benches three times each. The table gives one run of each bench at
+tt, timed with ``/usr/bin/time signoff sim signoff/divvy_<kit>.toml BENCH --schematic --corner tt
+--samples 0 -j 1`` on the working tree of 4d6a6f0, each run pinned to a core of its own while CI
+ran on two others. A run includes signoff's own preparation of the netlist, and every SKY130 run
+spends about 5 s loading the kit's models.
 
-The spec check runs the ``mirror`` bench on the extracted ``m`` mirror cells at tt, ss and ff, one
-ngspice run a corner, and reports the rows that have no bench yet. The ``pair_offset`` and
-``mirror_op`` benches are named in both configurations but used by no row, so sign-off does not run
-them. The studies that use them are run outside CI: ``python3 studies/pair_offset.py`` took about 45 s
-for 30 samples of both pairs on both kits, and ``python3 -m divvy_cells.analysis.zout --write``
-about 14 s for every ``m`` mirror cell at three corners on both kits, one ngspice run at a time. The
-faults check rebuilds the 42 cells of its own kit and runs the layout check on them, twice, for
-``drop_guard_ring`` and ``drop_dummies``.
+.. list-table:: One run of each FDCCII bench at tt (s)
+   :header-rows: 1
 
-The tests spend most of their time in the layout check's cases (``tests/test_layout_check.py``,
-44 s alone), whose raster grows with the long SKY130 PMOS mirror cells, in the fault patch cases
-(``tests/test_faults.py``, 30 s alone), which build one kit twice from a patched copy, and in the
-digests and pin cases of every cell (``tests/test_geometry.py``, 8 s alone). Each file was timed
-alone with ``python3 -m pytest -q tests/FILE.py`` on the working tree of bb046a5.
+   * - bench
+     - runs a configuration
+     - ``divvy_sky130``
+     - ``divvy_sg13g2``
+   * - ``dc``
+     - 33
+     - 20.5
+     - 15.7
+   * - ``zout``
+     - 3
+     - 4.9
+     - 3.8
+   * - ``ac``
+     - 3
+     - 4.2
+     - 12.6
+   * - ``settle``
+     - 3
+     - 24.9
+     - 42.5
+
+The ``dc`` bench is one ``.op`` and seven three-point sweeps. The ``settle`` bench holds three copies of the block (X open,
+10 kohm, and 10 kohm with 2 pF) for 1,050 ns at a step of 0.5 ns. At 0.2 ns its settling times moved
+by 0.5 ns at most, at 2.5 times the run time (SKY130, tt, working tree of af5c1b7). The long forms
+of ``make characterise`` are not run by CI and were not timed.
+
+Most of ``make`` is the kit's LVS deck on the 45 SG13G2 cells, two at a time. It took 73 s alone for
+42 cells (``make lvs-klayout KIT=sg13g2`` at commit 78b3bd3). The SG13G2 rules script takes about
+1.4 s for 42 cells (``python3 -m divvy_cells.checks.ihp_rules --kit sg13g2`` at commit 29e43b0).
+
+The ``pair_offset``, ``mirror_op`` and ``fdccii_op`` benches are named in both configurations but
+used by no row, so sign-off does not run them. The studies that use them are run outside CI:
+``python3 studies/pair_offset.py`` took about 45 s for 30 samples of both pairs on both kits,
+``python3 -m divvy_cells.analysis.zout --write`` about 14 s for every ``m`` mirror cell at three
+corners on both kits, ``python3 -m divvy_cells.analysis.fdccii --write`` 2 minutes 59 seconds for
+both kits at three corners (the ``fdccii_op`` and ``dc`` benches, one ngspice run at a time, at
+commit dc04335), and ``python3 studies/crossings.py`` about 4 minutes for both kits at two
+crossings. The faults check rebuilds the 45 cells of its own kit and runs the layout check on them,
+twice, for ``drop_guard_ring`` and ``drop_dummies``.
+
+.. list-table:: Slowest tests (s)
+   :header-rows: 1
+
+   * - test
+     - time
+   * - ``test_follower_without_miller_capacitor_fails_settling``
+     - 47.1
+   * - ``test_drop_dummies_fails_every_matched_cell_and_leaves_the_ring_cells`` (SKY130)
+     - 18.3
+   * - ``test_clean_copy_meets_the_slope_rows``
+     - 17.8
+   * - ``test_command_passes_clean_cells_and_fails_a_missing_one``
+     - 17.0
+   * - ``test_exchanged_y3_y4_fail_the_slope_rows`` (SG13G2)
+     - 16.0
+   * - ``test_exchanged_y3_y4_fail_the_slope_rows`` (SKY130)
+     - 11.4
+
+Four tests of ``tests/test_fdccii_benches.py`` build the block's cells in a copy, three of them
+patched, and run one bench through ``signoff sim`` on its schematic. The whole suite took 242 s with
+``python3 -m pytest -q --durations=15 tests/`` on the working tree of 4d6a6f0 on eight cores.

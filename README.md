@@ -35,7 +35,8 @@ of both Z outputs and the margin of every device from the block's own operating 
 datasheets [doc/datasheets/sky130/fdccii.rst](doc/datasheets/sky130/fdccii.rst) and
 [doc/datasheets/sg13g2/fdccii.rst](doc/datasheets/sg13g2/fdccii.rst) are written by
 `python3 doc/make_datasheets.py --commit HASH` from the sign-off runs in `build/signoff` and
-`studies/fdccii_hand.csv`.
+`studies/fdccii_hand.csv`. `python3 studies/crossings.py` runs the benches at the crossings of the
+specification's ranges and writes [doc/crossings.rst](doc/crossings.rst).
 
 ## Set-up and use
 

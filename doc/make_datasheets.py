@@ -1,18 +1,21 @@
 import argparse
 import csv
-import textwrap
 import math
-import re
 import statistics
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 
+# the installed package can be another checkout, so take the one beside this script
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from divvy_cells.analysis import runs  # noqa: E402
+
 KITS = {"sky130": "SKY130", "sg13g2": "IHP SG13G2"}
 CORNERS = ("tt", "ss", "ff")
 SAMPLES = 30
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 HAND = ROOT / "studies" / "fdccii_hand.csv"
 
 # bench, figure, what it is, unit
@@ -62,24 +65,16 @@ class DatasheetError(RuntimeError):
 
 
 def read_log(path):
-    """{name: value} of the 'name = number' lines of one run's log."""
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"no log {path}")
-    figures = {}
-    for name, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*(\S+)\s*$", path.read_text(errors="replace")):
-        if not re.fullmatch(NUMBER, value) or not math.isfinite(float(value)):
-            raise DatasheetError(f"{path}: {name} = {value} is not a finite number")
-        figures[name] = float(value)
-    return figures
+    return path.read_text(errors="replace")
 
 
 def bench_figures(run, bench, corner, names):
-    figures = read_log(Path(run) / "spec" / bench / corner / "run.log")
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise DatasheetError(f"the {bench} run at {corner} printed no {', '.join(missing)}")
-    return {name: figures[name] for name in names}
+    """{name: value} of one run's log, each of names printed exactly once."""
+    path = Path(run) / "spec" / bench / corner / "run.log"
+    return runs.figures(read_log(path), lambda message: DatasheetError(f"{path}: {message}"), names)
 
 
 def spread(values):

@@ -41,32 +41,32 @@ def write_hand(path, corners=("tt", "ss", "ff")):
 
 
 def test_log_figures_are_read(sheets, tmp_path):
-    log = tmp_path / "run.log"
-    log.write_text("Doing analysis\nidd_ma = 1.2e+00\n  rx_plus_ohm = 31.2  \nnote = text\n")
-    with pytest.raises(sheets.DatasheetError, match="note = text"):
-        sheets.read_log(log)
-    log.write_text("Doing analysis\nidd_ma = 1.2e+00\n  rx_plus_ohm = 31.2  \n")
-    assert sheets.read_log(log) == {"idd_ma": 1.2, "rx_plus_ohm": 31.2}
+    run = tmp_path / "run"
+    log = run / "spec" / "dc" / "tt" / "run.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("Doing analysis\nidd_ma = 1.2e+00\n  rx_plus_ohm = 31.2  \nnote = text\ninitial = 1\ninitial = 2\n")
+    assert sheets.bench_figures(run, "dc", "tt", ["idd_ma", "rx_plus_ohm"]) == {"idd_ma": 1.2, "rx_plus_ohm": 31.2}
 
 
 def test_missing_log_fails(sheets, tmp_path):
     with pytest.raises(sheets.DatasheetError, match="no log"):
-        sheets.read_log(tmp_path / "absent.log")
+        sheets.bench_figures(tmp_path, "dc", "tt", ["idd_ma"])
 
 
-def test_garbled_number_fails(sheets, tmp_path):
-    log = tmp_path / "run.log"
-    log.write_text("idd_ma = 1.2.3\n")
-    with pytest.raises(sheets.DatasheetError, match="not a finite number"):
-        sheets.read_log(log)
-    log.write_text("idd_ma = nan\n")
-    with pytest.raises(sheets.DatasheetError, match="not a finite number"):
-        sheets.read_log(log)
+@pytest.mark.parametrize("text, message", [("idd_ma = 1.2.3\n", "not a finite number"),
+                                           ("idd_ma = nan\n", "not a finite number"),
+                                           ("idd_ma = 1.2\nidd_ma = 1.3\n", "printed twice")])
+def test_garbled_figure_fails(sheets, tmp_path, text, message):
+    log = tmp_path / "spec" / "dc" / "tt" / "run.log"
+    log.parent.mkdir(parents=True)
+    log.write_text(text)
+    with pytest.raises(sheets.DatasheetError, match=message):
+        sheets.bench_figures(tmp_path, "dc", "tt", ["idd_ma"])
 
 
 def test_missing_figure_fails(sheets, tmp_path):
     run = write_run(tmp_path, sheets, drop="rz_minus_mohm")
-    with pytest.raises(sheets.DatasheetError, match="printed no rz_minus_mohm"):
+    with pytest.raises(sheets.DatasheetError, match="lacks rz_minus_mohm"):
         sheets.bench_figures(run, "zout", "tt", ["rz_plus_mohm", "rz_minus_mohm"])
 
 

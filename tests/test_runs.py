@@ -39,3 +39,17 @@ def test_changed_file_is_marked_unless_it_is_a_result(tmp_path):
 def test_folder_outside_git_is_refused(tmp_path):
     with pytest.raises(Refused, match="commit"):
         runs.commit(tmp_path, Refused)
+
+
+def test_figures_of_a_log():
+    text = "Doing analysis\n idd_ma = 1.2e+00 \nnote = text\ninitial = 1\ninitial = 2\nrx_plus_ohm = 31.2\n"
+    assert runs.figures(text, Refused, ["rx_plus_ohm", "idd_ma"]) == {"idd_ma": 1.2, "rx_plus_ohm": 31.2}
+
+
+@pytest.mark.parametrize("text, message", [("idd_ma = 1.2.3\n", "not a finite number"),
+                                           ("idd_ma = inf\n", "not a finite number"),
+                                           ("idd_ma = 1\nidd_ma = 2\n", "printed twice"),
+                                           ("rx_plus_ohm = 3\n", "lacks idd_ma")])
+def test_figures_refuse_a_garbled_log(text, message):
+    with pytest.raises(Refused, match=message):
+        runs.figures(text, Refused, ["idd_ma"])

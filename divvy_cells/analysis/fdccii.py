@@ -40,7 +40,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import zout
+from . import runs, zout
 from .zout import MARGIN, REG_W_MIN, ZoutError
 from ..blocks import BLOCKS
 from ..kit import load_kit
@@ -242,19 +242,7 @@ def deck(kit_name):
 
 def read_figures(text, names):
     """{name: value} of the 'name = number' lines of a run's log, each of names exactly once."""
-    found = {}
-    for name, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*(\S+)\s*$", text):
-        if name not in names:
-            continue
-        if not re.fullmatch(zout.NUMBER, value) or not math.isfinite(float(value)):
-            raise ZoutError(f"{name} = {value} is not a finite number")
-        if name in found:
-            raise ZoutError(f"{name} is printed twice")
-        found[name] = float(value)
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise ZoutError(f"the log lacks {', '.join(missing)}")
-    return found
+    return runs.figures(text, ZoutError, names)
 
 
 # hand figures

@@ -1,5 +1,8 @@
+import math
 import re
 import subprocess
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 def commit(root, error, results=()):
@@ -11,3 +14,20 @@ def commit(root, error, results=()):
         raise error("git can't name the commit of this checkout")
     changed = [line for line in state.stdout.splitlines() if not line.endswith(tuple(results))]
     return head.stdout.strip() + "+changes" * bool(changed)
+
+
+def figures(text, error, names):
+    """{name: value} of the 'name = number' lines of a run's log, each of names exactly once; other lines are left."""
+    found = {}
+    for name, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*(\S+)\s*$", text):
+        if name not in names:
+            continue
+        if not re.fullmatch(NUMBER, value) or not math.isfinite(float(value)):
+            raise error(f"{name} = {value} is not a finite number")
+        if name in found:
+            raise error(f"{name} is printed twice")
+        found[name] = float(value)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise error(f"the log lacks {', '.join(missing)}")
+    return found

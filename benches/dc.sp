@@ -80,7 +80,6 @@ let error_minus = abs((v(xn) - v(xn)[centre]) + (v(y1) - v(y1)[centre]))
 let x_track_plus_pct = 100 * vecmax(error_plus) / 0.5
 let x_track_minus_pct = 100 * vecmax(error_minus) / 0.5
 print x_track_plus_pct x_track_minus_pct
-print v(xp) v(xn)
 .endc
 
 .end

@@ -261,13 +261,9 @@ def commit():
 
 
 def write_results(path, rows, command, made_at):
-    with open(path, "w", newline="") as stream:
-        stream.write(f"# command: {command}\n# commit: {made_at}\n")
-        table = csv.DictWriter(stream, COLUMNS, lineterminator="\n")
-        table.writeheader()
-        for row in rows:
-            table.writerow({key: value if isinstance(value, str) or key in ("samples", "fingers") else f"{value:.6g}"
-                            for key, value in row.items()})
+    formatted = ({key: value if isinstance(value, str) or key in ("samples", "fingers") else f"{value:.6g}"
+                  for key, value in row.items()} for row in rows)
+    runs.write_table(path, COLUMNS, formatted, command, made_at)
 
 
 def read_results(path=RESULTS):

@@ -3,9 +3,10 @@ from pathlib import Path
 
 import pytest
 
+from divvy_cells.blocks import BLOCKS
 from divvy_cells.build import build, main
 from divvy_cells.kit import load_kit
-from divvy_cells.primitives import SizeError, cell_names, load_sizes, make
+from divvy_cells.primitives import SizeError, cell_names, load_sizes, make, sizes_of
 from divvy_cells.primitives.guard_ring import GuardRing
 from divvy_cells.primitives.simple_mirror import SimpleMirror
 from divvy_cells.row import resolve
@@ -120,3 +121,37 @@ def test_guard_ring_cell_holds_one_device_on_the_ring_net(kit, polarity, body):
     assert {(i.drain, i.gate, i.source) for i in real} == {("D", "G", "S")}
     assert {i.body for i in netlist.instances} == {body}
     assert body in netlist.ports and "S" in netlist.ports
+
+
+def sizes(sky130, sg13g2):
+    return {"guard_ring": {"p": {"sky130": dict.fromkeys(sky130, {}), "sg13g2": dict.fromkeys(sg13g2, {})}}}
+
+
+def test_block_sizes_follow_s_m_and_l():
+    table = sizes(["s", "m", "miller", "l"], ["s", "m", "miller", "l"])
+    assert sizes_of("guard_ring", "p", table) == ["s", "m", "l", "miller"]
+
+
+@pytest.mark.parametrize("sky130, sg13g2", [(["s", "m", "l", "miller"], ["s", "m", "l"]),
+                                             (["s", "m", "l"], ["s", "m", "l", "miller"])])
+def test_a_size_on_one_kit_alone_is_refused(sky130, sg13g2):
+    with pytest.raises(SizeError, match="other sizes on each kit"):
+        sizes_of("guard_ring", "p", sizes(sky130, sg13g2))
+
+
+def test_a_missing_standard_size_is_refused():
+    with pytest.raises(SizeError, match="lacks l"):
+        sizes_of("guard_ring", "p", sizes(["s", "m", "miller"], ["s", "m", "miller"]))
+
+
+def test_block_sizes_are_cells_and_others_are_not():
+    kit = load_kit("sky130")
+    assert {"array_cc_n_tail", "simple_mirror_p_load", "guard_ring_p_miller"} <= set(cell_names())
+    with pytest.raises(KeyError):
+        make(kit, "guard_ring_n_miller")
+
+
+def test_block_is_copied_as_its_schematic_and_nothing_else(tmp_path):
+    build("sg13g2", ["fdccii"], tmp_path)
+    assert (tmp_path / "sg13g2" / "spice" / "fdccii.spice").read_text() == BLOCKS["fdccii"].read_text()
+    assert not list((tmp_path / "sg13g2" / "gds").iterdir())

@@ -248,3 +248,11 @@ def test_shrunk_block_differs_only_in_its_iafccms():
     changed = [(first, second) for first, second in zip(plain, shrunk) if first != second]
     assert len(plain) == len(shrunk) and len(changed) == 6
     assert all(second[2] == f"{first[2]}{zout.REG_W_MIN}" and first[:2] == second[:2] for first, second in changed)
+
+
+def test_kept_op_without_its_figures_file_fails(tmp_path):
+    op, _, _ = case("sky130")
+    lone = tmp_path / op.name
+    lone.write_bytes(op.read_bytes())
+    with pytest.raises(ZoutError, match="no figures file"):
+        fdccii.main(["--kit", "sky130", "--corner", "tt", "--op", str(lone)])

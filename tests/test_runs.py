@@ -53,3 +53,15 @@ def test_figures_of_a_log():
 def test_figures_refuse_a_garbled_log(text, message):
     with pytest.raises(Refused, match=message):
         runs.figures(text, Refused, ["idd_ma"])
+
+
+def test_results_table_names_its_run(tmp_path):
+    path = tmp_path / "results.csv"
+    runs.write_table(path, ["kit", "rz"], [{"kit": "sky130", "rz": "1.5"}, {"kit": "sg13g2", "rz": "2"}],
+                     "python3 -m tool --write", "abc1234")
+    assert path.read_text() == "# command: python3 -m tool --write\n# commit: abc1234\nkit,rz\nsky130,1.5\nsg13g2,2\n"
+
+
+def test_results_table_refuses_an_unknown_column(tmp_path):
+    with pytest.raises(ValueError):
+        runs.write_table(tmp_path / "results.csv", ["kit"], [{"kit": "sky130", "rz": "1"}], "command", "abc1234")

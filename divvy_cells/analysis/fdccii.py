@@ -33,7 +33,6 @@ of the block with every IAFCCM at its _reg_w_min variant, which predicts the iaf
 """
 
 import argparse
-import csv
 import dataclasses
 import math
 import re
@@ -460,12 +459,7 @@ def row(result):
 
 
 def write_results(path, results, command, made_at):
-    with open(path, "w", newline="") as stream:
-        stream.write(f"# command: {command}\n# commit: {made_at}\n")
-        table = csv.DictWriter(stream, COLUMNS, lineterminator="\n")
-        table.writeheader()
-        for result in results:
-            table.writerow(row(result))
+    runs.write_table(path, COLUMNS, (row(result) for result in results), command, made_at)
 
 
 # command line
@@ -529,8 +523,10 @@ def main(argv=None):
             parser.error("--op is one run's file, so give its --kit and --corner")
         figures = args.op.with_suffix(".figures")
         dc = args.op.parent / f"{DC_BENCH}_{kits[0]}_{corners[0]}.figures"
-        results = [analyse(kits[0], corners[0], args.op, figures.read_text() if figures.is_file() else None,
-                           dc.read_text() if dc.is_file() else None)]
+        for path in (figures, dc):
+            if not path.is_file():
+                raise ZoutError(f"no figures file {path} beside the operating point")
+        results = [analyse(kits[0], corners[0], args.op, figures.read_text(), dc.read_text())]
     else:
         command = " ".join([COMMAND, *argv])
         made_at = zout.commit() if args.write or args.save_runs else ""

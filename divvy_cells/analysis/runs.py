@@ -1,3 +1,4 @@
+import csv
 import math
 import re
 import subprocess
@@ -31,3 +32,12 @@ def figures(text, error, names):
     if missing:
         raise error(f"the log lacks {', '.join(missing)}")
     return found
+
+
+def write_table(path, columns, rows, command, made_at):
+    """A results file: the command and commit that made it, then one CSV row a dict of rows."""
+    with open(path, "w", newline="") as stream:
+        stream.write(f"# command: {command}\n# commit: {made_at}\n")
+        table = csv.DictWriter(stream, columns, lineterminator="\n")
+        table.writeheader()
+        table.writerows(rows)

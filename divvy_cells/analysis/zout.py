@@ -35,7 +35,6 @@ ends with status 1.
 """
 
 import argparse
-import csv
 import dataclasses
 import math
 import re
@@ -497,12 +496,7 @@ def commit():
 
 
 def write_results(path, results, command, made_at):
-    with open(path, "w", newline="") as stream:
-        stream.write(f"# command: {command}\n# commit: {made_at}\n")
-        table = csv.DictWriter(stream, COLUMNS, lineterminator="\n")
-        table.writeheader()
-        for result in results:
-            table.writerow(row(result))
+    runs.write_table(path, COLUMNS, (row(result) for result in results), command, made_at)
 
 
 def save_run(folder, kit_name, corner, op, log, command, made_at):

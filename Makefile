@@ -1,4 +1,6 @@
-PYTHON ?= python3
+# every command runs with the clone's own environment, so another clone's install is never imported
+VENV = .venv
+PYTHON = $(VENV)/bin/python
 KIT ?= sky130 sg13g2
 CELL ?=
 PACKAGES = klayout.db, gdstk, numpy, scipy, spicelib, jinja2, pytest
@@ -6,13 +8,16 @@ CONFIGS = sky130 sg13g2
 
 .PHONY: all setup deps cells check-layout lvs-klayout views test signoff characterise
 
-all: cells check-layout lvs-klayout
+all: cells check-layout
+	$(if $(filter sg13g2,$(KIT)),$(MAKE) lvs-klayout KIT=sg13g2 $(if $(CELL),CELL='$(CELL)'))
 
 setup:
+	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -e '.[test]'
 
 deps:
-	@$(PYTHON) -c "import $(PACKAGES), divvy_cells" 2>/dev/null || $(MAKE) setup
+	@cd / && $(CURDIR)/$(PYTHON) -c "import $(PACKAGES), divvy_cells, sys; \
+	  sys.exit(divvy_cells.__file__ != '$(CURDIR)/divvy_cells/__init__.py')" 2>/dev/null || $(MAKE) setup
 
 cells: deps
 	$(PYTHON) -m divvy_cells.build $(addprefix --kit ,$(KIT)) $(addprefix --cell ,$(CELL))
@@ -20,6 +25,7 @@ cells: deps
 check-layout: deps
 	status=0; \
 	$(PYTHON) -m divvy_cells.checks.layout $(addprefix --kit ,$(KIT)) $(addprefix --cell ,$(CELL)) || status=1; \
+	$(PYTHON) -m divvy_cells.checks.ports $(addprefix --kit ,$(KIT)) $(addprefix --cell ,$(CELL)) || status=1; \
 	$(if $(filter sg13g2,$(KIT)),$(PYTHON) -m divvy_cells.checks.ihp_rules --kit sg13g2 $(addprefix --cell ,$(CELL)) || status=1;) \
 	exit $$status
 

@@ -489,3 +489,33 @@ currents, and each pair's own transconductance, 2 gm_A gm_B / (gm_A + gm_B), giv
 ``test_shrunk_rz_goes_under_the_limit_on_sky130_alone`` hold these figures on the kept runs of both
 kits at tt, and ``test_capacitors_of_the_block_are_left_out_of_the_margins`` holds the choice of
 the capacitors.
+
+Review of Release 0.1 and the FDCCII schematic
+----------------------------------------------
+
+The project was run at commit 3b666b0 as a new user would run it, and its views were read by
+outside tools. Three findings were repaired.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 30 35
+
+   * - finding
+     - fix
+     - covered by
+   * - ``make setup`` installed the package into the machine's own Python, so a second clone took
+       over the one editable install, and a script run from ``studies/`` imported the other clone's
+       package.
+     - ``make setup`` makes ``.venv`` inside the clone and installs there, and every make target
+       runs with its interpreter.
+     - ``test_second_clone_setup_leaves_the_first_clones_imports``
+   * - ``make lvs-klayout KIT=sky130`` printed that SKY130 has no deck of its own and passed.
+     - It fails with that message, and ``make`` runs the deck on SG13G2 alone.
+     - ``test_kit_lvs_deck_on_sky130_fails`` and ``test_make_runs_the_kit_lvs_deck_on_sg13g2_alone``
+   * - Sign-off's LVS passed an SG13G2 cell whose VSS text was deleted from the pin purpose, and
+       every SKY130 cell, whose labels lay on the label purpose, although Magic made no port of
+       that text.
+     - SKY130 pin labels are on the pin purpose as well. The port label check of ``make
+       check-layout`` stands in for sign-off's LVS, and ``tool:lvs:port-labels`` records the
+       finding (``doc/layout_check.rst``).
+     - the ``drop_port_label`` fault of both configurations, and ``tests/test_ports.py``

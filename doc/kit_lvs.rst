@@ -8,7 +8,9 @@ name, on the built GDS of each cell against its CDL view, two cells at a time, e
 ``build/sg13g2/lvs_klayout/<cell>``. It fails a cell on a mismatch, on a deck or interpreter that
 cannot be found, on a run that ends with an error, on a log without exactly one comparison outcome
 and on a missing ``.lvsdb`` report. The results of the last run are kept in
-``build/sg13g2/lvs_klayout/summary.json``, which the cells page reads.
+``build/sg13g2/lvs_klayout/summary.json``, which the cells page reads. The SKY130 kit file names no
+deck of the kit's own, so ``make lvs-klayout KIT=sky130`` fails with that message rather than
+passing on nothing, and ``make`` runs the deck on SG13G2 alone.
 
 Three things of the deck shape the views:
 

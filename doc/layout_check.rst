@@ -52,6 +52,32 @@ diffusion nets, so the lone device of a ``guard_ring`` cell needs no dummies.
 The geometry is rasterised on a grid whose lines are the edges of the shapes themselves, so a gap
 of one grid step is a column of the raster and is never lost to a coarser pixel.
 
+Port labels
+-----------
+
+Magic makes a port only of text on a metal's pin purpose (SKY130 68/16, SG13G2 8/2 and the like).
+Text on the label purpose of SKY130 (68/5) or the text purpose of SG13G2 (8/25) names a net without
+making it a port. Every pin label is therefore written on the pin purpose over the pin shape, and
+again on the other purpose for the readers that take names from there, such as the SG13G2 kit's
+LVS deck.
+
+``divvy_cells/checks/ports.py``, which ``make check-layout`` runs after the layout check, reads the
+``.subckt`` line of each cell's SPICE view in ``build/<kit>/spice`` and the top cell of its GDS. A
+cell fails when a port has no text of its name on a pin-purpose layer, when such a text lies on no
+shape of its own layer, or when it names no port of the view. A missing or unreadable file, and a
+view without exactly one ``.subckt`` line of the cell or without ports, fail as well.
+
+The check stands in for sign-off's LVS, which matches a cell's ports by the names of its nets and
+not by the ports that Magic extracts. At commit 3b666b0 a copy of ``array_id_n_l`` on SG13G2 whose
+VSS text was deleted from 8/2, with the copy on 8/25 kept, passed sign-off's LVS with "18 devices
+and 6 ports match", while Magic's own netlist of the cell (``flat.spice`` under ``signoff
+extract``) had five ports and VSS only as its substrate node. The same run showed that Magic made no
+port of any SKY130 cell, whose labels then lay on 68/5 alone, and sign-off passed every one of
+them. The SKY130 labels have been on the pin purpose since, and Magic's netlist of each SKY130 cell
+now has its ports. The pending row ``tool:lvs:port-labels`` records the finding. The
+``drop_port_label`` fault of both configurations deletes the pin-purpose text of every VDD and VSS
+pin and keeps the other copy, and this check catches it on both kits.
+
 Faults and known misses
 -----------------------
 

@@ -75,6 +75,13 @@ def test_unknown_kit_fails(capsys):
     assert "unknown kit 'nokit'" in capsys.readouterr().out
 
 
+def test_kit_without_a_deck_fails(capsys):
+    assert main(["--kit", "sky130", "--cell", "guard_ring_n_s"]) == 1
+    out = capsys.readouterr().out
+    assert "FAIL sky130: the kit file names no LVS deck" in out
+    assert out.rstrip().endswith("kit LVS deck: 1 failed")
+
+
 def test_clean_cell_matches(kit, tmp_path):
     write_cell(kit, make(kit, "simple_mirror_p_m"), tmp_path)
     assert run_cell(kit, tmp_path, "simple_mirror_p_m") is True

@@ -23,3 +23,18 @@ def gds_paths(build, kit_name, cells, gds):
     if gds:
         return [Path(path) for path in gds]
     return [Path(build) / kit_name / "gds" / f"{cell}.gds" for cell in cells or cell_names()]
+
+
+def report_cell(kit_name, cell, failures):
+    """Prints a cell's failures, or a pass line; 1 when it failed."""
+    for message in failures:
+        print(f"FAIL {kit_name} {cell}: {message}")
+    if not failures:
+        print(f"pass {kit_name} {cell}")
+    return 1 if failures else 0
+
+
+def closing(title, checked, failed):
+    """Prints the count line and gives the exit status, which fails a run that checked nothing."""
+    print(f"{title}: {checked - failed} passed, {failed} failed")
+    return 1 if failed or not checked else 0

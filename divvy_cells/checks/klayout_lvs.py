@@ -82,7 +82,8 @@ def main(argv=None):
             failed += 1
             continue
         if not kit.lvs:
-            print(f"{kit_name}: the kit file names no LVS deck of the kit's own, so there is nothing to run")
+            print(f"FAIL {kit_name}: the kit file names no LVS deck of the kit's own, so there is nothing to run")
+            failed += 1
             continue
         cells = args.cell or cell_names()
         with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:

@@ -7,7 +7,7 @@ import gdstk
 import numpy as np
 from scipy import ndimage
 
-from .cli import command_kits, gds_paths
+from .cli import closing, command_kits, gds_paths, report_cell
 
 FOUR = ndimage.generate_binary_structure(2, 1)
 
@@ -425,17 +425,9 @@ def main(argv=None):
             try:
                 failures = check_cell(kit, path)
             except CheckError as error:
-                print(f"FAIL {kit_name} {path.stem}: {error}")
-                failed += 1
-                continue
-            for message in failures:
-                print(f"FAIL {kit_name} {path.stem}: {message}")
-            if failures:
-                failed += 1
-            else:
-                print(f"pass {kit_name} {path.stem}")
-    print(f"layout check: {checked - failed} passed, {failed} failed")
-    return 1 if failed or not checked else 0
+                failures = [str(error)]
+            failed += report_cell(kit_name, path.stem, failures)
+    return closing("layout check", checked, failed)
 
 
 if __name__ == "__main__":

@@ -40,20 +40,31 @@ specification's ranges and writes [doc/crossings.rst](doc/crossings.rst).
 
 ## Set-up and use
 
-Two commands do all the set-up on a fresh machine. Each installs the Python dependencies first when
-one of them is missing.
+Two commands do all the set-up on a fresh machine. Each first makes the clone's own Python
+environment, `.venv`, when it is missing or does not import this clone's package, and installs the
+package and its dependencies there. Every make target runs with `.venv/bin/python`, so two clones on
+one machine never import each other's package. The commands below that start with `python3` are run
+in that environment, after `. .venv/bin/activate`.
 
 | command | what it does |
 |---|---|
-| `make` | builds every cell of both kits into `build/<kit>/gds`, `build/<kit>/spice` and `build/<kit>/lef` (and `build/sg13g2/cdl`), runs the layout check on them, and runs the SG13G2 kit's own KLayout LVS deck on every SG13G2 cell |
+| `make` | builds every cell of both kits into `build/<kit>/gds`, `build/<kit>/spice` and `build/<kit>/lef` (and `build/sg13g2/cdl`), runs the layout check and the port label check on them, and runs the SG13G2 kit's own KLayout LVS deck on every SG13G2 cell |
 | `make test` | runs the tests |
 
 `make cells KIT=sky130 CELL=simple_mirror_n_m` builds one cell on one kit, and `make check-layout`
 with the same variables checks what was built. The layout check reads each GDS on its own and fails
 a cell whose gates do not sit inside a closed tap ring of the body's type, unbroken on every layer of
-the ring, or whose row of two or more devices lacks a tied dummy at either end. `make lvs-klayout` runs the kit's KLayout LVS deck (`run_lvs.py` under `$PDK_ROOT`, with `$PYTHON_EXE`) on every SG13G2 cell against its CDL view, two cells at a time, each in `build/sg13g2/lvs_klayout/<cell>`, and fails on a mismatch, on a deck that cannot run and on a missing report; [doc/kit_lvs.rst](doc/kit_lvs.rst) describes it. `make views` copies the
-built SPICE, LEF and CDL views to the committed copies under `views/`, and `make setup` installs the
-package with its test dependencies (`python3 -m pip install -e '.[test]'`). The kits are taken from
+the ring, or whose row of two or more devices lacks a tied dummy at either end. The port label check
+fails a cell when a port of its SPICE view has no label on the pin purpose of its GDS, which is
+the only text that Magic makes a port of ([doc/layout_check.rst](doc/layout_check.rst)).
+
+`make lvs-klayout` runs the kit's KLayout LVS deck (`run_lvs.py` under `$PDK_ROOT`, with
+`$PYTHON_EXE`) on every SG13G2 cell against its CDL view, two cells at a time, each in
+`build/sg13g2/lvs_klayout/<cell>`, and fails on a mismatch, on a deck that cannot run and on a
+missing report. SKY130 has no such deck, so `make lvs-klayout KIT=sky130` fails, and `make` runs
+the deck on SG13G2 alone; [doc/kit_lvs.rst](doc/kit_lvs.rst) describes it. `make views` copies the
+built SPICE, LEF and CDL views to the committed copies under `views/`, and `make setup` makes
+`.venv` and installs the package there with its test dependencies. The kits are taken from
 `$PDK_ROOT` (sky130A and ihp-sg13g2).
 
 The tests also compare the geometry of every cell of both kits with the digests in

@@ -1,11 +1,11 @@
 Timing
 ======
 
-Each step of ``.ci/run`` was timed on a clean clone of commit 4d6a6f0 with ``taskset -c 0,1 env
+Each step of ``.ci/run`` was timed on a clean clone of commit 87bc936 with ``taskset -c 0,1 env
 HOME=EMPTY CI=true bash .ci/run``, so on two cores of an 8-core machine, with a copy of the shared
 folder beside the clone, while other jobs ran on the other cores. The sign-off checks are the
 ``seconds`` of each check in the ``report.json`` of that run. The plan of CI is 30 minutes on a
-2-core machine, and the run took 19 minutes 48 seconds.
+2-core machine, and the run took 16 minutes 44 seconds.
 
 .. list-table:: Steps of ``.ci/run``
    :header-rows: 1
@@ -15,19 +15,27 @@ folder beside the clone, while other jobs ran on the other cores. The sign-off c
      - time (s)
    * - set-up
      - ``make setup``
-     - 6
+     - 20
    * - cells, layout checks and the SG13G2 kit's LVS deck
      - ``make``
-     - 118
+     - 98
    * - tests
      - ``make test``
-     - 225
+     - 201
    * - sign-off, both configurations
      - ``make signoff``
-     - 839
+     - 685
    * - whole run
      - ``bash .ci/run``
-     - 1188
+     - 1004
+
+The set-up makes the clone's own ``.venv`` and installs the package and its dependencies there from
+PyPI. With the empty HOME of that run pip had no cache, so the 20 s include every download. The
+same two steps took 22 s in the working tree of 87bc936 with a warm cache (3.6 s for ``python3 -m
+venv .venv`` and 18.5 s for the install), so the downloads cost little on this machine. The tests
+repeat the set-up once in a second copy of the clone
+(``test_second_clone_setup_leaves_the_first_clones_imports``, 23.6 s with the cache that the first
+set-up left in HOME).
 
 .. list-table:: Sign-off checks (s)
    :header-rows: 1
@@ -36,32 +44,32 @@ folder beside the clone, while other jobs ran on the other cores. The sign-off c
      - ``divvy_sky130``
      - ``divvy_sg13g2``
    * - lock
-     - 0.2
+     - 0.1
      - 0.1
    * - drc
-     - 34.0
-     - 46.8
+     - 29.0
+     - 32.7
    * - lvs
-     - 39.3
-     - 50.1
+     - 32.9
+     - 36.9
    * - pex
-     - 39.2
-     - 50.0
+     - 32.8
+     - 36.9
    * - lef
-     - 1.6
-     - 1.5
+     - 1.3
+     - 1.1
    * - rebuilt
-     - 0.5
-     - 0.7
+     - 0.1
+     - 0.1
    * - goals
      - 0.0
      - 0.0
    * - faults
-     - 39.5
-     - 17.9
+     - 48.0
+     - 31.2
    * - spec
-     - 339.9
-     - 440.9
+     - 257.6
+     - 347.8
 
 The spec check is now mostly the FDCCII's benches on its schematic. Each configuration runs the
 ``dc`` bench 33 times (tt, ss and ff, and the 30 mismatch samples of the offset rows at tt), and the
@@ -112,7 +120,8 @@ corners on both kits, ``python3 -m divvy_cells.analysis.fdccii --write`` 2 minut
 both kits at three corners (the ``fdccii_op`` and ``dc`` benches, one ngspice run at a time, at
 commit dc04335), and ``python3 studies/crossings.py`` about 4 minutes for both kits at two
 crossings. The faults check rebuilds the 45 cells of its own kit and runs the layout check on them,
-twice, for ``drop_guard_ring`` and ``drop_dummies``.
+three times, for ``drop_guard_ring``, ``drop_dummies`` and ``drop_port_label``, and the last also
+runs the port label check.
 
 .. list-table:: Slowest tests (s)
    :header-rows: 1

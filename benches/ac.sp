@@ -1,4 +1,4 @@
-fdccii ac: current follower bandwidth with 0.5 pF on each Z, and the voltage follower's response
+fdccii ac: current follower bandwidth and peaking with 0.5 pF on each Z, and the voltage follower's response
 
 .param vcm=1.65 ibias=20u form=0
 
@@ -43,7 +43,9 @@ let iz_bw_plus_mhz = iz_bw_plus / 1e6
 let iz_bw_minus_mhz = iz_bw_minus / 1e6
 let iz_gain_plus = iz_plus[0]
 let iz_gain_minus = iz_minus[0]
-print iz_bw_plus_mhz iz_bw_minus_mhz iz_gain_plus iz_gain_minus
+let iz_peak_plus_db = db(vecmax(iz_plus) / iz_plus[0])
+let iz_peak_minus_db = db(vecmax(iz_minus) / iz_minus[0])
+print iz_bw_plus_mhz iz_bw_minus_mhz iz_gain_plus iz_gain_minus iz_peak_plus_db iz_peak_minus_db
 
 let vx_plus = abs(v(xpf))
 let vx_minus = abs(v(xnf))

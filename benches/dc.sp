@@ -1,4 +1,4 @@
-fdccii dc: follower and current gains, Eq. 1 slopes, tracking, offsets and supply current
+fdccii dc: follower and current gains, Eq. 1 slopes, Z offset currents, tracking, offsets and supply current
 
 .param vcm=1.65 ibias=20u form=0
 
@@ -19,7 +19,8 @@ rxn xnl cm 10k
 ixp cm xpl 0
 ixn cm xnl 0
 
-* each Z returns to VCM through 1 kohm, with a series probe of the current into Z
+* each Z returns to VCM through 1 kohm, with a series probe of the current into Z, so an offset
+* current of 1 uA moves Z by 1 mV
 vprobe_zp zpl zp 0
 vprobe_zn znl zn 0
 rzp zpl cm 1k
@@ -35,7 +36,9 @@ op
 let idd_ma = -1000 * i(vsupply)
 let vx_offset_plus_mv = 1000 * (v(xp) - v(y1))
 let vx_offset_minus_mv = 1000 * (v(xn) - v(cm))
-print idd_ma vx_offset_plus_mv vx_offset_minus_mv
+let z_offset_plus_ua = 1e6 * i(vprobe_zp)
+let z_offset_minus_ua = 1e6 * i(vprobe_zn)
+print idd_ma vx_offset_plus_mv vx_offset_minus_mv z_offset_plus_ua z_offset_minus_ua
 
 * slopes of XP and XN against each Y, three points about VCM
 dc vy1 -10m 10m 10m
@@ -61,11 +64,13 @@ print null_xp_y4 eq1_xn_y4
 dc ixp -10u 10u 10u
 let iz_plus_ratio = (i(vprobe_zp)[2] - i(vprobe_zp)[0]) / (i(vprobe_xp)[2] - i(vprobe_xp)[0])
 let rx_plus_ohm = 1 / ((i(vprobe_xp)[2] - i(vprobe_xp)[0]) / (v(xp)[2] - v(xp)[0]) - 1e-4)
-print iz_plus_ratio rx_plus_ohm
+let iz_plus_error_pct = 100 * (iz_plus_ratio - 1)
+print iz_plus_ratio iz_plus_error_pct rx_plus_ohm
 dc ixn 10u -10u -10u
 let iz_minus_ratio = (i(vprobe_zn)[2] - i(vprobe_zn)[0]) / (i(vprobe_xn)[2] - i(vprobe_xn)[0])
 let rx_minus_ohm = 1 / ((i(vprobe_xn)[2] - i(vprobe_xn)[0]) / (v(xn)[2] - v(xn)[0]) - 1e-4)
-print iz_minus_ratio rx_minus_ohm
+let iz_minus_error_pct = 100 * (iz_minus_ratio - 1)
+print iz_minus_ratio iz_minus_error_pct rx_minus_ohm
 
 * tracking over Y1 = VCM +-0.5 V with the offset at VCM removed, in 10 mV steps in the long form
 if long_form > 0.5

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BLOCK = "divvy_cells/blocks/fdccii.spice"
 FAULTS = ROOT / "tests" / "faults"
 ROW = re.compile(r"^row (\w+), (met|missed) on the schematic: (.*)$")
+Z_ROWS = ["z_offset_plus", "z_offset_minus", "iz_plus_centred", "iz_minus_centred"]
 SLOPES = ["eq1_xp_y1", "eq1_xp_y2", "eq1_xp_y3", "null_xp_y4", "eq1_xn_y1", "eq1_xn_y2", "null_xn_y3", "eq1_xn_y4"]
 
 
@@ -72,6 +73,18 @@ def test_exchanged_y3_y4_fail_the_slope_rows(tmp_path, kit):
 def test_clean_copy_meets_the_slope_rows(tmp_path):
     found = rows(project_copy(tmp_path, "sg13g2"), "sg13g2", "dc")
     assert {name: found[name][0] for name in SLOPES} == {name: True for name in SLOPES}
+    assert {name: found[name][0] for name in Z_ROWS} == {name: True for name in Z_ROWS}
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_z_sink_scaled_by_five_percent_fails_the_offset_rows(tmp_path, kit):
+    found = rows(project_copy(tmp_path, kit, "scale_z_sink.patch"), kit, "dc")
+    for name in ("z_offset_plus", "z_offset_minus"):
+        assert not found[name][0], (name, found[name])
+        assert 4 < float(found[name][1].split()[0]) < 6
+    # the slopes do not see a fixed current
+    for name in ("iz_plus_centred", "iz_minus_centred", *SLOPES):
+        assert found[name][0], (name, found[name])
 
 
 def test_follower_without_miller_capacitor_fails_settling(tmp_path):

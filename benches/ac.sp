@@ -29,9 +29,9 @@ xfollower vdd 0 ibf y1 cm cm cm xpf xnf cm cm fdccii
 
 .control
 if long_form > 0.5
-  ac dec 50 1k 3g
+  ac dec 200 1k 3g
 else
-  ac dec 10 1k 3g
+  ac dec 50 1k 3g
 end
 let iz_plus = abs(i(vprobe_zp))
 let iz_minus = abs(i(vprobe_zn))

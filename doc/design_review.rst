@@ -372,17 +372,26 @@ Z outputs of the FDCCII
 
 Each Z output of the FDCCII is driven by two ``iafccm`` cells of size ``m`` with OUT on Z. A P
 IAFCCM sources the copy of the X current, folded through an N IAFCCM, and an N IAFCCM sinks the
-fixed bias. Rz is the output resistance of the two cells in parallel, each worked out from its own
-devices B, E, S and M with Eq. 3 of the reference paper and the body effect of E, as in Output
-resistance of the mirrors. The operating points are the block's own, from the ``fdccii_op`` bench.
-That bench holds the block in the conditions of the ``dc`` bench (every Y at VCM, 10 kohm from each
-X to VCM and 20 uA into IBIAS), with each Z held at VCM by a test source in place of its 1 kohm.
-Beside it is a copy of the block in which every IAFCCM has its regulating transistors R and S at the
-kit's least gate width, which is the iafccm_shrink fault (R3 and C3). The testbench figure is \|V/I\|
-at 1 kHz.
+copy taken from a replica of the same half's output stage. The replica has no input, and its
+output device is a diode on a replica of the X sink, so its copy carries the X sink's current. The
+output device, its copy and the X sink each sit under a cascode whose gate is held by the bias
+diodes ``xbias_cp`` (VCP) and ``xbias_cn`` (VCN). Rz is the output resistance of the two Z cells
+in parallel, each worked out from its own devices B, E, S and M with Eq. 3 of the reference paper
+and the body effect of E, as in Output resistance of the mirrors. The operating points are the
+block's own, from the ``fdccii_op`` bench. That bench holds the block in the conditions of the
+``dc`` bench (every Y at VCM, 10 kohm from each X to VCM and 20 uA into IBIAS), with each Z held at
+VCM by a test source in place of its 1 kohm. Beside it is a copy of the block in which every IAFCCM
+has its regulating transistors R and S at the kit's least gate width, which is the iafccm_shrink
+fault (R3 and C3). The testbench figure is \|V/I\| at 1 kHz.
 
-The figures below are from ``python3 -m divvy_cells.analysis.fdccii --write`` at commit af5c1b7.
-Every Y is at VCM, so ZP and ZN agree to four digits and one figure stands for both.
+The Z offset is the current into Z from outside with no input. The hand figure is the drain
+current of E of the sink less that of E of the source, each summed over its fingers at the same
+operating point, and the testbench figure is ``z_offset_plus_ua`` and ``z_offset_minus_ua`` of the
+``dc`` bench, with the same sign.
+
+The figures below are from ``python3 -m divvy_cells.analysis.fdccii --write``, run on the working
+tree on top of commit 3ce2d8c. Every Y is at VCM, so ZP and ZN agree to four digits and one figure
+stands for both.
 
 .. list-table::
    :header-rows: 1
@@ -393,47 +402,68 @@ Every Y is at VCM, so ZP and ZN agree to four digits and one figure stands for b
      - Rz, testbench (Mohm)
      - shrunk Rz, hand (Mohm)
      - shrunk Rz, testbench (Mohm)
+     - Z offset, hand (uA)
+     - Z offset, testbench (uA)
    * - SKY130
      - tt
-     - 1162
-     - 1109
-     - 0.7841
-     - 0.7837
+     - 1253
+     - 1189
+     - 0.8155
+     - 0.8149
+     - 0.05544
+     - 0.05543
    * - SKY130
      - ss
-     - 994
-     - 958.9
-     - 0.7958
-     - 0.7961
+     - 1060
+     - 1019
+     - 0.8214
+     - 0.8216
+     - 0.01465
+     - 0.01465
    * - SKY130
      - ff
-     - 1294
-     - 1224
-     - 0.9483
-     - 0.9458
+     - 1415
+     - 1326
+     - 1.013
+     - 1.010
+     - 0.09715
+     - 0.09714
    * - SG13G2
      - tt
-     - 1816
-     - 1709
-     - 5.227
-     - 5.226
+     - 2294
+     - 2093
+     - 5.691
+     - 5.690
+     - 0.05947
+     - 0.05947
    * - SG13G2
      - ss
-     - 1962
-     - 1823
-     - 5.552
-     - 5.552
+     - 2445
+     - 2194
+     - 5.961
+     - 5.961
+     - 0.06013
+     - 0.06013
    * - SG13G2
      - ff
-     - 1626
-     - 1551
-     - 7.305
-     - 7.304
+     - 2093
+     - 1944
+     - 8.776
+     - 8.775
+     - 0.05820
+     - 0.05820
 
-The hand figure of the normal block is 4 % to 8 % above \|V/I\| and within 1.4 % of V/Re(I), so
-the gap is the capacitance at Z. The shrunk figure is within 0.3 % of the testbench. In the shrunk
-copy the devices of the Z IAFCCMs below are out of saturation, and A, B, R and S stay saturated
-everywhere.
+The hand figure of the normal block is 4 % to 11 % above \|V/I\| and within 1.5 % of V/Re(I), so
+the gap is the capacitance at Z. The shrunk figure is within 0.4 % of the testbench. The hand Z
+offset is within 0.05 % of the testbench on SKY130 and within 0.0001 % on SG13G2. The offset is
+set by the replica. Its cascodes have their drains on the replica's own diode rather than on X, so
+its devices run at slightly different VDS from those of the output stage, and at tt its copy
+carries 0.056 uA (SKY130) and 0.060 uA (SG13G2) more than the output stage's copy. The IAFCCMs
+pass both copies on to within 0.001 uA. Every offset is far inside the 1 uA of the
+``z_offset_plus`` and ``z_offset_minus`` rows.
+
+In the shrunk copy the devices of the Z IAFCCMs below are out of saturation, and A, B, R and S stay
+saturated everywhere.
 
 .. list-table::
    :header-rows: 1
@@ -458,37 +488,47 @@ everywhere.
      - P IAFCCM, source
      - C, E, L and M in triode
      - C, E, L and M in triode
-     - C, E, L and M in triode
+     - C, E and L in triode, M at the edge
    * - SG13G2
      - N IAFCCM, sink
      - C and L in triode
      - C and L in triode
      - C and L in triode
 
-The shrunk P IAFCCM loses most of its loop gain (0.41 on SKY130 and 0.47 on SG13G2 at tt) and its E
-is in triode on both kits, while the N IAFCCM keeps its E saturated and 585 Mohm (SKY130) or
-722 Mohm (SG13G2) at tt. On SKY130 the P IAFCCM falls to 0.79 Mohm, and the shrunk Rz of 0.79 to
-0.95 Mohm is under the 2 Mohm of the ``zout`` rows at every corner. On SG13G2 the P IAFCCM keeps
-5.3 Mohm at tt, and the shrunk Rz of 5.3 to 7.4 Mohm stays above 2 Mohm at every corner. The
+The shrunk P IAFCCM loses most of its loop gain (0.42 on SKY130 and 0.52 on SG13G2 at tt) and its E
+is in triode on both kits, while the N IAFCCM keeps its E saturated and 588 Mohm (SKY130) or
+921 Mohm (SG13G2) at tt. On SKY130 the P IAFCCM falls to 0.82 Mohm, and the shrunk Rz of 0.82 to
+1.01 Mohm is under the 2 Mohm of the ``zout`` rows at every corner. On SG13G2 the P IAFCCM keeps
+5.7 Mohm at tt, and the shrunk Rz of 5.7 to 8.8 Mohm stays above 2 Mohm at every corner. The
 ``zout`` rows therefore catch the iafccm_shrink fault on SKY130 only, and the fault must be planted
 on that kit.
 
 In the normal block every transistor keeps at least 0.1 V of VDS - VDSAT at tt, ss and ff on both
-kits. The least margin is that of C of the Z source IAFCCMs on SKY130 (0.137 V at every corner) and
-of C of the fold IAFCCMs on SG13G2 (0.128 V at ff). The two Miller capacitors are PMOS devices with
-drain, source and well on X. They are found as such from the netlists and are left out of the check.
+kits, the cascodes, the replicas and the bias diodes included. The least margin is that of C of the
+Z source IAFCCMs on SKY130 (0.131 V at ff) and of C of the fold IAFCCMs on SG13G2 (0.118 V at ff).
+Of the devices added with the cascodes, A of the replicas' arrays has the least margin on SKY130
+(0.205 V at ss) and the cascodes of the replicas' diodes on SG13G2 (0.229 V at ff). The two Miller
+capacitors are PMOS devices with drain, source and well on X. They are found as such from the
+netlists and are left out of the check.
 
-The same command gives the X outputs. With X unloaded the hand Rx is 20 to 22 ohm on SKY130 and 52
-to 55 ohm on SG13G2, within 2 % of the ``dc`` bench, and the follower's loop gain into 10 kohm is
-428 to 457 on SKY130 and 172 to 181 on SG13G2. The ratio of the single devices gm(A of pair 1) /
-gm(B of pair 2) puts Vx/Vy within 0.0016 of the testbench. A and B of a pair carry slightly unequal
+The same command gives the X outputs. A device that reaches X through a cascode presents
+gds_c gds_m / (gm_c + gmb_c + gds_c + gds_m) there, with c the cascode and m the device under it,
+which is the inverse of the cascode mirror's Rout with no loop gain, and the output cascode passes
+(gm_c + gmb_c + gds_c) / (gm_c + gmb_c + gds_c + gds_m) of the output device's current on to X. The
+conductance at X is 0.31 to 0.34 uS on SKY130 and 0.09 uS on SG13G2, so the open loop gain with X
+unloaded is 1.3e5 to 1.9e5. With X unloaded the hand Rx is 23 to 25 ohm on SKY130 and 55 to 58 ohm
+on SG13G2, within 2 % of the ``dc`` bench, and the follower's loop gain into 10 kohm is 401 to 429
+on SKY130 and 171 to 180 on SG13G2. The ratio of the single devices gm(A of pair 1) / gm(B of
+pair 2) puts Vx/Vy within 0.001 of the testbench. A and B of a pair carry slightly unequal
 currents, and each pair's own transconductance, 2 gm_A gm_B / (gm_A + gm_B), gives Vx/Vy within
 0.0001 of the testbench on both kits.
 
-``test_rz_against_the_fdccii_op_bench_at_tt``, ``test_rx_against_the_dc_bench_at_tt`` and
+``test_rz_against_the_fdccii_op_bench_at_tt``, ``test_rx_against_the_dc_bench_at_tt``,
+``test_z_offset_against_the_dc_bench_at_tt`` and
 ``test_shrunk_rz_goes_under_the_limit_on_sky130_alone`` hold these figures on the kept runs of both
-kits at tt, and ``test_capacitors_of_the_block_are_left_out_of_the_margins`` holds the choice of
-the capacitors.
+kits at tt. ``test_margins_cover_every_other_device_of_the_block`` holds the devices of the margin
+check, and ``test_capacitors_of_the_block_are_left_out_of_the_margins`` holds the choice of the
+capacitors.
 
 Review of Release 0.1 and the FDCCII schematic
 ----------------------------------------------

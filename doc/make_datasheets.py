@@ -32,10 +32,14 @@ FIGURES = [
     ("dc", "eq1_xn_y4", "XN against Y4, sign of Eq. 1 taken out", ""),
     ("dc", "iz_plus_ratio", "Iz+/Ix at DC", ""),
     ("dc", "iz_minus_ratio", "-Iz-/Ix at DC", ""),
+    ("dc", "iz_plus_error_pct", "error of Iz+/Ix at DC, 100 (Iz+/Ix - 1)", "%"),
+    ("dc", "iz_minus_error_pct", "error of -Iz-/Ix at DC, 100 (-Iz-/Ix - 1)", "%"),
     ("dc", "rx_plus_ohm", "Rx of XP", "ohm"),
     ("dc", "rx_minus_ohm", "Rx of XN", "ohm"),
     ("dc", "vx_offset_plus_mv", "V(XP) - V(Y1), no mismatch", "mV"),
     ("dc", "vx_offset_minus_mv", "V(XN) - VCM, no mismatch", "mV"),
+    ("dc", "z_offset_plus_ua", "current into ZP with no input, 1 kohm to VCM", "uA"),
+    ("dc", "z_offset_minus_ua", "current into ZN with no input, 1 kohm to VCM", "uA"),
     ("dc", "x_track_plus_pct", "XP tracking error over VCM +-0.5 V", "%"),
     ("dc", "x_track_minus_pct", "XN tracking error over VCM +-0.5 V", "%"),
     ("dc", "idd_ma", "supply current, IBIAS included", "mA"),
@@ -43,6 +47,8 @@ FIGURES = [
     ("zout", "rz_minus_mohm", "Z- output resistance at 1 kHz", "Mohm"),
     ("ac", "iz_bw_plus_mhz", "Iz+/Ix -3 dB, 0.5 pF on Z+", "MHz"),
     ("ac", "iz_bw_minus_mhz", "Iz-/Ix -3 dB, 0.5 pF on Z-", "MHz"),
+    ("ac", "iz_peak_plus_db", "Iz+/Ix peaking, 0.5 pF and 1 kohm on Z+", "dB"),
+    ("ac", "iz_peak_minus_db", "Iz-/Ix peaking, 0.5 pF and 1 kohm on Z-", "dB"),
     ("ac", "vx_bw_plus_mhz", "Vx/Vy -3 dB, XP, 10 kohm on X", "MHz"),
     ("ac", "vx_bw_minus_mhz", "Vx/Vy -3 dB, XN, 10 kohm on X", "MHz"),
     ("ac", "vx_peak_plus_db", "Vx/Vy peaking, XP", "dB"),
@@ -56,8 +62,16 @@ for node in ("x_open", "x_r", "x_rc", "xn_open", "xn_r", "xn_rc", "z_r", "z_rc",
 for node in ("x_open", "x_r", "x_rc", "z_open", "z_r", "z_rc"):
     terminal, load = node.split("_")
     FIGURES.append(("settle", f"settle_i_{node}_ns", f"{terminal.upper()}P after 10 uA into XP, {LOADS[load]}", "ns"))
-MISMATCH = ["vx_offset_plus_mv", "vx_offset_minus_mv", "vx_vy_plus", "vx_vy_minus", "iz_plus_ratio", "iz_minus_ratio",
-            "idd_ma"]
+MISMATCH = ["vx_offset_plus_mv", "vx_offset_minus_mv", "z_offset_plus_ua", "z_offset_minus_ua", "vx_vy_plus",
+            "vx_vy_minus", "iz_plus_ratio", "iz_minus_ratio", "idd_ma"]
+
+# mismatch figure, what it is, centre and half width of its band, unit
+CURRENTS = [
+    ("iz_plus_ratio", "Iz+/Ix", 1, 0.02, ""),
+    ("iz_minus_ratio", "-Iz-/Ix", 1, 0.02, ""),
+    ("z_offset_plus_ua", "current into ZP with no input", 0, 1, "uA"),
+    ("z_offset_minus_ua", "current into ZN with no input", 0, 1, "uA"),
+]
 
 
 class DatasheetError(RuntimeError):
@@ -85,13 +99,31 @@ def spread(values):
     return statistics.fmean(values), sigma, 3 * sigma
 
 
+def outside(values, centre, tolerance):
+    """How many values lie farther than tolerance from centre; one exactly on an edge is inside."""
+    low, high = centre - tolerance, centre + tolerance
+    count = 0
+    for value in values:
+        if not math.isfinite(value):
+            raise DatasheetError(f"{value} is not a finite number")
+        count += value < low or value > high
+    return count
+
+
+def band_spread(values, centre, tolerance):
+    """Mean, sigma, least, greatest and the count outside centre +- tolerance."""
+    mean, sigma, _ = spread(values)
+    return mean, sigma, min(values), max(values), outside(values, centre, tolerance)
+
+
 def samples(run, corner="tt", count=SAMPLES):
+    """{name: [value of each sample]} of the mismatch figures."""
     found = {name: [] for name in MISMATCH}
     for sample in range(1, count + 1):
         figures = bench_figures(run, "dc", f"{corner}_sample_{sample}", MISMATCH)
         for name in MISMATCH:
             found[name].append(figures[name])
-    return {name: spread(values) for name, values in found.items()}
+    return found
 
 
 def limits(kit):
@@ -213,10 +245,22 @@ def render(kit, run, commit, command, hand=HAND):
 
     lines += paragraph(f"The mismatch figures are {SAMPLES} samples of the ``dc`` bench at tt, with signoff's "
                        "fixed seeds. The standard deviation is that of the samples (n - 1). Signoff judges "
-                       "the offset rows of the specification on the mean plus and minus three sigma.")
-    rows = [[f"``dc.{figure}``", number(mean), number(sigma), number(three)]
-            for figure, (mean, sigma, three) in mismatch.items()]
+                       "the X offset rows of the specification on the mean plus and minus three sigma.")
+    rows = [[f"``dc.{figure}``", *(number(value) for value in spread(values))]
+            for figure, values in mismatch.items()]
     lines += list_table("Mismatch at tt", ["figure", "mean", "sigma", "3 sigma"], rows, [40, 20, 20, 20])
+
+    lines += paragraph("The current outputs of the same samples are given below with the number of samples "
+                       "whose figure lies outside its band. A sample exactly on an edge of the band is inside.")
+    rows = []
+    for figure, about, centre, tolerance, unit in CURRENTS:
+        mean, sigma, least, greatest, count = band_spread(mismatch[figure], centre, tolerance)
+        rows.append([f"{about} (``dc.{figure}``)", number(mean), number(sigma), number(least), number(greatest),
+                     f"{number(centre - tolerance)} to {number(centre + tolerance)}",
+                     f"{count} of {len(mismatch[figure])}", unit])
+    lines += list_table("Current outputs of the mismatch samples at tt",
+                        ["figure", "mean", "sigma", "least", "greatest", "band", "outside", "unit"], rows,
+                        [30, 10, 10, 10, 10, 12, 10, 8])
 
     lines += paragraph("The hand analysis works each figure out from gm and gds at the block's own operating "
                        "point, from the ``fdccii_op`` bench (Z outputs of the FDCCII, in the design review). "

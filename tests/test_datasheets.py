@@ -130,3 +130,52 @@ def test_datasheet_of_a_complete_run(sheets, tmp_path):
     assert "commit: abc1234" in text
     # samples 1 to 30: mean 15.5
     assert "     - 15.5\n" in text
+
+
+@pytest.mark.parametrize("values, count", [([0.999999, -0.999999, 1.0, -1.0], 0), ([1.000001], 1), ([-1.000001], 1),
+                                           ([0.5, 1.000001, -1.000001], 2)])
+def test_offsets_outside_1ua(sheets, values, count):
+    assert sheets.outside(values, 0, 1) == count
+
+
+@pytest.mark.parametrize("values, count", [([1.019999, 0.980001, 1.02, 0.98], 0), ([1.020001], 1), ([0.979999], 1),
+                                           ([1.0, 1.020001, 0.979999], 2)])
+def test_ratios_outside_2_percent(sheets, values, count):
+    assert sheets.outside(values, 1, 0.02) == count
+
+
+def test_outside_fails_on_a_value_that_is_not_a_number(sheets):
+    with pytest.raises(sheets.DatasheetError, match="not a finite number"):
+        sheets.outside([0.5, math.nan], 0, 1)
+
+
+@pytest.mark.parametrize("values", [[0.5, -1.5, 2.0, 1.0], [1.0, 2.0, -1.5, 0.5]])
+def test_band_spread_against_a_hand_calculation(sheets, values):
+    mean, sigma, least, greatest, count = sheets.band_spread(values, 0, 1)
+    # mean 0.5; squares of the deviations 0, 4, 2.25 and 0.25 over n - 1 = 3
+    assert mean == pytest.approx(0.5)
+    assert sigma == pytest.approx(math.sqrt(6.5 / 3))
+    assert (least, greatest, count) == (-1.5, 2.0, 2)
+
+
+@pytest.mark.parametrize("text, message", [("z_offset_plus_ua = 0.3\n", "lacks z_offset_minus_ua"),
+                                           ("z_offset_plus_ua = 0.3\nz_offset_minus_ua = -0.2uA\n",
+                                            "not a finite number")])
+def test_bad_z_offset_in_a_sample_fails(sheets, tmp_path, text, message):
+    run = write_run(tmp_path, sheets)
+    log = run / "spec" / "dc" / "tt_sample_17" / "run.log"
+    kept = [line for line in log.read_text().splitlines(keepends=True) if not line.startswith("z_offset")]
+    log.write_text("".join(kept) + text)
+    with pytest.raises(sheets.DatasheetError, match=f"tt_sample_17.*{message}"):
+        sheets.samples(run)
+
+
+def test_current_outputs_of_the_samples_in_the_datasheet(sheets, tmp_path):
+    run = write_run(tmp_path / "run", sheets)
+    text = sheets.render("sky130", run, "abc1234", "signoff run signoff/divvy_sky130.toml",
+                         write_hand(tmp_path / "hand.csv"))
+    table = text.split("Current outputs of the mismatch samples at tt")[1].split("\n\n")[1]
+    # samples 1 to 30: only sample 1 lies inside either band
+    assert table.count("     - 29 of 30\n") == 4
+    assert "     - 0.98 to 1.02\n" in table and "     - -1 to 1\n" in table
+    assert "``dc.z_offset_minus_ua``" in table

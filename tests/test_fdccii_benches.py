@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from divvy_cells.analysis import runs
+
 ROOT = Path(__file__).resolve().parent.parent
 BLOCK = "divvy_cells/blocks/fdccii.spice"
 FAULTS = ROOT / "tests" / "faults"
@@ -94,3 +96,26 @@ def test_follower_without_miller_capacitor_fails_settling(tmp_path):
         assert not found[f"settle_y_x_{load}"][0], found[f"settle_y_x_{load}"]
         assert not found[f"settle_i_x_{load}"][0], found[f"settle_i_x_{load}"]
 
+
+
+def printed(copy, kit, bench, names, form):
+    """The figures of one bench's log at tt on the schematic, short form (0) or long form (1)."""
+    out = f"build/sim_form_{form}"
+    command = ["signoff", "sim", f"signoff/divvy_{kit}.toml", bench, "--schematic", "--corner", "tt", "--samples", "0",
+               "--at", f"form={form}", "-j", "1", "--out", out]
+    done = subprocess.run(command, cwd=copy, capture_output=True, text=True)
+    assert "Not a sign-off." in done.stdout, done.stdout[-2000:] + done.stderr[-2000:]
+    logs = sorted((copy / out / "spec" / bench).glob("tt*/run.log"))
+    assert len(logs) == 1, logs
+    return runs.figures(logs[0].read_text(), AssertionError, names)
+
+
+def test_iz_peaking_of_the_short_form_agrees_with_the_long_form(tmp_path):
+    names = ["iz_peak_plus_db", "iz_peak_minus_db", "iz_bw_plus_mhz"]
+    copy = project_copy(tmp_path, "sky130")
+    short, long = (printed(copy, "sky130", "ac", names, form) for form in (0, 1))
+    # the long form takes four times as many points a decade
+    assert short["iz_peak_plus_db"] > 1
+    for name in ("iz_peak_plus_db", "iz_peak_minus_db"):
+        assert short[name] == pytest.approx(long[name], abs=0.05)
+    assert short["iz_bw_plus_mhz"] == pytest.approx(long["iz_bw_plus_mhz"], rel=0.005)

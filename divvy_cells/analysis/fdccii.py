@@ -1,4 +1,4 @@
-"""X and Z resistance of the FDCCII, its follower loop gain and its device margins, from the block's own operating point.
+"""X and Z resistance of the FDCCII, its follower loop gain, Z offset currents and device margins, from the block's own operating point.
 
 Every device of the block is found by walking the instance lines of the schematic and the netlist of
 each primitive, so its drain, gate and source are block nets. Gm, gmb and gds of a device are summed
@@ -9,12 +9,26 @@ Each Z output is an IAFCCM that sources and one that sinks, both with OUT on Z, 
     Rz = Rout(source) || Rout(sink)
 
 with Rout of each cell from its own B, E, S and M (Eq. 3 of the reference paper with the body
-effect of E). Each X output is a two-stage follower. The second pair's B senses X and drives the
-mirror load, whose output and the drain of A of each pair meet at the gate node G of the class-A
-output device, so
+effect of E). With Z held at VCM, the current into Z from outside is what the sink's E takes less
+what the source's E gives, each summed over its fingers from the same operating point:
 
-    A1 = gm(B of pair 2) / G1,       G1 = sum of gds on G
-    T0 = A1 gm_out / G_X0,           G_X0 = sum of gds on X, gm_out = gm(A of the output)
+    Iz0 = Id(E of the sink) - Id(E of the source)
+
+which is the dc bench's z_offset figure, signed the same way.
+
+Each X output is a two-stage follower. The second pair's B senses X and drives the mirror load,
+whose output and the drain of A of each pair meet at the gate node G of the class-A output device.
+The output device and the X sink each reach X through a cascode whose gate is a fixed bias, so a
+device with its drain on X and its source on a net that only the device below it shares presents
+
+    g = gds_c gds_m / (gm_c + gmb_c + gds_c + gds_m)
+
+at X (1 / Rout of zout.rout_cell with no loop gain), and hands on a share
+(gm_c + gmb_c + gds_c) / (gm_c + gmb_c + gds_c + gds_m) of the current of the device m below it.
+A device with its source on a rail presents its own gds. Then
+
+    A1 = gm(B of pair 2) / G1,            G1 = sum of gds on G
+    T0 = A1 gm_out / G_X0,                G_X0 = sum of g on X, gm_out = gm(A of the output) times its share
     Rx = 1 / (G_X0 (1 + T0))
 
 with X unloaded, which is the figure that the dc bench gives with its 10 kohm taken out. Into the
@@ -28,10 +42,10 @@ G per volt on either gate, and the ratio of these two figures in place of the si
 vx_vy_pairs, which is the closer one.
 
 A device whose drain and source are one block net is a capacitor (the Miller capacitors), so it
-has no margin to keep and is left out of the margin check. The fdccii_op bench also holds a copy
-of the block with every IAFCCM at its _reg_w_min variant, which predicts the iafccm_shrink fault.
+has no margin to keep and is left out of the margin check, which covers every other device of the
+block. The fdccii_op bench also holds a copy of the block with every IAFCCM at its _reg_w_min
+variant, which predicts the iafccm_shrink fault.
 """
-
 import argparse
 import dataclasses
 import math
@@ -63,7 +77,8 @@ DECKS = {kit_name: f"benches/{BENCH}_{kit_name}.sp" for kit_name in zout.KITS}
 SIDES = ("plus", "minus")
 OP_FIGURES = tuple(f"{kind}_{side}{suffix}_mohm" for suffix in ("", "_shrink") for side in SIDES
                    for kind in ("rz", "rzreal"))
-DC_FIGURES = ("rx_plus_ohm", "rx_minus_ohm", "vx_vy_plus", "vx_vy_minus")
+DC_FIGURES = ("rx_plus_ohm", "rx_minus_ohm", "vx_vy_plus", "vx_vy_minus", "z_offset_plus_ua", "z_offset_minus_ua")
+RAILS = ("VDD", "VSS")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -73,11 +88,12 @@ class Half:
     first_pair: str
     second_pair: str
     output: str
+    cascode: str
 
 
 HALVES = {
-    "plus": Half("XP", "ZP", "xpair_p1", "xpair_p2", "xout_p"),
-    "minus": Half("XN", "ZN", "xpair_n1", "xpair_n2", "xout_n"),
+    "plus": Half("XP", "ZP", "xpair_p1", "xpair_p2", "xout_p", "xcasc_out_p"),
+    "minus": Half("XN", "ZN", "xpair_n1", "xpair_n2", "xout_n", "xcasc_out_n"),
 }
 
 
@@ -99,6 +115,11 @@ class BlockDevice:
     @property
     def capacitor(self):
         return self.drain == self.source
+
+    @property
+    def polarity(self):
+        words = zout.base_cell(self.cell).rsplit("_", 2)
+        return words[1] if len(words) == 3 else ""
 
 
 def instances(text, name=BLOCK):
@@ -269,6 +290,7 @@ class Result:
     devices: dict
     capacitors: tuple
     bench: dict = dataclasses.field(default_factory=dict)
+    z_offsets: dict = dataclasses.field(default_factory=dict)
 
     def rz(self, side, shrink=False):
         """Rout of every IAFCCM with OUT on the side's Z, in parallel."""
@@ -309,6 +331,13 @@ def _instance_devices(kit, points, copy, instance, cell):
         raise ZoutError(str(error).replace(f".x{cell}.", f".{copy}.{instance}.")) from None
 
 
+def _instance_currents(kit, points, copy, instance, cell):
+    """{device letter: drain current summed over its fingers}; the probes were checked by _instance_devices."""
+    inner = instance_points(points, copy, instance, cell)
+    return {letter: sum(inner[zout.probe(kit, cell, finger, "id")] for finger in fingers)
+            for letter, fingers in zout.devices(kit, cell).items()}
+
+
 def _one(devices, instance, terminal, net):
     found = [name for name, device in devices.items() if device.instance == instance and getattr(device, terminal) == net]
     if len(found) != 1:
@@ -316,29 +345,78 @@ def _one(devices, instance, terminal, net):
     return found[0]
 
 
+def _on(devices, net):
+    return [name for name, device in devices.items() if not device.capacitor and net in (device.drain, device.source)]
+
+
+def below(devices, name, net):
+    """The device under a cascode: the one other device on the far side of name from net, itself on a rail."""
+    device = devices[name]
+    far = device.source if device.drain == net else device.drain
+    if far in RAILS:
+        return None
+    found = [other for other in _on(devices, far) if other != name]
+    if len(found) != 1 or not {devices[found[0]].drain, devices[found[0]].source} & set(RAILS):
+        return None
+    return found[0]
+
+
+def stacked(devices, points, name, net):
+    """Conductance that a device presents at net, and the share of the current of the device below it
+    that reaches net; a device with no device below it presents its own gds and passes its own current."""
+    gds = zout._positive(f"gds of {name}", points[name].gds)
+    lower = below(devices, name, net)
+    if lower is None:
+        return gds, 1.0
+    point = points[name]
+    rout = zout.rout_cell(point.gm, point.gmb, gds, points[lower].gds)
+    total = point.gm + point.gmb + gds + points[lower].gds
+    return 1 / rout, (point.gm + point.gmb + gds) / total
+
+
 def _conductance(devices, points, net):
-    """Sum of gds of every device with its drain or source on net, capacitors left out."""
-    names = [name for name, device in devices.items() if not device.capacitor and net in (device.drain, device.source)]
-    return sum(zout._positive(f"gds of {name}", points[name].gds) for name in names)
+    """Sum of what every device with its drain or source on net presents there, capacitors left out."""
+    return sum(stacked(devices, points, name, net)[0] for name in _on(devices, net))
 
 
 def follower(side, devices, points):
     """Rx, T and Vx/Vy of one X output; devices are the block's, points their summed figures."""
     half = HALVES[side]
-    output = _one(devices, half.output, "drain", half.x)
+    cascode = _one(devices, half.cascode, "drain", half.x)
+    output = _one(devices, half.output, "drain", devices[cascode].source)
+    if below(devices, cascode, half.x) != output:
+        raise ZoutError(f"{output} is not the only device under {cascode}")
     gate = devices[output].gate
     sensing = _one(devices, half.second_pair, "gate", half.x)
     driven = _one(devices, half.first_pair, "drain", gate)
     g1 = _conductance(devices, points, gate)
     g_x0 = _conductance(devices, points, half.x)
     a1 = zout._positive(f"gm of {sensing}", points[sensing].gm) / g1
-    gm_out = zout._positive(f"gm of {output}", points[output].gm)
+    gm_out = zout._positive(f"gm of {output}", points[output].gm) * stacked(devices, points, cascode, half.x)[1]
     open_gain = a1 * gm_out / g_x0
     loop_gain = a1 * gm_out / (g_x0 + 1 / R_X)
     vx_vy = points[driven].gm / points[sensing].gm * loop_gain / (1 + loop_gain)
     pairs = pair_gm(devices, points, half.first_pair) / pair_gm(devices, points, half.second_pair)
     return Follower(side, g1, a1, gm_out, g_x0, open_gain, 1 / (g_x0 * (1 + open_gain)), loop_gain, vx_vy,
                     pairs * loop_gain / (1 + loop_gain))
+
+
+def z_offset(devices, currents, net):
+    """Current into net from outside at the operating point: what the NMOS devices on it sink less what
+    the PMOS devices source."""
+    names = _on(devices, net)
+    odd = [name for name in names if devices[name].polarity not in ("n", "p")]
+    if odd:
+        raise ZoutError(f"the cells of {', '.join(odd)} on {net} name no polarity")
+    if {devices[name].polarity for name in names} != {"n", "p"}:
+        raise ZoutError(f"{net} needs a device that sinks and one that sources, and has {', '.join(names) or 'none'}")
+    total = 0.0
+    for name in names:
+        current = currents[name]
+        if not isinstance(current, float) or not math.isfinite(current):
+            raise ZoutError(f"the drain current of {name} is {current!r}")
+        total += abs(current) if devices[name].polarity == "n" else -abs(current)
+    return total
 
 
 def pair_gm(devices, points, instance):
@@ -351,11 +429,14 @@ def analyse_points(kit_name, corner, points, bench=None):
     kit = load_kit(kit_name)
     text = block_text()
     devices = block_devices(kit, text)
-    figures = {}
+    figures, currents = {}, {}
     for instance, _, cell in instances(text)[1]:
         for letter, device in _instance_devices(kit, points, "xdut", instance, cell).items():
             figures[f"{instance}.{letter}"] = dataclasses.replace(device, name=f"{instance}.{letter}")
+        for letter, current in _instance_currents(kit, points, "xdut", instance, cell).items():
+            currents[f"{instance}.{letter}"] = current
     followers = {side: follower(side, devices, figures) for side in SIDES}
+    offsets = {side: z_offset(devices, currents, HALVES[side].z) for side in SIDES}
 
     # the IAFCCMs with OUT on each Z, in both copies
     cells = {}
@@ -375,7 +456,7 @@ def analyse_points(kit_name, corner, points, bench=None):
 
     capacitors = tuple(name for name, device in devices.items() if device.capacitor)
     working = {name: device for name, device in figures.items() if name not in capacitors}
-    return Result(kit_name, corner, followers, cells, working, capacitors, dict(bench or {}))
+    return Result(kit_name, corner, followers, cells, working, capacitors, dict(bench or {}), offsets)
 
 
 def analyse(kit_name, corner, op, figures=None, dc=None):
@@ -399,8 +480,10 @@ def worst(results):
 
 
 def bench_value(result, name):
+    """A bench figure in ohm, A or as printed."""
     value = result.bench.get(name, math.nan)
-    return value * 1e6 if name.endswith("_mohm") else value
+    scale = {"_mohm": 1e6, "_ua": 1e-6}
+    return value * next((factor for suffix, factor in scale.items() if name.endswith(suffix)), 1)
 
 
 # signoff runs
@@ -435,8 +518,10 @@ def save_run(folder, kit_name, corner, op, log, dc, command, made_at):
 FOLLOWER_COLUMNS = ("rx_{}_ohm", "rx_{}_bench_ohm", "open_gain_{}", "loop_gain_{}", "vx_vy_{}", "vx_vy_pairs_{}",
                     "vx_vy_{}_bench")
 RZ_COLUMNS = ("rz_{}_mohm", "rz_{}_bench_mohm", "rz_{}_real_mohm")
+OFFSET_COLUMNS = ("z_offset_{}_ua", "z_offset_{}_bench_ua")
 COLUMNS = ["kit", "corner", *(column.format(side) for side in SIDES for column in FOLLOWER_COLUMNS),
            *(column.format(f"{side}{shrink}") for shrink in ("", "_shrink") for side in SIDES for column in RZ_COLUMNS),
+           *(column.format(side) for side in SIDES for column in OFFSET_COLUMNS),
            "least_margin_v", "least_margin_device", "tight"]
 
 
@@ -452,6 +537,8 @@ def row(result):
             values = (result.rz(side, bool(shrink)), bench_value(result, f"rz_{name}_mohm"),
                       bench_value(result, f"rzreal_{name}_mohm"))
             figures |= {column.format(name): f"{value / 1e6:.4g}" for column, value in zip(RZ_COLUMNS, values)}
+        values = (result.z_offsets[side], bench_value(result, f"z_offset_{side}_ua"))
+        figures |= {column.format(side): f"{value * 1e6:.4g}" for column, value in zip(OFFSET_COLUMNS, values)}
     figures["least_margin_v"] = f"{result.least.margin:.3f}"
     figures["least_margin_device"] = result.least.name
     figures["tight"] = " ".join(f"{device.name}:{device.region}" for device in result.tight)
@@ -474,6 +561,12 @@ def print_results(results):
                   f"{bench_value(result, f'vx_vy_{side}'):>8.5f} {result.rz(side) / 1e6:>9.4g} "
                   f"{bench_value(result, f'rz_{side}_mohm') / 1e6:>9.4g} {result.rz(side, True) / 1e6:>8.4g} "
                   f"{bench_value(result, f'rz_{side}_shrink_mohm') / 1e6:>8.4g}")
+    print()
+    print(f"{'kit':<7} {'corner':<6} {'side':<5} {'Z offset uA':>11} {'bench':>9}")
+    for result in results:
+        for side in SIDES:
+            print(f"{result.kit:<7} {result.corner:<6} {side:<5} {result.z_offsets[side] * 1e6:>11.4g} "
+                  f"{bench_value(result, f'z_offset_{side}_ua') * 1e6:>9.4g}")
     print()
     print(f"{'kit':<7} {'corner':<6} {'shrunk device':<16} {'VDS':>6} {'VDSAT':>6} {'margin':>7}  region")
     for result in results:

@@ -22,10 +22,19 @@ which `python3 doc/make_mirrors.py --commit HASH` writes from named `signoff sim
 
 The FDCCII is the hand-written schematic `divvy_cells/blocks/fdccii.spice`, one deck of the
 primitives' subcircuits for both kits, with the ports `VDD VSS IBIAS Y1 Y2 Y3 Y4 XP XN ZP ZN`. It has
-no layout yet, so sign-off holds the schematic to every row that names it. Three primitive sizes
-are its own (`array_cc_n_tail`, `simple_mirror_p_load` and `guard_ring_p_miller`), and they are
-built, checked and signed off like every other cell. `make cells` copies the schematic into
-`build/<kit>/spice`.
+no layout yet, so sign-off holds the schematic to every row that names it. Seven primitive sizes
+are its own (`array_cc_n_tail`, `simple_mirror_p_load`, `guard_ring_p_miller`, the cascodes
+`guard_ring_p_casc` and `guard_ring_n_casc`, and their bias diodes `guard_ring_p_cbias` and
+`guard_ring_n_cbias`), and they are built, checked and signed off like every other cell. `make
+cells` copies the schematic into `build/<kit>/spice`.
+
+Each X output stage and the copy of its current sit under cascodes, and so do the X sinks, so the
+copy carries the X device's current whatever the voltages of X and of the copy's drain. The current
+that each Z sinks comes from a replica of its half's output stage with no input, whose sink is a
+replica of the X sink. The current that each Z sources and the current that it sinks are therefore
+made the same way, and the project's rows `z_offset_plus`, `z_offset_minus`, `iz_plus_centred` and
+`iz_minus_centred` hold the current into each Z with no input within 1 uA and the systematic error
+of Iz/Ix within 0.3 %.
 
 Its benches are `benches/dc.sp`, `zout.sp`, `ac.sp` and `settle.sp`, each a `[[bench]]` of both
 configurations. Each runs its short form by default, and `make characterise` runs the long forms on
@@ -82,10 +91,10 @@ SIGNOFF PASS is signed off. Everything that is not met or not built yet is liste
 `signoff/pending`, which CI prints.
 
 The `[[spec]]` rows on the mirrors (output resistance, ratio and bandwidth of each `m` cascode
-mirror and IAFCCM) and on the FDCCII (the eight slopes of Eq. 1 and the settling after small
-steps) are the project's own. They stand beside the specification's rows in
-`signoff/divvy_sky130.toml` and `signoff/divvy_sg13g2.toml`, and the locked limits files are not
-changed.
+mirror and IAFCCM) and on the FDCCII (the eight slopes of Eq. 1, the settling after small steps, the
+current into each Z with no input and the systematic error of Iz/Ix) are the project's own. They
+stand beside the specification's rows in `signoff/divvy_sky130.toml` and
+`signoff/divvy_sg13g2.toml`, and the locked limits files are not changed.
 
 ## Python packages
 

@@ -533,8 +533,9 @@ capacitors.
 Review of Release 0.1 and the FDCCII schematic
 ----------------------------------------------
 
-The project was run at commit 3b666b0 as a new user would run it, and its views were read by
-outside tools. Three findings were repaired.
+The project was run at commit 3b666b0 as a new user would run it, its views were read by outside
+tools, and its schematic was run in a bench written outside the project with sign-off's models.
+Four findings were repaired.
 
 .. list-table::
    :header-rows: 1
@@ -559,3 +560,13 @@ outside tools. Three findings were repaired.
        check-layout`` stands in for sign-off's LVS, and ``tool:lvs:port-labels`` records the
        finding (``doc/layout_check.rst``).
      - the ``drop_port_label`` fault of both configurations, and ``tests/test_ports.py``
+   * - A bench written outside the project found that with no input each Z carried a current of
+       its own at tt (4.74 uA out of ZP on SKY130, 10.5 uA into ZP on SG13G2), because the current
+       that Z sourced and the current that it sank came through different bias paths, and that
+       Iz/Ix sat 0.7 % to 1.2 % high on SKY130 from the copy's VSD.
+     - The output device and its copy sit under cascodes, as do the X sinks, and each Z sink is
+       fed by a replica of its half's output stage on a replica of the X sink (Z outputs of the
+       FDCCII).
+     - the rows ``z_offset_plus``, ``z_offset_minus``, ``iz_plus_centred`` and ``iz_minus_centred``
+       at tt, ss and ff, ``test_z_sink_scaled_by_five_percent_fails_the_offset_rows`` on both kits,
+       and ``test_z_offset_against_the_dc_bench_at_tt``

@@ -390,7 +390,7 @@ operating point, and the testbench figure is ``z_offset_plus_ua`` and ``z_offset
 ``dc`` bench, with the same sign.
 
 The figures below are from ``python3 -m divvy_cells.analysis.fdccii --write``, run on the working
-tree on top of commit 3ce2d8c. Every Y is at VCM, so ZP and ZN agree to four digits and one figure
+tree of commit daa21a0 with its kept runs in ``tests/cases`` renewed. Every Y is at VCM, so ZP and ZN agree to four digits and one figure
 stands for both.
 
 .. list-table::
@@ -406,59 +406,59 @@ stands for both.
      - Z offset, testbench (uA)
    * - SKY130
      - tt
-     - 1253
-     - 1189
-     - 0.8155
-     - 0.8149
-     - 0.05544
-     - 0.05543
+     - 1254
+     - 1190
+     - 0.8157
+     - 0.8152
+     - 0.03038
+     - 0.03037
    * - SKY130
      - ss
-     - 1060
+     - 1061
      - 1019
-     - 0.8214
-     - 0.8216
-     - 0.01465
-     - 0.01465
+     - 0.8217
+     - 0.8218
+     - -0.001951
+     - -0.001957
    * - SKY130
      - ff
-     - 1415
-     - 1326
+     - 1416
+     - 1327
      - 1.013
-     - 1.010
-     - 0.09715
-     - 0.09714
+     - 1.01
+     - 0.06394
+     - 0.06393
    * - SG13G2
      - tt
      - 2294
      - 2093
      - 5.691
-     - 5.690
-     - 0.05947
-     - 0.05947
+     - 5.69
+     - 0.0549
+     - 0.0549
    * - SG13G2
      - ss
      - 2445
      - 2194
      - 5.961
      - 5.961
-     - 0.06013
-     - 0.06013
+     - 0.05601
+     - 0.05601
    * - SG13G2
      - ff
      - 2093
      - 1944
      - 8.776
      - 8.775
-     - 0.05820
-     - 0.05820
+     - 0.05305
+     - 0.05305
 
 The hand figure of the normal block is 4 % to 11 % above \|V/I\| and within 1.5 % of V/Re(I), so
 the gap is the capacitance at Z. The shrunk figure is within 0.4 % of the testbench. The hand Z
-offset is within 0.05 % of the testbench on SKY130 and within 0.0001 % on SG13G2. The offset is
-set by the replica. Its cascodes have their drains on the replica's own diode rather than on X, so
-its devices run at slightly different VDS from those of the output stage, and at tt its copy
-carries 0.056 uA (SKY130) and 0.060 uA (SG13G2) more than the output stage's copy. The IAFCCMs
+offset is within 0.3 % (6 pA at ss) of the testbench on SKY130 and within 0.01 % on SG13G2. The
+offset is set by the replica. Its cascodes have their drains on the replica's own diode rather than
+on X, so its devices run at slightly different VDS from those of the output stage, and at tt its
+copy carries 0.030 uA (SKY130) and 0.055 uA (SG13G2) more than the output stage's copy. The IAFCCMs
 pass both copies on to within 0.001 uA. Every offset is far inside the 1 uA of the
 ``z_offset_plus`` and ``z_offset_minus`` rows.
 
@@ -506,8 +506,9 @@ on that kit.
 In the normal block every transistor keeps at least 0.1 V of VDS - VDSAT at tt, ss and ff on both
 kits, the cascodes, the replicas and the bias diodes included. The least margin is that of C of the
 Z source IAFCCMs on SKY130 (0.131 V at ff) and of C of the fold IAFCCMs on SG13G2 (0.118 V at ff).
-Of the devices added with the cascodes, A of the replicas' arrays has the least margin on SKY130
-(0.205 V at ss) and the cascodes of the replicas' diodes on SG13G2 (0.229 V at ff). The two Miller
+Of the devices added with the cascodes, A of the replicas' arrays has the least margin at tt on
+SKY130 (0.303 V) and the cascodes of the replicas' diodes on SG13G2 (0.265 V), read from the kept
+runs of ``tests/cases``. The two Miller
 capacitors are PMOS devices with drain, source and well on X. They are found as such from the
 netlists and are left out of the check.
 
@@ -515,10 +516,9 @@ The same command gives the X outputs. A device that reaches X through a cascode 
 gds_c gds_m / (gm_c + gmb_c + gds_c + gds_m) there, with c the cascode and m the device under it,
 which is the inverse of the cascode mirror's Rout with no loop gain, and the output cascode passes
 (gm_c + gmb_c + gds_c) / (gm_c + gmb_c + gds_c + gds_m) of the output device's current on to X. The
-conductance at X is 0.31 to 0.34 uS on SKY130 and 0.09 uS on SG13G2, so the open loop gain with X
-unloaded is 1.3e5 to 1.9e5. With X unloaded the hand Rx is 23 to 25 ohm on SKY130 and 55 to 58 ohm
-on SG13G2, within 2 % of the ``dc`` bench, and the follower's loop gain into 10 kohm is 401 to 429
-on SKY130 and 171 to 180 on SG13G2. The ratio of the single devices gm(A of pair 1) / gm(B of
+open loop gain with X unloaded is 2.0e5 to 2.2e5 on both kits. With X unloaded the hand Rx is 22 to
+24 ohm on SKY130 and 55 to 58 ohm on SG13G2, within 2 % of the ``dc`` bench, and the follower's loop
+gain into 10 kohm is 414 to 444 on SKY130 and 173 to 182 on SG13G2. The ratio of the single devices gm(A of pair 1) / gm(B of
 pair 2) puts Vx/Vy within 0.001 of the testbench. A and B of a pair carry slightly unequal
 currents, and each pair's own transconductance, 2 gm_A gm_B / (gm_A + gm_B), gives Vx/Vy within
 0.0001 of the testbench on both kits.

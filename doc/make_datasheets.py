@@ -206,11 +206,16 @@ Each X is a two-stage follower. Two NMOS pairs (``diff_pair_n_m``), one driven b
 other by Y3 (or Y4) and X, share a PMOS mirror load (``simple_mirror_p_load``) and have their tails
 in one common-centroid cell (``array_cc_n_tail``), so that both pairs have one gm. The load drives a
 class-A PMOS output device (``array_cc_p_m``), which has a 100 uA sink and a copy of itself on the
-same gate. The Miller capacitor (``guard_ring_p_miller``) is a PMOS in accumulation, with its gate
-on the output device's gate and its well, source and drain on X. The copy's current is folded
-through an NMOS IAFCCM into a PMOS IAFCCM that sources it into Z, and an NMOS IAFCCM sinks the
-fixed current from Z, so that both sides of Z are regulated cascodes. Every bias comes from IBIAS
-through guard ring cells and arrays, and the IAFCCMs' regulating loads run at 5 uA.
+same gate. The output device, its copy and the sink each sit under a cascode (``guard_ring_p_casc``
+and ``guard_ring_n_casc``), so the copy carries the output device's current whatever the voltages of
+X and of the copy's drain. The Miller capacitor (``guard_ring_p_miller``) is a PMOS in accumulation,
+with its gate on the output device's gate and its well, source and drain on X. The copy's current is
+folded through an NMOS IAFCCM into a PMOS IAFCCM that sources it into Z. An NMOS IAFCCM sinks from Z
+the copy of a replica of the output stage with no input, whose output device is a diode on a replica
+of the sink, so that Z sinks and sources currents made the same way and both sides of Z are
+regulated cascodes. Every bias comes from IBIAS through guard ring cells and arrays, the cascode
+gates from two diodes at 20 uA (``guard_ring_p_cbias`` and ``guard_ring_n_cbias``), and the
+IAFCCMs' regulating loads run at 5 uA.
 """
 
 

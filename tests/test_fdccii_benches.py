@@ -7,10 +7,13 @@ from pathlib import Path
 
 import pytest
 
+from divvy_cells.analysis import runs
+
 ROOT = Path(__file__).resolve().parent.parent
 BLOCK = "divvy_cells/blocks/fdccii.spice"
 FAULTS = ROOT / "tests" / "faults"
 ROW = re.compile(r"^row (\w+), (met|missed) on the schematic: (.*)$")
+Z_ROWS = ["z_offset_plus", "z_offset_minus", "iz_plus_centred", "iz_minus_centred"]
 SLOPES = ["eq1_xp_y1", "eq1_xp_y2", "eq1_xp_y3", "null_xp_y4", "eq1_xn_y1", "eq1_xn_y2", "null_xn_y3", "eq1_xn_y4"]
 
 
@@ -72,6 +75,18 @@ def test_exchanged_y3_y4_fail_the_slope_rows(tmp_path, kit):
 def test_clean_copy_meets_the_slope_rows(tmp_path):
     found = rows(project_copy(tmp_path, "sg13g2"), "sg13g2", "dc")
     assert {name: found[name][0] for name in SLOPES} == {name: True for name in SLOPES}
+    assert {name: found[name][0] for name in Z_ROWS} == {name: True for name in Z_ROWS}
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_z_sink_scaled_by_five_percent_fails_the_offset_rows(tmp_path, kit):
+    found = rows(project_copy(tmp_path, kit, "scale_z_sink.patch"), kit, "dc")
+    for name in ("z_offset_plus", "z_offset_minus"):
+        assert not found[name][0], (name, found[name])
+        assert 4 < float(found[name][1].split()[0]) < 6
+    # the slopes do not see a fixed current
+    for name in ("iz_plus_centred", "iz_minus_centred", *SLOPES):
+        assert found[name][0], (name, found[name])
 
 
 def test_follower_without_miller_capacitor_fails_settling(tmp_path):
@@ -81,3 +96,26 @@ def test_follower_without_miller_capacitor_fails_settling(tmp_path):
         assert not found[f"settle_y_x_{load}"][0], found[f"settle_y_x_{load}"]
         assert not found[f"settle_i_x_{load}"][0], found[f"settle_i_x_{load}"]
 
+
+
+def printed(copy, kit, bench, names, form):
+    """The figures of one bench's log at tt on the schematic, short form (0) or long form (1)."""
+    out = f"build/sim_form_{form}"
+    command = ["signoff", "sim", f"signoff/divvy_{kit}.toml", bench, "--schematic", "--corner", "tt", "--samples", "0",
+               "--at", f"form={form}", "-j", "1", "--out", out]
+    done = subprocess.run(command, cwd=copy, capture_output=True, text=True)
+    assert "Not a sign-off." in done.stdout, done.stdout[-2000:] + done.stderr[-2000:]
+    logs = sorted((copy / out / "spec" / bench).glob("tt*/run.log"))
+    assert len(logs) == 1, logs
+    return runs.figures(logs[0].read_text(), AssertionError, names)
+
+
+def test_iz_peaking_of_the_short_form_agrees_with_the_long_form(tmp_path):
+    names = ["iz_peak_plus_db", "iz_peak_minus_db", "iz_bw_plus_mhz"]
+    copy = project_copy(tmp_path, "sky130")
+    short, long = (printed(copy, "sky130", "ac", names, form) for form in (0, 1))
+    # the long form takes four times as many points a decade
+    assert short["iz_peak_plus_db"] > 1
+    for name in ("iz_peak_plus_db", "iz_peak_minus_db"):
+        assert short[name] == pytest.approx(long[name], abs=0.05)
+    assert short["iz_bw_plus_mhz"] == pytest.approx(long["iz_bw_plus_mhz"], rel=0.005)

@@ -1,11 +1,14 @@
 Timing
 ======
 
-Each step of ``.ci/run`` was timed on a clean clone of commit 87bc936 with ``taskset -c 0,1 env
+Each step of ``.ci/run`` was timed on a clean clone of commit 5483bbf with ``taskset -c 0,1 env
 HOME=EMPTY CI=true bash .ci/run``, so on two cores of an 8-core machine, with a copy of the shared
 folder beside the clone, while other jobs ran on the other cores. The sign-off checks are the
 ``seconds`` of each check in the ``report.json`` of that run. The plan of CI is 30 minutes on a
-2-core machine, and the run took 16 minutes 44 seconds.
+2-core machine, and the run took 26 minutes 2 seconds, 4 minutes inside it. The run of 87bc936 took
+16 minutes 44 seconds. Most of the growth is in the spec checks (258 s and 348 s then), whose
+``dc`` and ``settle`` runs simulate the cascodes and replicas of the output stages, and in the
+tests, which gained the second-clone set-up and three runs of the FDCCII benches on patched copies.
 
 .. list-table:: Steps of ``.ci/run``
    :header-rows: 1
@@ -18,16 +21,16 @@ folder beside the clone, while other jobs ran on the other cores. The sign-off c
      - 20
    * - cells, layout checks and the SG13G2 kit's LVS deck
      - ``make``
-     - 98
+     - 96
    * - tests
      - ``make test``
-     - 201
+     - 324
    * - sign-off, both configurations
      - ``make signoff``
-     - 685
+     - 1122
    * - whole run
      - ``bash .ci/run``
-     - 1004
+     - 1562
 
 The set-up makes the clone's own ``.venv`` and installs the package and its dependencies there from
 PyPI. With the empty HOME of that run pip had no cache, so the 20 s include every download. The
@@ -44,38 +47,38 @@ set-up left in HOME).
      - ``divvy_sky130``
      - ``divvy_sg13g2``
    * - lock
-     - 0.1
+     - 0.2
      - 0.1
    * - drc
-     - 29.0
-     - 32.7
+     - 44.3
+     - 40.4
    * - lvs
-     - 32.9
-     - 36.9
+     - 53.8
+     - 45.9
    * - pex
-     - 32.8
-     - 36.9
+     - 53.8
+     - 45.9
    * - lef
-     - 1.3
-     - 1.1
+     - 2.2
+     - 0.9
    * - rebuilt
-     - 0.1
+     - 1.1
      - 0.1
    * - goals
      - 0.0
      - 0.0
    * - faults
-     - 48.0
-     - 31.2
+     - 41.5
+     - 29.7
    * - spec
-     - 257.6
-     - 347.8
+     - 469.2
+     - 580.5
 
 The spec check is now mostly the FDCCII's benches on its schematic. Each configuration runs the
 ``dc`` bench 33 times (tt, ss and ff, and the 30 mismatch samples of the offset rows at tt), and the
 ``zout``, ``ac`` and ``settle`` benches three times each. The table gives one run of each bench at
 tt, timed with ``/usr/bin/time signoff sim signoff/divvy_<kit>.toml BENCH --schematic --corner tt
---samples 0 -j 1`` on the working tree of 4d6a6f0, each run pinned to a core of its own while CI
+--samples 0 -j 1`` on the working tree of 5483bbf, one run at a time on a core of its own while CI
 ran on two others. A run includes signoff's own preparation of the netlist, and every SKY130 run
 spends about 5 s loading the kit's models.
 
@@ -88,25 +91,29 @@ spends about 5 s loading the kit's models.
      - ``divvy_sg13g2``
    * - ``dc``
      - 33
-     - 20.5
-     - 15.7
+     - 16.4
+     - 22.9
    * - ``zout``
      - 3
-     - 4.9
-     - 3.8
+     - 2.2
+     - 4.4
    * - ``ac``
      - 3
-     - 4.2
-     - 12.6
+     - 3.8
+     - 9.3
    * - ``settle``
      - 3
-     - 24.9
-     - 42.5
+     - 46.9
+     - 61.7
 
-The ``dc`` bench is one ``.op`` and seven three-point sweeps. The ``settle`` bench holds three copies of the block (X open,
-10 kohm, and 10 kohm with 2 pF) for 1,050 ns at a step of 0.5 ns. At 0.2 ns its settling times moved
-by 0.5 ns at most, at 2.5 times the run time (SKY130, tt, working tree of af5c1b7). The long forms
-of ``make characterise`` are not run by CI and were not timed.
+The ``dc`` bench is one ``.op`` and seven three-point sweeps. The ``ac`` bench takes 50 points a
+decade in its short form, and its Iz/Ix peaking lies within 0.001 dB of that of the long form's 200
+at tt on both kits, and ``test_iz_peaking_of_the_short_form_agrees_with_the_long_form`` holds the
+two within 0.05 dB on SKY130. The ``settle`` bench holds three copies of the block (X open, 10 kohm,
+and 10 kohm with 2 pF) for 1,050 ns at a step of 0.5 ns, and its run time grew by 45 % (SG13G2) to
+88 % (SKY130) with the cascodes and replicas of the output stages. At 0.2 ns its settling times
+moved by 0.5 ns at most, at 2.5 times the run time (SKY130, tt, working tree of af5c1b7). The long
+forms of ``make characterise`` are not run by CI and were not timed.
 
 Most of ``make`` is the kit's LVS deck on the 45 SG13G2 cells, two at a time. It took 73 s alone for
 42 cells (``make lvs-klayout KIT=sg13g2`` at commit 78b3bd3). The SG13G2 rules script takes about

@@ -278,10 +278,12 @@ def render(kit, run, commit, command, hand=HAND):
                      f"{row['vx_vy_pairs_plus']} / {row['vx_vy_plus_bench']}",
                      f"{row['rz_plus_mohm']} / {row['rz_plus_bench_mohm']}",
                      f"{row['rz_plus_shrink_mohm']} / {row['rz_plus_shrink_bench_mohm']}",
+                     f"{row['z_offset_plus_ua']} / {row['z_offset_plus_bench_ua']}",
                      f"{row['least_margin_v']} ({row['least_margin_device']})"])
     lines += list_table("Hand analysis against the testbenches, XP and ZP",
                         ["corner", "Rx, hand / bench (ohm)", "loop gain, 10 kohm", "Vx/Vy, hand / bench",
-                         "Rz, hand / bench (Mohm)", "shrunk Rz, hand / bench (Mohm)", "least VDS - VDSAT (V)"], rows)
+                         "Rz, hand / bench (Mohm)", "shrunk Rz, hand / bench (Mohm)", "Z offset, hand / bench (uA)",
+                         "least VDS - VDSAT (V)"], rows)
 
     lines += ["Runs", "----", ""]
     lines += paragraph(f"The figures at each corner and the mismatch samples are from ``{command}`` at commit "

@@ -108,12 +108,14 @@ spends about 5 s loading the kit's models.
 
 The ``dc`` bench is one ``.op`` and seven three-point sweeps. The ``ac`` bench takes 50 points a
 decade in its short form, and its Iz/Ix peaking lies within 0.001 dB of that of the long form's 200
-at tt on both kits, and ``test_iz_peaking_of_the_short_form_agrees_with_the_long_form`` holds the
-two within 0.05 dB on SKY130. The ``settle`` bench holds three copies of the block (X open, 10 kohm,
-and 10 kohm with 2 pF) for 1,050 ns at a step of 0.5 ns, and its run time grew by 45 % (SG13G2) to
-88 % (SKY130) with the cascodes and replicas of the output stages. At 0.2 ns its settling times
-moved by 0.5 ns at most, at 2.5 times the run time (SKY130, tt, working tree of af5c1b7). The long
-forms of ``make characterise`` are not run by CI and were not timed.
+at tt on both kits (2.6304 and 3.2615 dB against 2.6305 and 3.2618 dB, ``signoff sim
+signoff/divvy_<kit>.toml ac --schematic --corner tt --samples 0 --at form=0`` and ``form=1`` on the
+working tree of f305e7f), and ``test_iz_peaking_of_the_short_form_agrees_with_the_long_form`` holds
+the two within 0.05 dB on SKY130. The ``settle`` bench holds three copies of the block (X open, 10
+kohm, and 10 kohm with 2 pF) for 1,050 ns at a step of 0.5 ns, and its run time grew by 45 %
+(SG13G2) to 88 % (SKY130) with the cascodes and replicas of the output stages. At 0.2 ns its
+settling times moved by 0.5 ns at most, at 2.5 times the run time (SKY130, tt, working tree of
+af5c1b7). The long forms of ``make characterise`` are not run by CI and were not timed.
 
 Most of ``make`` is the kit's LVS deck on the 45 SG13G2 cells, two at a time. It took 73 s alone for
 42 cells (``make lvs-klayout KIT=sg13g2`` at commit 78b3bd3). The SG13G2 rules script takes about

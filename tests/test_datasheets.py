@@ -33,7 +33,8 @@ def write_run(folder, sheets, corners=("tt", "ss", "ff"), samples=30, drop=None)
 def write_hand(path, corners=("tt", "ss", "ff")):
     columns = ["kit", "corner", "rx_plus_ohm", "rx_plus_bench_ohm", "loop_gain_plus", "vx_vy_pairs_plus",
                "vx_vy_plus_bench", "rz_plus_mohm", "rz_plus_bench_mohm", "rz_plus_shrink_mohm",
-               "rz_plus_shrink_bench_mohm", "least_margin_v", "least_margin_device"]
+               "rz_plus_shrink_bench_mohm", "z_offset_plus_ua", "z_offset_plus_bench_ua", "least_margin_v",
+               "least_margin_device"]
     lines = ["# command: python3 -m divvy_cells.analysis.fdccii --write", "# commit: abc1234", ",".join(columns)]
     lines += [",".join(["sky130", corner] + ["1"] * (len(columns) - 2)) for corner in corners]
     path.write_text("\n".join(lines) + "\n")
@@ -130,6 +131,8 @@ def test_datasheet_of_a_complete_run(sheets, tmp_path):
     assert "commit: abc1234" in text
     # samples 1 to 30: mean 15.5
     assert "     - 15.5\n" in text
+    hand = text.split("Hand analysis against the testbenches")[1].split("\n\n")[1]
+    assert "     - Z offset, hand / bench (uA)\n" in hand and hand.count("     - 1 / 1\n") == 3 * 5
 
 
 @pytest.mark.parametrize("values, count", [([0.999999, -0.999999, 1.0, -1.0], 0), ([1.000001], 1), ([-1.000001], 1),

@@ -359,8 +359,7 @@ def test_committed_figures_name_their_command(kit):
     for path, command in ((figures, f"{fdccii.COMMAND} "), (dc, f"signoff sim {zout.KITS[kit]['config']} dc --corner tt")):
         lines = path.read_text().splitlines()
         assert lines[0].startswith(f"# command: {command}")
-        # a run of a working tree names its commit with +changes
-        assert re.fullmatch(r"# commit: [0-9a-f]{40}(\+changes)?", lines[1])
+        assert re.fullmatch(r"# commit: [0-9a-f]{40}", lines[1])
 
 
 def test_shrunk_block_differs_only_in_its_iafccms():

@@ -45,18 +45,18 @@ def pin_layers(kit):
 def port_failures(kit, gds, ports):
     """Failures of the pin-purpose labels of one GDS against the ports of its SPICE view."""
     top, _ = read_top(gds, PortError)
-    layers = pin_layers(kit)
-    found = {}
+    metals = {layer: metal for metal, layer in pin_layers(kit).items()}
+    shapes = {layer: top.get_polygons(layer=layer[0], datatype=layer[1]) for layer in metals}
+    found = set()
     failures = []
     for label in top.labels:
-        metal = next((metal for metal, layer in layers.items() if layer == (label.layer, label.texttype)), None)
-        if metal is None:
+        layer = (label.layer, label.texttype)
+        if layer not in metals:
             continue
-        shapes = top.get_polygons(layer=label.layer, datatype=label.texttype)
-        if not any(gdstk.inside([label.origin], shape)[0] for shape in shapes):
-            failures.append(f"label {label.text} on the {metal} pin purpose lies on no pin shape")
+        if not any(gdstk.inside([label.origin], shape)[0] for shape in shapes[layer]):
+            failures.append(f"label {label.text} on the {metals[layer]} pin purpose lies on no pin shape")
             continue
-        found.setdefault(label.text, []).append(metal)
+        found.add(label.text)
     for port in ports:
         if port not in found:
             failures.append(f"port {port} has no label on the pin purpose")

@@ -12,6 +12,14 @@ def moved(box, dx, dy, flip=False):
     return (x0 + dx, y0 + dy, x1 + dx, y1 + dy)
 
 
+def placed(box, x, y, width, mirror):
+    """A box of a placed cell in the coordinates of the cell above."""
+    x0, y0, x1, y1 = box
+    if mirror:
+        x0, x1 = width - x1, width - x0
+    return (x0 + x, y0 + y, x1 + x, y1 + y)
+
+
 class Canvas:
     """One flat cell on the kit's grid; every coordinate is in nm."""
 
@@ -101,9 +109,22 @@ class Canvas:
             for box in source.boxes(layer):
                 self.rect(layer, *moved(box, dx, dy, flip))
 
-    def finish(self, boundary_layer="boundary"):
-        """Move the cell so that its extent starts at the origin, and draw its boundary."""
-        x0, y0, x1, y1 = self.bbox()
+    def instance(self, source, x, y, mirror=False):
+        """Place another canvas's cell by reference with its lower left corner at (x, y), mirrored about
+        a vertical line first where mirror is set; the cell is copied into this layout once."""
+        self._on_grid(x, y)
+        if not self.layout.has_cell(source.name):
+            self.layout.create_cell(source.name).copy_tree(source.cell)
+        index = self.layout.cell(source.name).cell_index()
+        width = source.boundary[2]
+        trans = db.Trans(db.Trans.M90, x + width, y) if mirror else db.Trans(x, y)
+        self.cell.insert(db.CellInstArray(index, trans))
+        return lambda box: placed(box, x, y, width, mirror)
+
+    def finish(self, boundary_layer="boundary", extent=None):
+        """Move the cell so that its extent (by default what it holds) starts at the origin, and draw
+        its boundary."""
+        x0, y0, x1, y1 = extent or self.bbox()
         self.cell.transform(db.Trans(-x0, -y0))
         self.pins = [(net, metal, moved(box, -x0, -y0)) for net, metal, box in self.pins]
         self.gates = [(device, moved(box, -x0, -y0)) for device, box in self.gates]

@@ -32,6 +32,7 @@ class Kit:
     check: dict = field(default_factory=dict)
     cdl: dict = field(default_factory=dict)
     lvs: dict = field(default_factory=dict)
+    blocks: tuple = ()
 
     @property
     def local(self):
@@ -168,5 +169,5 @@ def load_kit(name, path=None):
         layers=layers, rules=rules, polarity_rules=polarity_rules,
         polarities=_check_polarities(path, data, layers), stack=_check_stack(path, data, layers),
         lef=data.get("lef", {}), check=data.get("check", {}), cdl=_check_cdl(path, data),
-        lvs=_check_lvs(path, data),
+        lvs=_check_lvs(path, data), blocks=tuple(data.get("blocks", [])),
     )

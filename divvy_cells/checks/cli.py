@@ -19,10 +19,13 @@ def command_kits(names, only=None):
 
 
 def gds_paths(build, kit_name, cells, gds):
-    """The GDS files named on a command line, or else the built GDS of the cells (every cell by default)."""
+    """The GDS files named on a command line, or else the built GDS of the cells (every cell and
+    every block laid out on the kit by default)."""
     if gds:
         return [Path(path) for path in gds]
-    return [Path(build) / kit_name / "gds" / f"{cell}.gds" for cell in cells or cell_names()]
+    if not cells:
+        cells = cell_names() + list(load_kit(kit_name).blocks)
+    return [Path(build) / kit_name / "gds" / f"{cell}.gds" for cell in cells]
 
 
 def report_cell(kit_name, cell, failures):

@@ -1,5 +1,6 @@
 import argparse
 import sys
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -402,8 +403,29 @@ class LayoutCheck:
 
 
 def check_cell(kit, path):
-    """Failures of one cell; raises CheckError when the cell cannot be judged."""
-    return LayoutCheck(kit, path).run()
+    """Failures of one cell; raises CheckError when the cell cannot be judged.
+
+    A block is judged cell by cell: each cell that it places is checked as drawn, and the block's own
+    shapes may only be wires and cuts, so that they add no device, ring or row."""
+    top, _ = read_top(path)
+    if not top.references:
+        return LayoutCheck(kit, path).run()
+    names = {tuple(number): name for name, number in kit.layers.items()}
+    failures = []
+    own = {(polygon.layer, polygon.datatype) for polygon in top.get_polygons(depth=0)}
+    for number in sorted(own):
+        name = names.get(number, f"{number[0]}/{number[1]}")
+        if not name.startswith(("met", "via")) and name != "boundary":
+            failures.append(f"the block draws {name} of its own")
+    with tempfile.TemporaryDirectory() as folder:
+        for cell in sorted({reference.cell.name: reference.cell for reference in top.references}.values(),
+                           key=lambda cell: cell.name):
+            library = gdstk.Library(unit=1e-6, precision=1e-9)
+            library.add(cell, *cell.dependencies(True))
+            single = Path(folder) / f"{cell.name}.gds"
+            library.write_gds(str(single))
+            failures += [f"{cell.name}: {message}" for message in LayoutCheck(kit, single).run()]
+    return failures
 
 
 def main(argv=None):

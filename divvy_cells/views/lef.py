@@ -101,3 +101,32 @@ def render(kit, primitive, canvas):
     return TEMPLATES.get_template("cell.lef.j2").render(
         kit=kit.name, name=primitive.name, width=_um(x1 - x0), height=_um(y1 - y0),
         pins=pins, obstructions=obstructions)
+
+
+def render_block(kit, name, ports, canvas):
+    """A block's LEF: its pins as drawn, its own wires above the cells as obstructions, and every
+    layer below them obstructed over the whole block."""
+    names = kit.lef
+    x0, y0, x1, y1 = canvas.boundary
+    pins = []
+    for net in ports:
+        rects = {}
+        for pin_net, metal, box in canvas.pins:
+            if pin_net == net:
+                rects.setdefault(names.get(metal, metal), []).append(_rect(box))
+        if not rects:
+            raise ValueError(f"{name}: port {net} has no pin")
+        use = "GROUND" if net == kit.polarity("n", "body") else "POWER" if net == kit.polarity("p", "body") else "SIGNAL"
+        pins.append({"net": net, "use": use, "layers": list(rects.items())})
+    pinned = {(metal, box) for _, metal, box in canvas.pins}
+    obstructions = []
+    for metal in kit.lef:
+        drawn = [box for box in canvas.boxes(metal) if (metal, box) not in pinned]
+        if metal in ("met3", "met4"):
+            rects = [_rect(box) for box in dict.fromkeys(drawn)]
+        else:
+            rects = [_rect(canvas.boundary)]
+        if rects:
+            obstructions.append((names.get(metal, metal), rects))
+    return TEMPLATES.get_template("cell.lef.j2").render(
+        kit=kit.name, name=name, width=_um(x1 - x0), height=_um(y1 - y0), pins=pins, obstructions=obstructions)

@@ -43,7 +43,9 @@ vx_vy_pairs, which is the closer one.
 
 A device whose drain and source are one block net is a capacitor (the Miller capacitors), so it
 has no margin to keep and is left out of the margin check, which covers every other device of the
-block. The fdccii_op bench also holds a copy of the block with every IAFCCM at its _reg_w_min
+block. A PMOS with its gate on VSS (or an NMOS with its gate on VDD) is a resistor in triode that
+carries no DC current (the Miller capacitors' series resistors), so it too is left out of the margin
+check and of the DC conductance of its nets. The fdccii_op bench also holds a copy of the block with every IAFCCM at its _reg_w_min
 variant, which predicts the iafccm_shrink fault.
 """
 import argparse
@@ -115,6 +117,14 @@ class BlockDevice:
     @property
     def capacitor(self):
         return self.drain == self.source
+
+    @property
+    def resistor(self):
+        return (self.polarity, self.gate) in (("p", "VSS"), ("n", "VDD"))
+
+    @property
+    def passive(self):
+        return self.capacitor or self.resistor
 
     @property
     def polarity(self):
@@ -291,6 +301,7 @@ class Result:
     capacitors: tuple
     bench: dict = dataclasses.field(default_factory=dict)
     z_offsets: dict = dataclasses.field(default_factory=dict)
+    resistors: tuple = ()
 
     def rz(self, side, shrink=False):
         """Rout of every IAFCCM with OUT on the side's Z, in parallel."""
@@ -346,7 +357,7 @@ def _one(devices, instance, terminal, net):
 
 
 def _on(devices, net):
-    return [name for name, device in devices.items() if not device.capacitor and net in (device.drain, device.source)]
+    return [name for name, device in devices.items() if not device.passive and net in (device.drain, device.source)]
 
 
 def below(devices, name, net):
@@ -375,7 +386,8 @@ def stacked(devices, points, name, net):
 
 
 def _conductance(devices, points, net):
-    """Sum of what every device with its drain or source on net presents there, capacitors left out."""
+    """Sum of what every device with its drain or source on net presents there, capacitors and
+    resistors left out."""
     return sum(stacked(devices, points, name, net)[0] for name in _on(devices, net))
 
 
@@ -455,8 +467,9 @@ def analyse_points(kit_name, corner, points, bench=None):
             raise ZoutError(f"{key[0]} has {len(cells.get(key, {}))} IAFCCMs with OUT on {HALVES[key[1]].z}, not two")
 
     capacitors = tuple(name for name, device in devices.items() if device.capacitor)
-    working = {name: device for name, device in figures.items() if name not in capacitors}
-    return Result(kit_name, corner, followers, cells, working, capacitors, dict(bench or {}), offsets)
+    resistors = tuple(name for name, device in devices.items() if device.resistor)
+    working = {name: device for name, device in figures.items() if name not in capacitors + resistors}
+    return Result(kit_name, corner, followers, cells, working, capacitors, dict(bench or {}), offsets, resistors)
 
 
 def analyse(kit_name, corner, op, figures=None, dc=None):
@@ -583,6 +596,8 @@ def print_results(results):
                   f"{'under' if shrunk_rz < RZ_LIMIT else 'not under'} {RZ_LIMIT / 1e6:g} Mohm")
     capacitors = sorted({name for result in results for name in result.capacitors})
     print(f"left out as capacitors, drain and source on one net: {', '.join(capacitors)}")
+    resistors = sorted({name for result in results for name in result.resistors})
+    print(f"left out as resistors, gate on the far rail: {', '.join(resistors) or 'none'}")
     for kit_name in dict.fromkeys(result.kit for result in results):
         tight = zout.tight_devices([result for result in results if result.kit == kit_name])
         for name, (margin, corner) in sorted(tight.items()):

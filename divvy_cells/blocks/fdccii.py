@@ -18,6 +18,7 @@ HALF_CELLS = {
     "xout_p": "array_cc_p_m",
     "xcasc_out_p": "guard_ring_p_casc",
     "xcasc_copy_p": "guard_ring_p_casc",
+    "xnull_p": "guard_ring_p_m",
     "xmiller_p": "guard_ring_p_miller",
     "xrep_p": "array_cc_p_m",
     "xcasc_rep_p": "guard_ring_p_casc",
@@ -47,7 +48,7 @@ CENTRE_CELLS = {
 # and each slot a stack of cells from its bottom; the centre column is a stack of levels, each a list
 # of cells from the left
 ROWS = [
-    [["xcasc_sink_p"], ["xcasc_rsink_p"], ["xload_p"], ["xcasc_out_p"]],
+    [["xcasc_sink_p"], ["xcasc_rsink_p"], ["xload_p"], ["xnull_p"], ["xcasc_out_p"]],
     [["xpair_p1"], ["xpair_p2"], ["xtail_p"]],
     [["xout_p"], ["xrep_p"], ["xmiller_p"]],
     [["xcasc_copy_p", "xcasc_repcopy_p"], ["xfold_p"]],
@@ -72,7 +73,9 @@ HALF_NETS = {
     "XP": ("XN", ["xcasc_sink_p.D", "xpair_p2.INN", "xcasc_out_p.D", "xmiller_p.D", "xmiller_p.S",
                   "xmiller_p.VDD"]),
     "Y3": ("Y4", ["xpair_p2.INP"]),
-    "GP": ("GN", ["xpair_p1.DP", "xpair_p2.DP", "xload_p.OUT", "xout_p.GA", "xout_p.GB", "xmiller_p.G"]),
+    "GP": ("GN", ["xpair_p1.DP", "xpair_p2.DP", "xload_p.OUT", "xout_p.GA", "xout_p.GB", "xnull_p.D",
+                  "xnull_p.VDD"]),
+    "MP": ("MN", ["xnull_p.S", "xmiller_p.G"]),
     "LP": ("LN", ["xpair_p1.DN", "xpair_p2.DN", "xload_p.IN"]),
     "TP1": ("TN1", ["xtail_p.DA", "xpair_p1.TAIL"]),
     "TP2": ("TN2", ["xtail_p.DB", "xpair_p2.TAIL"]),
@@ -108,17 +111,25 @@ CROSSING_NETS = {
     "KRN": ["xsink_r.DB", "xcasc_rsink_n.S"],
 }
 
-# the supplies: every other pin of a cell that the tables above leave out is on VDD or VSS, as its
-# port names it, or on VSS where it is an NMOS mirror's source
-SUPPLY_SOURCES = {"xsink_x.S", "xsink_r.S", "xtail_p.S", "xtail_n.S", "xbias_n.S", "xbias_cp_sink.S",
-                  "xreg_p_sink.S", "xreg_n.S", "xbias_cn.S", "xbias_cp.S", "xbias_cn_source.S", "xreg_p1.S",
-                  "xreg_p2.S", "xreg_p3.S", "xreg_p4.S", "xreg_n_source.S", "xout_p.S", "xout_n.S",
-                  "xrep_p.S", "xrep_n.S"}
+# the supplies: a body pin that the tables above leave out is on the supply that its port names, and
+# these pins are on the supply that they are listed under
+SUPPLY_PINS = {
+    "VSS": ["xsink_x.S", "xsink_r.S", "xtail_p.S", "xtail_n.S", "xbias_n.S", "xbias_cp_sink.S", "xreg_p_sink.S",
+            "xreg_n.S", "xbias_cn.S", "xnull_p.G", "xnull_n.G"],
+    "VDD": ["xbias_cp.S", "xbias_cn_source.S", "xreg_p1.S", "xreg_p2.S", "xreg_p3.S", "xreg_p4.S",
+            "xreg_n_source.S", "xout_p.S", "xout_n.S", "xrep_p.S", "xrep_n.S"],
+}
 BODY_PORTS = ("VDD", "VSS")
 SUPPLIES = ("VDD", "VSS")
 
 # block pins at the left or right edge, on the trunk of their net
 EDGE = {"XP": "left", "Y3": "left", "ZP": "left", "IBIAS": "left", "Y1": "left", "Y2": "right"}
+
+# nets routed first after the supplies, found by the retries of draw(), which start from here
+FIRST = ["VCN", "GP", "OXP", "RXP", "XP"]
+
+# the landing of XP on the output cascode's drain, a named junction of the X net
+X_JUNCTION = "xcasc_out_p.D"
 
 ROW_GAP = 2000
 CELL_GAP = 3400
@@ -176,7 +187,7 @@ def check_tables(ports_of):
     if len(set(placed)) != len(placed):
         raise FloorplanError("the floorplan places an instance twice")
     if set(placed) != set(HALF_CELLS) | set(CENTRE_CELLS):
-        missing = sorted(set(HALF_CELLS) | set(CENTRE_CELLS) - set(placed))
+        missing = sorted((set(HALF_CELLS) | set(CENTRE_CELLS)) - set(placed))
         extra = sorted(set(placed) - set(HALF_CELLS) - set(CENTRE_CELLS))
         raise FloorplanError(f"the floorplan lacks {missing} and places {extra}, which have no cell")
     every = cells()
@@ -199,15 +210,19 @@ def check_tables(ports_of):
             pin = f"{instance}.{port}"
             if pin in table:
                 continue
-            if port in BODY_PORTS:
+            supply = [net for net, pins in SUPPLY_PINS.items() if pin in pins]
+            if supply:
+                table[pin] = supply[0]
+            elif port in BODY_PORTS:
                 table[pin] = port
-            elif pin in SUPPLY_SOURCES:
-                table[pin] = "VSS" if cell.startswith(("array_cc_n", "guard_ring_n")) else "VDD"
             else:
                 raise FloorplanError(f"{pin} is on no net")
-    for pin in SUPPLY_SOURCES:
-        if pin.split(".")[0] not in every:
-            raise FloorplanError(f"the supply table names {pin}, which the floorplan lacks")
+    for net, pins in SUPPLY_PINS.items():
+        for pin in pins:
+            if pin.split(".")[0] not in every:
+                raise FloorplanError(f"the supply table names {pin}, which the floorplan lacks")
+            if table[pin] != net:
+                raise FloorplanError(f"{pin} is on both {table[pin]} and {net}")
     return table
 
 
@@ -339,7 +354,7 @@ class Block:
                 if metal == "met2":
                     named[labels[metal2.index(to_block(box))]] = self.table[f"{name}.{net}"]
             self.obstacles += [(box, named.get(label, f"{name}#{label}")) for box, label in zip(metal2, labels)]
-        first = []
+        first = list(FIRST)
         for _ in range(attempts):
             try:
                 router, spines = self.route(first)
@@ -356,6 +371,8 @@ class Block:
         self.order = first
         for layer in router.planes:
             router.fill_holes(layer)
+        if X_JUNCTION not in router.junctions:
+            raise RouteError(f"the X junction {X_JUNCTION} has no landing")
         for layer, box, _ in router.drawn:
             self.canvas.rect(layer, *box)
         self.draw_pins(router, spines)

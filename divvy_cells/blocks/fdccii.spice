@@ -38,7 +38,10 @@ xload_p LP GP VDD simple_mirror_p_load
 xout_p GP GP OXP OCP VDD VDD array_cc_p_m
 xcasc_out_p XP VCP OXP VDD guard_ring_p_casc
 xcasc_copy_p CP VCP OCP VDD guard_ring_p_casc
-xmiller_p XP GP XP XP guard_ring_p_miller
+* the Miller capacitor meets GP through a PMOS in triode, whose resistance moves the capacitor's
+* right-half-plane zero into the left half-plane; its well is on GP, so its resistance has no body effect
+xnull_p GP VSS MP GP guard_ring_p_m
+xmiller_p XP MP XP XP guard_ring_p_miller
 
 * replica of the XP output stage with no input: its X device is a diode on the replica sink, so its
 * copy carries the X sink's current, which the ZP sink takes
@@ -60,7 +63,8 @@ xload_n LN GN VDD simple_mirror_p_load
 xout_n GN GN OXN OCN VDD VDD array_cc_p_m
 xcasc_out_n XN VCP OXN VDD guard_ring_p_casc
 xcasc_copy_n CN VCP OCN VDD guard_ring_p_casc
-xmiller_n XN GN XN XN guard_ring_p_miller
+xnull_n GN VSS MN GN guard_ring_p_m
+xmiller_n XN MN XN XN guard_ring_p_miller
 xrep_n RXN RXN ORN ORCN VDD VDD array_cc_p_m
 xcasc_rep_n RXN VCP ORN VDD guard_ring_p_casc
 xcasc_repcopy_n SN VCP ORCN VDD guard_ring_p_casc

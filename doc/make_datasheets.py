@@ -12,11 +12,15 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from divvy_cells.analysis import runs  # noqa: E402
+from divvy_cells.kit import load_kit  # noqa: E402
 
 KITS = {"sky130": "SKY130", "sg13g2": "IHP SG13G2"}
 CORNERS = ("tt", "ss", "ff")
 SAMPLES = 30
 HAND = ROOT / "studies" / "fdccii_hand.csv"
+SCHEMATIC_COMMAND = ("signoff sim signoff/divvy_{kit}.toml dc zout ac settle --schematic --corner tt,ss,ff "
+                     "--samples 0 -j 2 --out build/signoff/divvy_{kit}_schematic")
+PARASITICS = {"c": "capacitance", "rc": "resistance and capacitance"}
 
 # bench, figure, what it is, unit
 FIGURES = [
@@ -116,10 +120,40 @@ def band_spread(values, centre, tolerance):
     return mean, sigma, min(values), max(values), outside(values, centre, tolerance)
 
 
-def samples(run, corner="tt", count=SAMPLES):
+def netlist_kind(run, bench, corner):
+    """"extracted" or "schematic", from the netlist that signoff wrote beside the log."""
+    path = Path(run) / "spec" / bench / corner / "cells.spice"
+    if not path.is_file():
+        raise DatasheetError(f"no netlist {path}")
+    lines = [line.strip() for line in path.read_text(errors="replace").splitlines()]
+    if not any(line.lower().split()[:2] == [".subckt", "fdccii"] for line in lines):
+        raise DatasheetError(f"{path} holds no fdccii")
+    return "extracted" if "* fdccii, extracted by Magic" in lines else "schematic"
+
+
+def expect(run, bench, corner, kind):
+    found = netlist_kind(run, bench, corner)
+    if found != kind:
+        raise DatasheetError(f"{Path(run) / 'spec' / bench / corner} simulated the {found} netlist, not the {kind} one")
+
+
+def corner_figures(run, kind):
+    """{corner: {name: value}} of every figure of the table, each log checked for the netlist it ran."""
+    found = {corner: {} for corner in CORNERS}
+    for bench in dict.fromkeys(bench for bench, *_ in FIGURES):
+        names = [figure for owner, figure, *_ in FIGURES if owner == bench]
+        for corner in CORNERS:
+            expect(run, bench, corner, kind)
+            found[corner].update(bench_figures(run, bench, corner, names))
+    return found
+
+
+def samples(run, corner="tt", count=SAMPLES, kind=None):
     """{name: [value of each sample]} of the mismatch figures."""
     found = {name: [] for name in MISMATCH}
     for sample in range(1, count + 1):
+        if kind:
+            expect(run, "dc", f"{corner}_sample_{sample}", kind)
         figures = bench_figures(run, "dc", f"{corner}_sample_{sample}", MISMATCH)
         for name in MISMATCH:
             found[name].append(figures[name])
@@ -135,6 +169,22 @@ def limits(kit):
             if "samples" not in row:
                 rows[row["figure"]] = (row.get("min"), row.get("max"), row.get("stretch", False))
     return rows
+
+
+def has_layout(kit):
+    return "fdccii" in load_kit(kit).blocks
+
+
+def parasitics(kit):
+    """What sign-off's extraction of the block keeps, from its cell entry."""
+    config = tomllib.loads((ROOT / "signoff" / f"divvy_{kit}.toml").read_text())
+    cell = [entry for entry in config.get("cell", []) if entry.get("name") == "fdccii"]
+    if not cell:
+        raise DatasheetError(f"signoff/divvy_{kit}.toml lists no fdccii cell")
+    kind = cell[0].get("parasitics", "c")
+    if kind not in PARASITICS:
+        raise DatasheetError(f"signoff/divvy_{kit}.toml: parasitics {kind!r} of fdccii is unknown here")
+    return PARASITICS[kind]
 
 
 def limit_text(bound):
@@ -209,8 +259,9 @@ class-A PMOS output device (``array_cc_p_m``), which has a 100 uA sink and a cop
 same gate. The output device, its copy and the sink each sit under a cascode (``guard_ring_p_casc``
 and ``guard_ring_n_casc``), so the copy carries the output device's current whatever the voltages of
 X and of the copy's drain. The Miller capacitor (``guard_ring_p_miller``) is a PMOS in accumulation,
-with its gate on the output device's gate and its well, source and drain on X. The copy's current is
-folded through an NMOS IAFCCM into a PMOS IAFCCM that sources it into Z. An NMOS IAFCCM sinks from Z
+with its well, source and drain on X. Its gate meets the output device's gate (GP or GN) through a
+PMOS in triode (``guard_ring_p_m``, gate on VSS and well on GP or GN), whose resistance moves the
+capacitor's right-half-plane zero into the left half-plane. The copy's current is folded through an NMOS IAFCCM into a PMOS IAFCCM that sources it into Z. An NMOS IAFCCM sinks from Z
 the copy of a replica of the output stage with no input, whose output device is a diode on a replica
 of the sink, so that Z sinks and sources currents made the same way and both sides of Z are
 regulated cascodes. Every bias comes from IBIAS through guard ring cells and arrays, the cascode
@@ -219,41 +270,66 @@ IAFCCMs' regulating loads run at 5 uA.
 """
 
 
-def render(kit, run, commit, command, hand=HAND):
+def render(kit, run, commit, command, hand=HAND, schematic_run=None, schematic_command=None):
+    """The datasheet of one kit. Where the kit has a layout, run is the sign-off run of the extracted block
+    and schematic_run the run of the schematic that its command made."""
     name = KITS[kit]
     bounds = limits(kit)
-    corner_figures = {corner: {} for corner in CORNERS}
-    for bench in dict.fromkeys(bench for bench, *_ in FIGURES):
-        names = [figure for owner, figure, *_ in FIGURES if owner == bench]
-        for corner in CORNERS:
-            corner_figures[corner].update(bench_figures(run, bench, corner, names))
-    mismatch = samples(run)
+    laid_out = has_layout(kit)
+    if laid_out and (schematic_run is None or schematic_command is None):
+        raise DatasheetError(f"the FDCCII on {name} has a layout, so its datasheet needs a run of the schematic too")
+    extracted = corner_figures(run, "extracted" if laid_out else "schematic")
+    schematic = corner_figures(schematic_run, "schematic") if laid_out else None
+    mismatch = samples(run, kind="extracted" if laid_out else "schematic")
     hand_header, hand = hand_rows(kit, hand)
 
     lines = [".. generated by doc/make_datasheets.py from a sign-off run and studies/fdccii_hand.csv", "",
              f"FDCCII on {name}", "=" * len(f"FDCCII on {name}"), "", *DESIGN.split("\n")]
     lines += list_table("Ports, in the order of the subcircuit line", ["port", "direction", "function"],
                         [list(port) for port in PORTS], [15, 15, 70])
-    lines += paragraph("Every figure below is of the schematic, simulated with the models that sign-off uses, "
-                       "at VDD = 3.3 V, 27 C and VCM = 1.65 V with 20 uA into IBIAS. The column of the "
-                       "extracted cell waits for the layout. The conditions of each figure are those of its "
-                       "bench, and those of the specification's rows are in the row's own text. The worst "
-                       "corner is the one nearest its bound.")
+    if laid_out:
+        lines += paragraph(f"On {name} the block is also laid out, by ``divvy_cells/blocks/fdccii.py`` from the "
+                           f"library's cells, and its floorplan is given in Cells (FDCCII block on {name}). Every "
+                           "figure at a corner is given for the extracted block and for the schematic, both "
+                           "simulated with the models that sign-off uses, at VDD = 3.3 V, 27 C and VCM = 1.65 V "
+                           f"with 20 uA into IBIAS. The parasitics of the extracted block are the "
+                           f"{parasitics(kit)} of sign-off's Magic extraction of the laid-out block. The "
+                           "conditions of each figure are those of its bench, and those of the specification's "
+                           "rows are in the row's own text. The worst corner is that of the extracted block "
+                           "which lies nearest its bound, since sign-off judges the extracted block.")
+    else:
+        lines += paragraph("Every figure below is of the schematic, simulated with the models that sign-off uses, "
+                           "at VDD = 3.3 V, 27 C and VCM = 1.65 V with 20 uA into IBIAS. The column of the "
+                           "extracted cell waits for the layout. The conditions of each figure are those of its "
+                           "bench, and those of the specification's rows are in the row's own text. The worst "
+                           "corner is the one nearest its bound.")
     rows = []
     for bench, figure, about, unit in FIGURES:
         bound = bounds.get(f"{bench}.{figure}")
-        values = {corner: corner_figures[corner][figure] for corner in CORNERS}
-        rows.append([f"{about} (``{bench}.{figure}``)", limit_text(bound) if bound else "",
-                     *(number(values[corner]) for corner in CORNERS), worst(values, bound) if bound else "", unit])
-    lines += list_table("Figures at each corner, schematic", ["figure", "limit", "tt", "ss", "ff", "worst", "unit"],
-                        rows, [40, 14, 9, 9, 9, 7, 7])
+        values = {corner: extracted[corner][figure] for corner in CORNERS}
+        if laid_out:
+            cells = [f"{number(values[corner])} / {number(schematic[corner][figure])}" for corner in CORNERS]
+        else:
+            cells = [number(values[corner]) for corner in CORNERS]
+        rows.append([f"{about} (``{bench}.{figure}``)", limit_text(bound) if bound else "", *cells,
+                     worst(values, bound) if bound else "", unit])
+    if laid_out:
+        lines += list_table("Figures at each corner, extracted / schematic",
+                            ["figure", "limit", "tt", "ss", "ff", "worst", "unit"], rows, [34, 14, 13, 13, 13, 7, 6])
+    else:
+        lines += list_table("Figures at each corner, schematic", ["figure", "limit", "tt", "ss", "ff", "worst", "unit"],
+                            rows, [40, 14, 9, 9, 9, 7, 7])
 
-    lines += paragraph(f"The mismatch figures are {SAMPLES} samples of the ``dc`` bench at tt, with signoff's "
-                       "fixed seeds. The standard deviation is that of the samples (n - 1). Signoff judges "
-                       "the X offset rows of the specification on the mean plus and minus three sigma.")
+    of = "the extracted block" if laid_out else "the schematic"
+    lines += paragraph(f"The mismatch figures are {SAMPLES} samples of the ``dc`` bench at tt on {of}, with "
+                       "signoff's fixed seeds"
+                       + (", from the sign-off run. The schematic was not sampled. " if laid_out else ". ")
+                       + "The standard deviation is that of the samples (n - 1). Signoff judges the X offset rows "
+                       "of the specification on the mean plus and minus three sigma.")
     rows = [[f"``dc.{figure}``", *(number(value) for value in spread(values))]
             for figure, values in mismatch.items()]
-    lines += list_table("Mismatch at tt", ["figure", "mean", "sigma", "3 sigma"], rows, [40, 20, 20, 20])
+    lines += list_table(f"Mismatch at tt, {'extracted' if laid_out else 'schematic'}",
+                        ["figure", "mean", "sigma", "3 sigma"], rows, [40, 20, 20, 20])
 
     lines += paragraph("The current outputs of the same samples are given below with the number of samples "
                        "whose figure lies outside its band. A sample exactly on an edge of the band is inside.")
@@ -263,12 +339,13 @@ def render(kit, run, commit, command, hand=HAND):
         rows.append([f"{about} (``dc.{figure}``)", number(mean), number(sigma), number(least), number(greatest),
                      f"{number(centre - tolerance)} to {number(centre + tolerance)}",
                      f"{count} of {len(mismatch[figure])}", unit])
-    lines += list_table("Current outputs of the mismatch samples at tt",
+    lines += list_table(f"Current outputs of the mismatch samples at tt, {'extracted' if laid_out else 'schematic'}",
                         ["figure", "mean", "sigma", "least", "greatest", "band", "outside", "unit"], rows,
                         [30, 10, 10, 10, 10, 12, 10, 8])
 
-    lines += paragraph("The hand analysis works each figure out from gm and gds at the block's own operating "
-                       "point, from the ``fdccii_op`` bench (Z outputs of the FDCCII, in the design review). "
+    lines += paragraph("The hand analysis works each figure out from gm and gds at the schematic's own operating "
+                       "point, from the ``fdccii_op`` bench (Z outputs of the FDCCII, in the design review), and "
+                       "its bench figures are of the schematic too. "
                        "The shrunk Rz is that of the block with the regulating transistors of every IAFCCM "
                        "at the kit's least width, which is the iafccm_shrink fault.")
     rows = []
@@ -286,9 +363,15 @@ def render(kit, run, commit, command, hand=HAND):
                          "least VDS - VDSAT (V)"], rows)
 
     lines += ["Runs", "----", ""]
-    lines += paragraph(f"The figures at each corner and the mismatch samples are from ``{command}`` at commit "
-                       f"{commit}. The hand analysis is from the run that the first lines of "
-                       "``studies/fdccii_hand.csv`` name:")
+    if laid_out:
+        lines += paragraph(f"The figures of the extracted block and the mismatch samples are from ``{command}``, "
+                           f"and those of the schematic are from ``{schematic_command}``, both at commit "
+                           f"{commit}. The hand analysis is from the run that the first lines of "
+                           "``studies/fdccii_hand.csv`` name:")
+    else:
+        lines += paragraph(f"The figures at each corner and the mismatch samples are from ``{command}`` at commit "
+                           f"{commit}. The hand analysis is from the run that the first lines of "
+                           "``studies/fdccii_hand.csv`` name:")
     lines += [*(f"   {line.lstrip('# ')}" for line in hand_header), ""]
     return "\n".join(lines)
 
@@ -297,18 +380,23 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 doc/make_datasheets.py")
     parser.add_argument("--commit", required=True, help="the commit of the sign-off runs")
     parser.add_argument("--kit", choices=KITS, action="append")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc" / "datasheets",
+                        help="folder of the datasheets, one folder a kit")
     args = parser.parse_args(argv)
     for kit in args.kit or KITS:
         run = ROOT / "build" / "signoff" / f"divvy_{kit}"
         command = f"signoff run signoff/divvy_{kit}.toml"
-        path = ROOT / "doc" / "datasheets" / kit / "fdccii.rst"
-        path.parent.mkdir(parents=True, exist_ok=True)
+        schematic_run = ROOT / "build" / "signoff" / f"divvy_{kit}_schematic"
+        path = args.out.resolve() / kit / "fdccii.rst"
         try:
-            path.write_text(render(kit, run, args.commit, command))
+            text = render(kit, run, args.commit, command, schematic_run=schematic_run,
+                          schematic_command=SCHEMATIC_COMMAND.format(kit=kit))
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(text)
         except (DatasheetError, OSError, KeyError) as error:
             print(f"make_datasheets: {kit}: {error}", file=sys.stderr)
             return 1
-        print(f"wrote {path.relative_to(ROOT)}")
+        print(f"wrote {path}")
     return 0
 
 

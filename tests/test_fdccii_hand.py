@@ -255,9 +255,33 @@ def test_capacitors_of_the_block_are_left_out_of_the_margins(kept):
     assert not kept.tight
 
 
+def test_resistor_is_found_by_its_gate_not_its_name():
+    text = "\n".join([
+        ".subckt fdccii VDD VSS XP GP MP BP",
+        "xseries GP VSS MP GP guard_ring_p_m",
+        "xnull_p GP BP MP GP guard_ring_p_m",
+        "xsink BP VDD VSS VSS guard_ring_n_m",
+        ".ends fdccii",
+    ])
+    found = fdccii.block_devices(load_kit("sky130"), text)
+    assert {name for name, item in found.items() if item.resistor} == {"xseries.A", "xsink.A"}
+
+
+def test_resistors_of_the_block_are_left_out_of_the_margins_and_of_the_gate_conductance(kept):
+    assert set(kept.resistors) == {"xnull_p.A", "xnull_n.A"}
+    assert not set(kept.resistors) & set(kept.devices)
+    kit = load_kit(kept.kit)
+    points = zout.read_op(case(kept.kit)[0])
+    resistor = fdccii._instance_devices(kit, points, "xdut", "xnull_p", "guard_ring_p_m")["A"]
+    # in triode with no current, VDS - VDSAT is negative, and its gds would swamp the conductance at GP
+    assert resistor.margin < zout.MARGIN
+    devices = fdccii.block_devices(kit, fdccii.block_text())
+    assert "xnull_p.A" not in fdccii._on(devices, "GP")
+
+
 def test_margins_cover_every_other_device_of_the_block(kept):
     every = fdccii.block_devices(load_kit(kept.kit), fdccii.block_text())
-    assert set(kept.devices) == set(every) - set(kept.capacitors)
+    assert set(kept.devices) == set(every) - set(kept.capacitors) - set(kept.resistors)
     for side in "pn":
         new = {f"xcasc_out_{side}.A", f"xcasc_copy_{side}.A", f"xcasc_sink_{side}.A", f"xcasc_rsink_{side}.A",
                f"xrep_{side}.A", f"xrep_{side}.B", f"xcasc_rep_{side}.A", f"xcasc_repcopy_{side}.A"}

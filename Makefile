@@ -50,7 +50,7 @@ signoff:
 	done; \
 	exit $$status
 
-# the long form of each FDCCII bench on the schematic; the extracted column waits for the layout
+# the long form of each FDCCII bench on the schematic; the extracted block's long forms are not run yet
 characterise: cells
 	for config in $(CONFIGS); do \
 	  for bench in dc zout ac settle; do \

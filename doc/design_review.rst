@@ -570,3 +570,111 @@ Four findings were repaired.
      - the rows ``z_offset_plus``, ``z_offset_minus``, ``iz_plus_centred`` and ``iz_minus_centred``
        at tt, ss and ff, ``test_z_sink_scaled_by_five_percent_fails_the_offset_rows`` on both kits,
        and ``test_z_offset_against_the_dc_bench_at_tt``
+
+Review of the block layout plan
+-------------------------------
+
+The plan of the block layout was reviewed before the block was drawn, and its findings D1 to D6
+are held as below. D7 and D8 concern the SG13G2 extraction of the project's own, which is not built
+yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - finding
+     - what fails
+     - rule for the part
+     - covered by
+   * - D1
+     - A layout that takes its nets from the schematic follows a swap of ZP and ZN there, so LVS
+       can never fail it.
+     - ``divvy_cells/blocks/fdccii.py`` places its instances from a floorplan table and wires them
+       from net tables of its own, and never reads ``fdccii.spice``.
+     - the faults ``swap_z`` (caught by ``lvs:fdccii/port_order``, while the netlist comparison
+       alone reports "620 devices and 11 ports match") and ``swap_z_wiring`` (caught by
+       ``lvs:fdccii``, devices wired differently), and the table cases of
+       ``tests/test_block_layout.py``
+   * - D2
+     - A modulator bench of 1,024 periods does not fit the CI plan.
+     - The short form's period count is set from one timed period of the extracted blocks.
+     - not built yet: ``release-0.3:modulator``
+   * - D3
+     - A mirrored route of Y1 meets its image, Y2, on the centre line.
+     - Only the nets wholly inside the XP half are mirrored. Y1, Y2, the bias nets and the centre
+       cells' nets are routed as they stand, and a mirrored route is checked on both sides before
+       it is drawn.
+     - ``lvs:fdccii`` and ``drc:fdccii``, and ``test_mirrored_half_matches_in_wire_length``
+   * - D4
+     - Strapping every ring to a supply shorts X to VDD through the Miller capacitors' wells.
+     - Each ring lands on its own body net from the net table. The Miller capacitors' rings are on
+       XP and XN, and the rings of their series resistors on GP and GN.
+     - ``lvs:fdccii`` and ``test_every_pin_is_landed``
+   * - D5
+     - A via2 with its metal 2 enclosure is wider than a 0.26 um pin track at 0.40 um pitch.
+     - A landing is one via2 cut, because the track is too narrow for two across it. Its pad lies
+       at a track's end beyond its neighbours, or on a run of the track out past the cell's edge,
+       and the router refuses any pad within the metal 2 spacing of another net.
+     - ``drc:fdccii`` (the kit's KLayout deck and Magic's full rules), and the landing and spacing
+       cases of ``tests/test_route.py``
+   * - D6
+     - The shrink fault's build remade the block but not the IAFCCM cells that it places.
+     - ``make cells CELL=fdccii`` rebuilds every cell that the block places before the block.
+     - the ``iafccm_shrink`` fault, caught by ``spec:zout_plus`` at 0.815 Mohm at tt
+
+Review of the extracted block
+-----------------------------
+
+The first extraction of the SKY130 block met every row at tt, ss and ff except
+``settle_i_x_rc``, the settling of XP after 10 uA into XP with 10 kohm and 2 pF on X, which took
+230 ns at ss and 198 ns at tt. That step moves XP by only 0.23 mV (Rx times 10 uA), while the
+follower first swings by about 20 mV and rings at about 15 MHz, so the 1 % band is reached only
+when the ringing has decayed about 9,000-fold. The extracted netlist without any capacitor took
+178 ns, against 169 ns for the schematic, so the parasitics cost about 50 ns of it, spread over many
+nodes. The cases below were run on the extracted netlist of that block at ss by editing a copy of
+it, each with one ngspice run of the ``settle`` bench.
+
+.. list-table:: Cases on the extracted netlist at ss
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - case
+     - ``settle_i_x_rc`` (ns)
+     - worst row (ns)
+   * - as extracted
+     - 230
+     - 230
+   * - no capacitance on XP and XN
+     - 220
+     -
+   * - no capacitance on GP and GN
+     - 211
+     -
+   * - no capacitance on LP and LN, the mirror nodes of the input stage
+     - 193
+     -
+   * - no capacitance on XP, XN, GP and GN
+     - 202
+     -
+   * - Miller capacitors at L = 8, 10, 14, 16 and 18 um (12 um drawn)
+     - 274, 244, 217, 222, 207
+     -
+   * - an ideal resistor of 1, 2, 4, 6, 8 and 12 kohm between GP and the Miller capacitor's gate
+     - 202, 198, 165, 138, 123, 117
+     - 138 (6 kohm), 123 (8 kohm), 135 (12 kohm)
+   * - a PMOS of 2 by 1 um, two fingers, gate on VSS and well on GP, in place of that resistor
+     - 117 (ss), 119 (tt), 134 (ff)
+     - 134 (ff)
+
+A Miller capacitor from the gate of a common-source stage to its output leaves a right-half-plane
+zero at gm_out / Cc, which takes phase from the follower's loop. A resistor in series with the
+capacitor moves that zero into the left half-plane. The schematic now has, in each half, a PMOS in
+triode between GP and the Miller capacitor's gate (``xnull_p GP VSS MP GP guard_ring_p_m``). Its gate
+is on VSS and its well on GP, so it carries no DC current and has no body effect. It is a signed-off
+cell of the library, and it is placed in the bottom row of each half. The PMOS of 1 by 1 um and of
+0.42 by 0.5 um left the follower with X open oscillating at ss, because their resistance there is
+well above the 12 kohm that the ideal resistor tolerated. With the series PMOS the extracted block
+settles within 139 ns on every row at every corner (``signoff run signoff/divvy_sky130.toml`` at
+commit fb7bdda), and the SG13G2 schematic still meets every row. The hand analysis leaves the series
+PMOS out of the margins and of the DC conductance at GP, as ``test_resistors_of_the_block_are_left_out_of_the_margins_and_of_the_gate_conductance``
+holds.

@@ -2,14 +2,18 @@ import argparse
 import csv
 import importlib.util
 import json
+import math
 import sys
 import tempfile
+import textwrap
+import tomllib
 from pathlib import Path
 
 # the installed package can be another checkout, so take the one beside this script
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from divvy_cells.blocks import fdccii  # noqa: E402
 from divvy_cells.kit import load_kit  # noqa: E402
 from divvy_cells.primitives import cell_names, make  # noqa: E402
 
@@ -135,6 +139,81 @@ def table(kit_name, title, report, lvs=None):
                   f"     - {gate_area(primitive) / area:.3f}"]
         if lvs:
             lines.append(f"     - {results[cell]}")
+    return "\n".join(lines) + "\n"
+
+
+BLOCK = [
+    "The FDCCII on {title} is drawn by ``divvy_cells/blocks/fdccii.py`` from the library's cells. Its area is "
+    "{area:,.0f} um2 (``fdccii.area_um2`` of the same sign-off run as the cells' areas), and the specification "
+    "allows at most {bound:,.0f} um2. The placed cells take {share:.1f} % of it, each counted at its width times "
+    "its height.",
+    "The XP half lies left of the centre line, and the XN half is its mirror image about that line, with ``_n`` "
+    "(``_n1``, ``_n2``) in each name in place of ``_p`` (``_p1``, ``_p2``). A column of the cells that both halves "
+    "share, the X sinks and the bias, stands on the centre line between them. The rows of the XP half are given "
+    "from the bottom, each with its cells from the centre line outward, and a slot that holds two cells names "
+    "the lower one first. Rows are {row_gap:g} um apart and neighbouring cells {cell_gap:g} um.",
+    "The wires run above the cells, on metal 3 branches and metal 4 trunks, since the cells themselves use "
+    "metal 2 and below. Each supply comes in on a metal 3 spine at each edge of the block, VDD outermost, and "
+    "has a metal 4 trunk along every row that holds its pins.",
+]
+
+
+def block_area(report):
+    """The FDCCII's area in um2 from a sign-off report."""
+    name = f"{fdccii.NAME}.area_um2"
+    try:
+        area = float(json.loads(Path(report).read_text())["figures"][name])
+    except (ValueError, KeyError, TypeError) as error:
+        raise SystemExit(f"{report}: no {name} ({error!r})") from None
+    if not math.isfinite(area) or area <= 0:
+        raise SystemExit(f"{report}: {name} is {area}")
+    return area
+
+
+def area_bound(kit_name):
+    rows = tomllib.loads((ROOT / "signoff" / f"divvy_{kit_name}.limits.toml").read_text()).get("spec", [])
+    bounds = [row["max"] for row in rows if row.get("figure") == f"{fdccii.NAME}.area_um2" and "max" in row]
+    if len(bounds) != 1:
+        raise SystemExit(f"signoff/divvy_{kit_name}.limits.toml: {len(bounds)} bounds on the FDCCII's area")
+    return bounds[0]
+
+
+def share(placements, area_um2):
+    """The part of the block's area that its placed cells take, placements in nm."""
+    return sum(p.width * p.height for p in placements.values()) / (area_um2 * 1e6)
+
+
+def placed(name, placements):
+    return f"``{name}`` (``{placements[name].cell}``)"
+
+
+def block(kit_name, title, report):
+    area = block_area(report)
+    placements, _, _ = fdccii.floorplan(fdccii.cell_sizes(load_kit(kit_name)))
+    heading = f"FDCCII block on {title}"
+    lines = [heading, "-" * len(heading), ""]
+    for text in BLOCK:
+        text = text.format(title=title, area=area, bound=area_bound(kit_name), share=100 * share(placements, area),
+                           row_gap=fdccii.ROW_GAP / 1000, cell_gap=fdccii.CELL_GAP / 1000)
+        lines += textwrap.wrap(text, 100, break_on_hyphens=False) + [""]
+
+    # rows of the XP half
+    lines += [".. list-table:: Rows of the XP half from the bottom", "   :header-rows: 1", "   :widths: 8 80 12", "",
+              "   * - row", "     - cells from the centre line outward", "     - height (um)"]
+    for number, row in enumerate(fdccii.ROWS, 1):
+        names = [name for slot in row for name in slot]
+        bottom = min(placements[name].y for name in names)
+        top = max(placements[name].y + placements[name].height for name in names)
+        slots = [" under ".join(placed(name, placements) for name in slot) for slot in row]
+        lines += [f"   * - {number}", f"     - {', '.join(slots)}", f"     - {(top - bottom) / 1000:g}"]
+
+    # centre column
+    lines += ["", ".. list-table:: Centre column from the bottom", "   :header-rows: 1", "   :widths: 8 80 12", "",
+              "   * - level", "     - cells from the left", "     - height (um)"]
+    for number, level in enumerate(fdccii.CENTRE, 1):
+        height = max(placements[name].height for name in level)
+        lines += [f"   * - {number}", f"     - {', '.join(placed(name, placements) for name in level)}",
+                  f"     - {height / 1000:g}"]
     return "\n".join(lines) + "\n"
 
 
@@ -306,6 +385,9 @@ def main():
     for kit_name, title in KITS:
         lvs = Path(args.build) / kit_name / "lvs_klayout" / "summary.json" if load_kit(kit_name).lvs else None
         parts.append(table(kit_name, title, reports[kit_name], lvs))
+    for kit_name, title in KITS:
+        if fdccii.NAME in load_kit(kit_name).blocks:
+            parts.append(block(kit_name, title, reports[kit_name]))
     parts.append(offset(ROOT / "studies" / "pair_offset.csv"))
     parts.append(zout(ROOT / "studies" / "zout.csv"))
     parts.append(comparison(reports, args.commit))

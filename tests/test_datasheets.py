@@ -15,18 +15,25 @@ def sheets():
     return module
 
 
-def write_run(folder, sheets, corners=("tt", "ss", "ff"), samples=30, drop=None):
-    """A run folder with every figure that the datasheet reads, each at 1.5 unless dropped."""
+def write_netlist(folder, kind):
+    title = "* fdccii, extracted by Magic" if kind == "extracted" else "* fdccii"
+    (folder / "cells.spice").write_text(f"* The cells of bench dc\n{title}\n.subckt fdccii VDD VSS\n.ends fdccii\n")
+
+
+def write_run(folder, sheets, corners=("tt", "ss", "ff"), samples=30, drop=None, value=1.5, kind="schematic"):
+    """A run folder with every figure that the datasheet reads, each at value unless dropped."""
     for bench in dict.fromkeys(bench for bench, *_ in sheets.FIGURES):
         names = [figure for owner, figure, *_ in sheets.FIGURES if owner == bench]
         for corner in corners:
             log = folder / "spec" / bench / corner / "run.log"
             log.parent.mkdir(parents=True)
-            log.write_text("".join(f"{name} = 1.5\n" for name in names if name != drop))
+            log.write_text("".join(f"{name} = {value}\n" for name in names if name != drop))
+            write_netlist(log.parent, kind)
     for sample in range(1, samples + 1):
         log = folder / "spec" / "dc" / f"tt_sample_{sample}" / "run.log"
         log.parent.mkdir(parents=True)
         log.write_text("".join(f"{name} = {sample}\n" for name in sheets.MISMATCH))
+        write_netlist(log.parent, kind)
     return folder
 
 
@@ -122,7 +129,28 @@ def test_hand_rows_need_every_corner(sheets, tmp_path):
         sheets.hand_rows("sky130", write_hand(tmp_path / "hand.csv", corners=("tt", "ss")))
 
 
-def test_datasheet_of_a_complete_run(sheets, tmp_path):
+@pytest.fixture
+def no_layout(sheets, monkeypatch):
+    monkeypatch.setattr(sheets, "has_layout", lambda kit: False)
+
+
+SCHEMATIC_COMMAND = "signoff sim signoff/divvy_sky130.toml dc zout ac settle --schematic"
+
+
+def layout_runs(sheets, tmp_path):
+    """A sign-off run of the extracted block at 1.5, and a run of the schematic at 2.5 with no samples."""
+    run = write_run(tmp_path / "run", sheets, kind="extracted")
+    schematic = write_run(tmp_path / "schematic", sheets, samples=0, value=2.5)
+    return run, schematic
+
+
+def render_layout(sheets, tmp_path, run, schematic):
+    return sheets.render("sky130", run, "abc1234", "signoff run signoff/divvy_sky130.toml",
+                         write_hand(tmp_path / "hand.csv"), schematic_run=schematic,
+                         schematic_command=SCHEMATIC_COMMAND)
+
+
+def test_datasheet_of_a_complete_run(sheets, tmp_path, no_layout):
     run = write_run(tmp_path / "run", sheets)
     text = sheets.render("sky130", run, "abc1234", "signoff run signoff/divvy_sky130.toml",
                          write_hand(tmp_path / "hand.csv"))
@@ -173,7 +201,7 @@ def test_bad_z_offset_in_a_sample_fails(sheets, tmp_path, text, message):
         sheets.samples(run)
 
 
-def test_current_outputs_of_the_samples_in_the_datasheet(sheets, tmp_path):
+def test_current_outputs_of_the_samples_in_the_datasheet(sheets, tmp_path, no_layout):
     run = write_run(tmp_path / "run", sheets)
     text = sheets.render("sky130", run, "abc1234", "signoff run signoff/divvy_sky130.toml",
                          write_hand(tmp_path / "hand.csv"))
@@ -182,3 +210,78 @@ def test_current_outputs_of_the_samples_in_the_datasheet(sheets, tmp_path):
     assert table.count("     - 29 of 30\n") == 4
     assert "     - 0.98 to 1.02\n" in table and "     - -1 to 1\n" in table
     assert "``dc.z_offset_minus_ua``" in table
+
+
+def test_datasheet_without_a_layout_keeps_one_column(sheets, tmp_path, no_layout):
+    text = sheets.render("sky130", write_run(tmp_path / "run", sheets), "abc1234",
+                         "signoff run signoff/divvy_sky130.toml", write_hand(tmp_path / "hand.csv"))
+    table = text.split("Figures at each corner, schematic")[1].split("\n\n")[1]
+    assert "     - 1.5\n" in table and " / " not in table
+    assert "The column of the extracted cell waits for the layout." in " ".join(text.split())
+
+
+def test_layout_datasheet_takes_each_column_from_its_run(sheets, tmp_path):
+    text = render_layout(sheets, tmp_path, *layout_runs(sheets, tmp_path))
+    table = text.split("Figures at each corner, extracted / schematic")[1].split("\n\n")[1]
+    rows = table.split("   * - ")[2:]
+    assert len(rows) == len(sheets.FIGURES)
+    assert all(row.count("     - 1.5 / 2.5\n") == 3 for row in rows)
+    words = " ".join(text.split())
+    assert "waits for the layout" not in words
+    assert "sign-off's Magic extraction of the laid-out block" in words
+    assert "samples of the ``dc`` bench at tt on the extracted block" in words
+    # samples 1 to 30 of the extracted run: mean 15.5
+    assert "     - 15.5\n" in text.split("Mismatch at tt, extracted")[1]
+    assert f"``signoff run signoff/divvy_sky130.toml``, and those of the schematic are from ``{SCHEMATIC_COMMAND}``, " \
+           "both at commit abc1234" in words
+
+
+def test_layout_datasheet_needs_the_schematic_run(sheets, tmp_path):
+    run, _ = layout_runs(sheets, tmp_path)
+    with pytest.raises(sheets.DatasheetError, match="run of the schematic"):
+        sheets.render("sky130", run, "abc1234", "signoff run signoff/divvy_sky130.toml",
+                      write_hand(tmp_path / "hand.csv"))
+    with pytest.raises(sheets.DatasheetError, match="no run of the schematic in .*absent"):
+        render_layout(sheets, tmp_path, run, tmp_path / "absent")
+
+
+def test_layout_datasheet_fails_on_a_missing_schematic_log(sheets, tmp_path):
+    run, schematic = layout_runs(sheets, tmp_path)
+    (schematic / "spec" / "settle" / "ff" / "run.log").unlink()
+    with pytest.raises(sheets.DatasheetError, match="no log .*schematic/spec/settle/ff"):
+        render_layout(sheets, tmp_path, run, schematic)
+
+
+def test_layout_datasheet_fails_on_a_garbled_schematic_log(sheets, tmp_path):
+    run, schematic = layout_runs(sheets, tmp_path)
+    log = schematic / "spec" / "ac" / "ss" / "run.log"
+    log.write_text(log.read_text().replace("iz_bw_plus_mhz = 2.5", "iz_bw_plus_mhz = 2.5.1"))
+    with pytest.raises(sheets.DatasheetError, match="schematic/spec/ac/ss.*not a finite number"):
+        render_layout(sheets, tmp_path, run, schematic)
+
+
+def test_layout_datasheet_refuses_swapped_runs(sheets, tmp_path):
+    run, schematic = layout_runs(sheets, tmp_path)
+    with pytest.raises(sheets.DatasheetError, match="simulated the schematic netlist, not the extracted one"):
+        render_layout(sheets, tmp_path, schematic, run)
+    # one sample of the sign-off run on the schematic is caught too
+    write_netlist(run / "spec" / "dc" / "tt_sample_9", "schematic")
+    with pytest.raises(sheets.DatasheetError, match="tt_sample_9 simulated the schematic netlist"):
+        render_layout(sheets, tmp_path, run, schematic)
+
+
+@pytest.mark.parametrize("text, message", [(None, "no netlist"), ("* fdccii\n.subckt other A B\n", "holds no fdccii")])
+def test_missing_or_garbled_netlist_fails(sheets, tmp_path, text, message):
+    run, schematic = layout_runs(sheets, tmp_path)
+    netlist = schematic / "spec" / "zout" / "tt" / "cells.spice"
+    if text is None:
+        netlist.unlink()
+    else:
+        netlist.write_text(text)
+    with pytest.raises(sheets.DatasheetError, match=message):
+        render_layout(sheets, tmp_path, run, schematic)
+
+
+def test_sky130_has_a_layout_and_capacitance_alone(sheets):
+    assert sheets.has_layout("sky130")
+    assert sheets.parasitics("sky130") == "its capacitance and no resistance"

@@ -3,6 +3,7 @@ import pytest
 from divvy_cells.checks.layout import check_cell
 from divvy_cells.kit import KIT_DIR, Kit, KitError, load_kit
 from divvy_cells.primitives import cell_names, make
+from divvy_cells.route import Pin, Router
 
 
 def test_both_kits_load(kit):
@@ -124,6 +125,11 @@ def test_every_rule_of_the_kit_file_is_read(kit, monkeypatch, tmp_path):
     path = tmp_path / "cell.gds"
     canvas.write_gds(path)
     assert check_cell(kit, path) == []
+
+    # the block's router reads the rules of the layers above the cells
+    router = Router(kit, 0, 0, 100000)
+    ring = (0, 0, 20000, kit.rule("met1_via1_enc") * 2 + kit.rule("via1_size"))
+    assert router.landing_shapes(Pin("x", "VSS", "VSS", "met1", ring), 10000) is not None
     names = set(kit.rules) | {name for table in kit.polarity_rules.values() for name in table}
     assert sorted(names - read) == []
 

@@ -19,7 +19,7 @@ MIRRORS = [f"simple_mirror_{p}_{s}" for p in "np" for s in "sml"]
 def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("cells")
     for kit_name in KITS:
-        build(kit_name, cell_names(), out)
+        build(kit_name, cell_names() + list(load_kit(kit_name).blocks), out)
     return out
 
 
@@ -312,7 +312,9 @@ def test_unknown_kit_fails(built, capsys):
 
 def test_command_passes_clean_cells_and_fails_a_missing_one(built, tmp_path, capsys):
     assert main(["--kit", "sky130", "--build", str(built)]) == 0
-    assert f"{len(cell_names())} passed, 0 failed" in capsys.readouterr().out
+    printed = capsys.readouterr().out
+    assert f"{len(cell_names()) + 1} passed, 0 failed" in printed
+    assert "pass sky130 fdccii" in printed
     assert main(["--kit", "sg13g2", "--build", str(built), "--cell", "guard_ring_n_q"]) == 1
     assert "is missing" in capsys.readouterr().out
 

@@ -84,7 +84,7 @@ def main(argv=None):
         if kit is None:
             failed += 1
             continue
-        for cell in args.cell or cell_names():
+        for cell in args.cell or cell_names() + list(kit.blocks):
             checked += 1
             try:
                 failures = check_cell(kit, args.build, cell)

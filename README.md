@@ -21,12 +21,21 @@ which `python3 doc/make_mirrors.py --commit HASH` writes from named `signoff sim
 ## The FDCCII
 
 The FDCCII is the hand-written schematic `divvy_cells/blocks/fdccii.spice`, one deck of the
-primitives' subcircuits for both kits, with the ports `VDD VSS IBIAS Y1 Y2 Y3 Y4 XP XN ZP ZN`. It has
-no layout yet, so sign-off holds the schematic to every row that names it. Seven primitive sizes
-are its own (`array_cc_n_tail`, `simple_mirror_p_load`, `guard_ring_p_miller`, the cascodes
-`guard_ring_p_casc` and `guard_ring_n_casc`, and their bias diodes `guard_ring_p_cbias` and
+primitives' subcircuits for both kits, with the ports `VDD VSS IBIAS Y1 Y2 Y3 Y4 XP XN ZP ZN`. Seven
+primitive sizes are its own (`array_cc_n_tail`, `simple_mirror_p_load`, `guard_ring_p_miller`, the
+cascodes `guard_ring_p_casc` and `guard_ring_n_casc`, and their bias diodes `guard_ring_p_cbias` and
 `guard_ring_n_cbias`), and they are built, checked and signed off like every other cell. `make
 cells` copies the schematic into `build/<kit>/spice`.
+
+On SKY130 the block is laid out by `divvy_cells/blocks/fdccii.py` from a floorplan table and net
+tables of its own, which never read the schematic, so LVS compares two descriptions. Every instance
+is a reference to its primitive's signed-off cell. The XN half is the mirror image of the XP half
+about the centre line, and `divvy_cells/route.py` wires the cells with metal 3 branches and metal 4
+trunks above them, with the supplies on metal 3 spines at both edges. `make cells KIT=sky130
+CELL=fdccii` builds the block and the cells that it places, and sign-off measures every row that
+names the block on its extracted netlist. Its floorplan and area are in [doc/cells.rst](doc/cells.rst).
+On SG13G2 the block has no layout yet (the kit file lists the blocks laid out on each kit), so
+sign-off holds the schematic to those rows there.
 
 Each X output stage and the copy of its current sit under cascodes, and so do the X sinks, so the
 copy carries the X device's current whatever the voltages of X and of the copy's drain. The current
@@ -44,7 +53,9 @@ of both Z outputs and the margin of every device from the block's own operating 
 datasheets [doc/datasheets/sky130/fdccii.rst](doc/datasheets/sky130/fdccii.rst) and
 [doc/datasheets/sg13g2/fdccii.rst](doc/datasheets/sg13g2/fdccii.rst) are written by
 `python3 doc/make_datasheets.py --commit HASH` from the sign-off runs in `build/signoff` and
-`studies/fdccii_hand.csv`. `python3 studies/crossings.py` runs the benches at the crossings of the
+`studies/fdccii_hand.csv`. On a kit where the block is laid out, the schematic's column comes from a
+second run, `signoff sim signoff/divvy_sky130.toml dc zout ac settle --schematic --corner tt,ss,ff
+--samples 0 --out build/signoff/divvy_sky130_schematic`. `python3 studies/crossings.py` runs the benches at the crossings of the
 specification's ranges and writes [doc/crossings.rst](doc/crossings.rst).
 
 ## Set-up and use

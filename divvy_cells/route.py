@@ -528,7 +528,7 @@ class Router:
                 name += "'"
             self.junctions[name] = cuts
             if partner is not None:
-                self.junctions[image(landing.pin.name)] = self.mirror_shapes(cuts)
+                self.junctions[image(landing.pin.name) + name[len(landing.pin.name):]] = self.mirror_shapes(cuts)
 
     def fill_holes(self, layer):
         """Fill every hole that the wires leave in the metal of one net, where nothing lies inside it."""

@@ -669,12 +669,21 @@ it, each with one ngspice run of the ``settle`` bench.
 A Miller capacitor from the gate of a common-source stage to its output leaves a right-half-plane
 zero at gm_out / Cc, which takes phase from the follower's loop. A resistor in series with the
 capacitor moves that zero into the left half-plane. The schematic now has, in each half, a PMOS in
-triode between GP and the Miller capacitor's gate (``xnull_p GP VSS MP GP guard_ring_p_m``). Its gate
-is on VSS and its well on GP, so it carries no DC current and has no body effect. It is a signed-off
-cell of the library, and it is placed in the bottom row of each half. The PMOS of 1 by 1 um and of
+triode between GP and the Miller capacitor's gate (``xnull_p GP VSS MP GP guard_ring_p_null``). Its
+gate is on VSS and its well on GP, so it carries no DC current and has no body effect. Its size
+``null`` is the block's own, 2 by 1 um with two fingers on SKY130, and it is placed in the bottom row
+of each half. The PMOS of 1 by 1 um and of
 0.42 by 0.5 um left the follower with X open oscillating at ss, because their resistance there is
 well above the 12 kohm that the ideal resistor tolerated. With the series PMOS the extracted block
 settles within 139 ns on every row at every corner (``signoff run signoff/divvy_sky130.toml`` at
-commit fb7bdda), and the SG13G2 schematic still meets every row. The hand analysis leaves the series
+commit fb7bdda).
+
+The same PMOS on SG13G2 (``guard_ring_p_m`` there, 2 by 1 um with two fingers) took the SG13G2
+schematic's ``settle_i_x_r`` to 211 to 215 ns at tt, ss and ff, where it had been met with the
+Miller capacitor alone, and the crossing at ff, 125 C and 3.0 V to 230 ns. Its ideal stand-ins gave
+203 to 215 ns at 4 kohm and 256 to 273 ns at 8 kohm, and a short gave 167 ns at worst, so the SG13G2
+schematic settles best with little resistance. The size ``null`` is therefore 4 by 1 um with four
+fingers on SG13G2, which gave 167 to 168 ns at worst on the schematic at tt, ss and ff. Whether the
+extracted SG13G2 block wants more resistance, as the SKY130 one does, waits for its layout. The hand analysis leaves the series
 PMOS out of the margins and of the DC conductance at GP, as ``test_resistors_of_the_block_are_left_out_of_the_margins_and_of_the_gate_conductance``
 holds.

@@ -19,7 +19,7 @@ CORNERS = ("tt", "ss", "ff")
 SAMPLES = 30
 HAND = ROOT / "studies" / "fdccii_hand.csv"
 SCHEMATIC_COMMAND = ("signoff sim signoff/divvy_{kit}.toml dc zout ac settle --schematic --corner tt,ss,ff "
-                     "--samples 0 -j 2 --out build/signoff/divvy_{kit}_schematic")
+                     "--samples 0 --out build/signoff/divvy_{kit}_schematic")
 PARASITICS = {"c": "its capacitance and no resistance", "rc": "both its resistance and its capacitance"}
 
 # bench, figure, what it is, unit
@@ -260,7 +260,7 @@ same gate. The output device, its copy and the sink each sit under a cascode (``
 and ``guard_ring_n_casc``), so the copy carries the output device's current whatever the voltages of
 X and of the copy's drain. The Miller capacitor (``guard_ring_p_miller``) is a PMOS in accumulation,
 with its well, source and drain on X. Its gate meets the output device's gate (GP or GN) through a
-PMOS in triode (``guard_ring_p_m``, gate on VSS and well on GP or GN), whose resistance moves the
+PMOS in triode (``guard_ring_p_null``, gate on VSS and well on GP or GN), whose resistance moves the
 capacitor's right-half-plane zero into the left half-plane. The copy's current is folded through an
 NMOS IAFCCM into a PMOS IAFCCM that sources it into Z. An NMOS IAFCCM sinks from Z the copy of a
 replica of the output stage with no input, whose output device is a diode on a replica of the sink,

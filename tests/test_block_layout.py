@@ -148,6 +148,29 @@ def test_every_pin_is_landed(drawn):
     assert {name.rstrip("'") for name in junctions} <= set(block.table)
 
 
+def body_pins_landed_once(block):
+    body = [name for name in block.table if name.split(".")[1] in fdccii.BODY_PORTS]
+    return sorted(name for name in body if name + "'" not in block.router.junctions)
+
+
+def test_mirrored_body_pins_land_as_often_as_their_images(drawn):
+    block, _ = drawn
+    once = set(body_pins_landed_once(block))
+    for instance in fdccii.HALF_CELLS:
+        for port in fdccii.BODY_PORTS:
+            name = f"{instance}.{port}"
+            if name in block.table:
+                assert (name in once) == (f"{fdccii.partner(instance)}.{port}" in once)
+
+
+@pytest.mark.xfail(strict=True, reason="miss: 42 of the 54 body pins land at one end of their track, because "
+                   "the router takes a second landing only where the track that it chose for the net's trunk "
+                   "leaves room at the other end; each cell still ties its ring to that track on both sides")
+def test_every_body_pin_lands_at_both_ends(drawn):
+    block, _ = drawn
+    assert body_pins_landed_once(block) == []
+
+
 def test_landing_check_catches_a_missing_pin(drawn):
     block, _ = drawn
     junctions = dict(block.router.junctions)

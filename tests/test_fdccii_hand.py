@@ -272,7 +272,7 @@ def test_resistors_of_the_block_are_left_out_of_the_margins_and_of_the_gate_cond
     assert not set(kept.resistors) & set(kept.devices)
     kit = load_kit(kept.kit)
     points = zout.read_op(case(kept.kit)[0])
-    resistor = fdccii._instance_devices(kit, points, "xdut", "xnull_p", "guard_ring_p_m")["A"]
+    resistor = fdccii._instance_devices(kit, points, "xdut", "xnull_p", "guard_ring_p_null")["A"]
     # in triode with no current, VDS - VDSAT is negative, and its gds would swamp the conductance at GP
     assert resistor.margin < zout.MARGIN
     devices = fdccii.block_devices(kit, fdccii.block_text())

@@ -18,7 +18,7 @@ HALF_CELLS = {
     "xout_p": "array_cc_p_m",
     "xcasc_out_p": "guard_ring_p_casc",
     "xcasc_copy_p": "guard_ring_p_casc",
-    "xnull_p": "guard_ring_p_m",
+    "xnull_p": "guard_ring_p_null",
     "xmiller_p": "guard_ring_p_miller",
     "xrep_p": "array_cc_p_m",
     "xcasc_rep_p": "guard_ring_p_casc",

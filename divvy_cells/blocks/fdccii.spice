@@ -40,7 +40,7 @@ xcasc_out_p XP VCP OXP VDD guard_ring_p_casc
 xcasc_copy_p CP VCP OCP VDD guard_ring_p_casc
 * the Miller capacitor meets GP through a PMOS in triode, whose resistance moves the capacitor's
 * right-half-plane zero into the left half-plane; its well is on GP, so its resistance has no body effect
-xnull_p GP VSS MP GP guard_ring_p_m
+xnull_p GP VSS MP GP guard_ring_p_null
 xmiller_p XP MP XP XP guard_ring_p_miller
 
 * replica of the XP output stage with no input: its X device is a diode on the replica sink, so its
@@ -63,7 +63,7 @@ xload_n LN GN VDD simple_mirror_p_load
 xout_n GN GN OXN OCN VDD VDD array_cc_p_m
 xcasc_out_n XN VCP OXN VDD guard_ring_p_casc
 xcasc_copy_n CN VCP OCN VDD guard_ring_p_casc
-xnull_n GN VSS MN GN guard_ring_p_m
+xnull_n GN VSS MN GN guard_ring_p_null
 xmiller_n XN MN XN XN guard_ring_p_miller
 xrep_n RXN RXN ORN ORCN VDD VDD array_cc_p_m
 xcasc_rep_n RXN VCP ORN VDD guard_ring_p_casc

@@ -1,14 +1,18 @@
 Timing
 ======
 
-Each step of ``.ci/run`` was timed on a clean clone of commit 5483bbf with ``taskset -c 0,1 env
+Each step of ``.ci/run`` was timed on a clean clone of commit d8552ef with ``taskset -c 0,1 env
 HOME=EMPTY CI=true bash .ci/run``, so on two cores of an 8-core machine, with a copy of the shared
 folder beside the clone, while other jobs ran on the other cores. The sign-off checks are the
 ``seconds`` of each check in the ``report.json`` of that run. The plan of CI is 30 minutes on a
-2-core machine, and the run took 26 minutes 2 seconds, 4 minutes inside it. The run of 87bc936 took
-16 minutes 44 seconds. Most of the growth is in the spec checks (258 s and 348 s then), whose
-``dc`` and ``settle`` runs simulate the cascodes and replicas of the output stages, and in the
-tests, which gained the second-clone set-up and three runs of the FDCCII benches on patched copies.
+2-core machine, and the run took 33 minutes 35 seconds, 3 minutes 35 seconds over it. The run of
+5483bbf took 26 minutes 2 seconds. Most of the growth is in sign-off (1,447 s against 1,122 s). On
+SKY130 every FDCCII bench now simulates the extracted block (spec 571 s against 469 s), and the four
+faults of the block (faults 112 s against 42 s) each rebuild the block and the cells that it places,
+and ``iafccm_shrink`` extracts it and runs the ``zout`` bench at three corners. The SG13G2 spec
+check grew from 581 s to 726 s on the same schematic benches, and the cause was not studied. The
+tests grew by 98 s with the router and floorplan cases, which build the block, and the layout check
+cases, which now build it as well.
 
 .. list-table:: Steps of ``.ci/run``
    :header-rows: 1
@@ -18,19 +22,19 @@ tests, which gained the second-clone set-up and three runs of the FDCCII benches
      - time (s)
    * - set-up
      - ``make setup``
-     - 20
+     - 17
    * - cells, layout checks and the SG13G2 kit's LVS deck
      - ``make``
-     - 96
+     - 129
    * - tests
      - ``make test``
-     - 324
+     - 422
    * - sign-off, both configurations
      - ``make signoff``
-     - 1122
+     - 1447
    * - whole run
      - ``bash .ci/run``
-     - 1562
+     - 2015
 
 The set-up makes the clone's own ``.venv`` and installs the package and its dependencies there from
 PyPI. With the empty HOME of that run pip had no cache, so the 20 s include every download. The
@@ -50,39 +54,43 @@ set-up left in HOME).
      - 0.2
      - 0.1
    * - drc
-     - 44.3
-     - 40.4
+     - 41.4
+     - 56.8
    * - lvs
-     - 53.8
-     - 45.9
+     - 66.2
+     - 64.8
    * - pex
-     - 53.8
-     - 45.9
+     - 66.0
+     - 64.8
    * - lef
-     - 2.2
+     - 2.5
      - 0.9
    * - rebuilt
-     - 1.1
-     - 0.1
+     - 0.9
+     - 0.2
    * - goals
      - 0.0
      - 0.0
    * - faults
-     - 41.5
-     - 29.7
+     - 112.3
+     - 36.1
    * - spec
-     - 469.2
-     - 580.5
+     - 571.1
+     - 725.8
 
-The spec check is now mostly the FDCCII's benches on its schematic. Each configuration runs the
-``dc`` bench 33 times (tt, ss and ff, and the 30 mismatch samples of the offset rows at tt), and the
-``zout``, ``ac`` and ``settle`` benches three times each. The table gives one run of each bench at
-tt, timed with ``/usr/bin/time signoff sim signoff/divvy_<kit>.toml BENCH --schematic --corner tt
---samples 0 -j 1`` on the working tree of 5483bbf, one run at a time on a core of its own while CI
-ran on two others. A run includes signoff's own preparation of the netlist, and every SKY130 run
-spends about 5 s loading the kit's models.
+The spec check is mostly the FDCCII's benches, on the extracted block on SKY130 and on the
+schematic on SG13G2. Each configuration runs the ``dc`` bench 33 times (tt, ss and ff, and the 30
+mismatch samples of the offset rows at tt), and the ``zout``, ``ac`` and ``settle`` benches three
+times each. The first table gives one run of each bench at tt on the schematic, timed with
+``/usr/bin/time signoff sim signoff/divvy_<kit>.toml BENCH --schematic --corner tt --samples 0 -j 1``
+on the working tree of 5483bbf, one run at a time on a core of its own while CI ran on two others.
+The second gives one run on the extracted SKY130 block, timed with ``/usr/bin/time signoff sim
+signoff/divvy_sky130.toml BENCH --corner tt --samples 0 -j 1`` on the working tree of 3709969, four
+runs at once beside other jobs. A run includes signoff's own preparation of the netlist, on the
+extracted block its Magic extraction, and every SKY130 run spends about 5 s loading the kit's
+models.
 
-.. list-table:: One run of each FDCCII bench at tt (s)
+.. list-table:: One run of each FDCCII bench at tt on the schematic (s)
    :header-rows: 1
 
    * - bench
@@ -105,6 +113,29 @@ spends about 5 s loading the kit's models.
      - 3
      - 46.9
      - 61.7
+
+.. list-table:: One run of each FDCCII bench at tt on the extracted SKY130 block (s)
+   :header-rows: 1
+
+   * - bench
+     - ``divvy_sky130``
+   * - ``dc``
+     - 21.9
+   * - ``zout``
+     - 7.3
+   * - ``ac``
+     - 10.8
+   * - ``settle``
+     - 66.0
+
+The block's own checks were timed with ``/usr/bin/time signoff run CONFIG --only CHECK -j 1`` on
+the working tree of 3709969, where CONFIG is a copy of the library table of
+``signoff/divvy_sky130.toml`` that lists the block alone for ``drc`` and the block with the 14 cells
+that it places for ``lvs`` and ``pex``. The block's DRC in the kit's KLayout deck and Magic's full
+rules took 22.1 s, its LVS 10.8 s and its extraction 8.3 s, each with the checks of the 14 cells
+where they are listed. ``make cells KIT=sky130 CELL=fdccii`` builds the block and its 14 cells, of
+which the router takes about 5 s when the nets go in the order that ``FIRST`` names, and about 30 s
+when it has to find that order by its retries.
 
 The ``dc`` bench is one ``.op`` and seven three-point sweeps. The ``ac`` bench takes 50 points a
 decade in its short form, and its Iz/Ix peaking lies within 0.001 dB of that of the long form's 200
@@ -138,18 +169,26 @@ runs the port label check.
    * - test
      - time
    * - ``test_follower_without_miller_capacitor_fails_settling``
-     - 47.1
-   * - ``test_drop_dummies_fails_every_matched_cell_and_leaves_the_ring_cells`` (SKY130)
-     - 18.3
-   * - ``test_clean_copy_meets_the_slope_rows``
-     - 17.8
-   * - ``test_command_passes_clean_cells_and_fails_a_missing_one``
-     - 17.0
+     - 68.5
+   * - ``test_z_sink_scaled_by_five_percent_fails_the_offset_rows`` (SG13G2)
+     - 28.7
    * - ``test_exchanged_y3_y4_fail_the_slope_rows`` (SG13G2)
-     - 16.0
+     - 24.8
+   * - ``test_clean_copy_meets_the_slope_rows``
+     - 23.7
    * - ``test_exchanged_y3_y4_fail_the_slope_rows`` (SKY130)
-     - 11.4
+     - 22.7
+   * - ``test_iz_peaking_of_the_short_form_agrees_with_the_long_form``
+     - 21.4
+   * - ``test_z_sink_scaled_by_five_percent_fails_the_offset_rows`` (SKY130)
+     - 20.8
+   * - ``test_drop_dummies_fails_every_matched_cell_and_leaves_the_ring_cells`` (SKY130)
+     - 20.4
+   * - ``test_second_clone_setup_leaves_the_first_clones_imports``
+     - 20.1
 
-Four tests of ``tests/test_fdccii_benches.py`` build the block's cells in a copy, three of them
-patched, and run one bench through ``signoff sim`` on its schematic. The whole suite took 242 s with
-``python3 -m pytest -q --durations=15 tests/`` on the working tree of 4d6a6f0 on eight cores.
+Five tests of ``tests/test_fdccii_benches.py`` build the block's cells in a copy, three of them
+patched, and run one bench through ``signoff sim`` on its schematic. The whole suite took 362 s with
+``python3 -m pytest -q --durations=15 tests/`` on the working tree of 3709969 on eight cores. The
+block is built once in each of ``tests/test_block_layout.py`` and ``tests/test_layout_check.py``,
+about 6 s each.

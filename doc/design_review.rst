@@ -620,7 +620,10 @@ yet.
    * - D6
      - The shrink fault's build remade the block but not the IAFCCM cells that it places.
      - ``make cells CELL=fdccii`` rebuilds every cell that the block places before the block.
-     - the ``iafccm_shrink`` fault, caught by ``spec:zout_plus`` at 0.815 Mohm at tt
+     - the ``iafccm_shrink`` fault, caught by ``spec:zout_plus`` on the extracted block at 0.815 to
+       1.01 Mohm over tt, ss and ff (``signoff run signoff/divvy_sky130.toml`` at commit a19ee23),
+       where the hand analysis of the schematic's own operating point predicts 0.816 to 1.013 Mohm
+       (``studies/fdccii_hand.csv``)
 
 Review of the extracted block
 -----------------------------

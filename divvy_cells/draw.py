@@ -12,6 +12,30 @@ def moved(box, dx, dy, flip=False):
     return (x0 + dx, y0 + dy, x1 + dx, y1 + dy)
 
 
+def touches(a, b):
+    """Overlap, or a shared edge of some length; a bare corner does not join two shapes."""
+    dx = min(a[2], b[2]) - max(a[0], b[0])
+    dy = min(a[3], b[3]) - max(a[1], b[1])
+    return dx >= 0 and dy >= 0 and (dx > 0 or dy > 0)
+
+
+def groups(boxes):
+    """Connected groups of boxes that touch: a group label for each box."""
+    parent = list(range(len(boxes)))
+
+    def root(k):
+        while parent[k] != k:
+            parent[k] = parent[parent[k]]
+            k = parent[k]
+        return k
+
+    for a in range(len(boxes)):
+        for b in range(a + 1, len(boxes)):
+            if touches(boxes[a], boxes[b]):
+                parent[root(a)] = root(b)
+    return [root(k) for k in range(len(boxes))]
+
+
 def placed(box, x, y, width, mirror):
     """A box of a placed cell in the coordinates of the cell above."""
     x0, y0, x1, y1 = box

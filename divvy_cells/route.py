@@ -1,6 +1,10 @@
 import math
 from dataclasses import dataclass, field
 
+import klayout.db as db
+
+from .draw import touches
+
 BUCKET = 5000
 
 
@@ -61,13 +65,6 @@ def gap(a, b):
     dx = max(0, b[0] - a[2], a[0] - b[2])
     dy = max(0, b[1] - a[3], a[1] - b[3])
     return math.hypot(dx, dy)
-
-
-def touches(a, b):
-    """Overlap, or a shared edge of some length; a bare corner does not join two shapes."""
-    dx = min(a[2], b[2]) - max(a[0], b[0])
-    dy = min(a[3], b[3]) - max(a[1], b[1])
-    return dx >= 0 and dy >= 0 and (dx > 0 or dy > 0)
 
 
 def mirrored(box, centre):
@@ -137,8 +134,8 @@ def hull(*boxes):
 class Router:
     """Trunks on metal 4 and branches on metal 3 over a block whose cells use metal 2 and below.
 
-    Every landing drops from a metal 3 column onto a pin track through a via2 pair, and every branch
-    meets its trunk through a via3 pair. Columns lie on the metal 3 pitch from the centre line and
+    Every landing drops from a metal 3 column onto a pin track through one via2 cut, since a pin track
+    is too narrow for two across it, and every branch meets its trunk through a via3 pair. Columns lie on the metal 3 pitch from the centre line and
     tracks on the metal 4 pitch from the block's bottom, so a mirrored route stays on both."""
 
     def __init__(self, kit, centre, bottom, top):
@@ -151,8 +148,6 @@ class Router:
         self.via2 = rule("via2_size")
         self.via3 = rule("via3_size")
 
-        # a pin track is too narrow for two cuts across it, so a landing takes one; a junction of
-        # branch and trunk takes a pair along the trunk
         self.via2_pitch = self.via2 + rule("via2_space")
         self.via3_pitch = self.via3 + rule("via3_space")
         self.pad2_m2 = (self.via2 + 2 * rule("met2_via2_enc_end"), self.via2 + 2 * rule("met2_via2_enc"))
@@ -210,7 +205,7 @@ class Router:
         """The shapes that land pin at column x, with the height of the landing, or None where it can't.
 
         A metal 2 track takes the pad on itself or on a run of the track out to it. A metal 1 pin (the
-        side of a ring) takes a via1 pair under the pad, inside its own width."""
+        side of a ring) takes a via1 cut under the pad, inside its own width."""
         x0, y0, x1, y1 = pin.box
         y = (y0 + y1) // 2 // self.grid * self.grid
         pad = self.pad(self.pad2_m2, x, y)
@@ -228,7 +223,7 @@ class Router:
                     return None
                 if (cut[0] - pad[0] < rule("met2_via1_enc_end") or pad[2] - cut[2] < rule("met2_via1_enc_end")
                         or cut[1] - pad[1] < rule("met2_via1_enc") or pad[3] - cut[3] < rule("met2_via1_enc")):
-                    raise RouteError(f"{pin.name}: the via2 pad does not enclose its via1 pair")
+                    raise RouteError(f"{pin.name}: the via2 pad does not enclose its via1 cut")
             shapes += cuts
         elif pin.metal == "met2":
             if x < x0:
@@ -482,6 +477,7 @@ class Router:
         xs = [choice.x for choice in picked]
         if join is not None:
             if join.track == track:
+                self.why = "the trunk below is on this track"
                 return None
             made = self.riser(net, join, track, pending, partner, image, sum(xs) // len(xs) if xs else join.low)
             if made is None:
@@ -532,8 +528,6 @@ class Router:
 
     def fill_holes(self, layer):
         """Fill every hole that the wires leave in the metal of one net, where nothing lies inside it."""
-        import klayout.db as db
-
         region = db.Region()
         for box, _ in self.planes[layer].shapes:
             region.insert(db.Box(*box))

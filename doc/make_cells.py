@@ -190,12 +190,14 @@ def placed(name, placements):
 
 def block(kit_name, title, report):
     area = block_area(report)
-    placements, _, _ = fdccii.floorplan(fdccii.cell_sizes(load_kit(kit_name)))
+    kit = load_kit(kit_name)
+    placements, _, _ = fdccii.floorplan(fdccii.cell_sizes(kit), kit)
+    row_gap, cell_gap = fdccii.gaps(kit)
     heading = f"FDCCII block on {title}"
     lines = [heading, "-" * len(heading), ""]
     for text in BLOCK:
         text = text.format(title=title, area=area, bound=area_bound(kit_name), share=100 * share(placements, area),
-                           row_gap=fdccii.ROW_GAP / 1000, cell_gap=fdccii.CELL_GAP / 1000)
+                           row_gap=row_gap / 1000, cell_gap=cell_gap / 1000)
         lines += textwrap.wrap(text, 100, break_on_hyphens=False) + [""]
 
     # rows of the XP half

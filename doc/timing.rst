@@ -133,9 +133,10 @@ the working tree of 3709969, where CONFIG is a copy of the library table of
 ``signoff/divvy_sky130.toml`` that lists the block alone for ``drc`` and the block with the 14 cells
 that it places for ``lvs`` and ``pex``. The block's DRC in the kit's KLayout deck and Magic's full
 rules took 22.1 s, its LVS 10.8 s and its extraction 8.3 s, each with the checks of the 14 cells
-where they are listed. ``make cells KIT=sky130 CELL=fdccii`` builds the block and its 14 cells, of
-which the router takes about 5 s when the nets go in the order that ``FIRST`` names, and about 30 s
-when it has to find that order by its retries.
+where they are listed. ``make cells KIT=sky130 CELL=fdccii`` builds the block and its 14 cells. ``time python3 -m
+divvy_cells.build --kit sky130 --cell fdccii`` took 4.7 s, and 4.4 s in a copy with the
+``iafccm_shrink`` patch applied, on the working tree of e6efc50, with the nets routed in the order
+that ``FIRST`` names and no retry.
 
 The ``dc`` bench is one ``.op`` and seven three-point sweeps. The ``ac`` bench takes 50 points a
 decade in its short form, and its Iz/Ix peaking lies within 0.001 dB of that of the long form's 200

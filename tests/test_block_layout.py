@@ -179,12 +179,12 @@ def test_landing_check_catches_a_missing_pin(drawn):
     assert unlanded(block.table, junctions) == ["xpair_p2.INP", "xcasc_out_n.VDD"]
 
 
-def test_floorplan_extent_against_a_hand_count():
+def test_floorplan_extent_against_a_hand_count(sky130):
     # every cell 1 um square: the XP half's widest row has five slots, the centre column's widest
     # level two cells, and the centre column's ten levels stand taller than the six rows
     sizes = {cell: (1000, 1000) for cell in set(fdccii.cells().values())}
-    _, centre, extent = fdccii.floorplan(sizes)
-    gap, row_gap = fdccii.CELL_GAP, fdccii.ROW_GAP
+    _, centre, extent = fdccii.floorplan(sizes, sky130)
+    row_gap, gap = 2000, 3400
     inner = centre - (2 * 1000 + gap) // 2 - gap
     left = inner - 5 * 1000 - 4 * gap
     top = 10 * 1000 + 9 * row_gap

@@ -1,5 +1,6 @@
 import pytest
 
+from divvy_cells.blocks import fdccii
 from divvy_cells.checks.layout import check_cell
 from divvy_cells.kit import KIT_DIR, Kit, KitError, load_kit
 from divvy_cells.primitives import cell_names, make
@@ -130,6 +131,10 @@ def test_every_rule_of_the_kit_file_is_read(kit, monkeypatch, tmp_path):
     router = Router(kit, 0, 0, 100000)
     ring = (0, 0, 20000, kit.rule("met1_via1_enc") * 2 + kit.rule("via1_size"))
     assert router.landing_shapes(Pin("x", "VSS", "VSS", "met1", ring), 10000) is not None
+
+    # the floorplan of a block laid out on the kit reads the well spacing
+    for _ in kit.blocks:
+        assert fdccii.gaps(kit)[0] > 0
     names = set(kit.rules) | {name for table in kit.polarity_rules.values() for name in table}
     assert sorted(names - read) == []
 

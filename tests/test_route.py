@@ -1,7 +1,8 @@
 import pytest
 
 from divvy_cells.kit import load_kit
-from divvy_cells.route import Pin, Plane, RouteError, Router, touches
+from divvy_cells.draw import touches
+from divvy_cells.route import Pin, Plane, RouteError, Router
 
 
 @pytest.fixture(scope="module")

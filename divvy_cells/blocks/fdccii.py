@@ -1,8 +1,8 @@
 from dataclasses import dataclass
 
-from ..draw import Canvas
+from ..draw import Canvas, groups
 from ..primitives import make
-from ..route import Pin, RouteError, Router, touches
+from ..route import Pin, RouteError, Router
 
 NAME = "fdccii"
 PORTS = ["VDD", "VSS", "IBIAS", "Y1", "Y2", "Y3", "Y4", "XP", "XN", "ZP", "ZN"]
@@ -131,8 +131,9 @@ FIRST = ["VCN", "GP", "OXP", "RXP", "XP"]
 # the landing of XP on the output cascode's drain, a named junction of the X net
 X_JUNCTION = "xcasc_out_p.D"
 
-ROW_GAP = 2000
-CELL_GAP = 3400
+# cells stand apart by the spacing of two thick-oxide N-wells, and side by side by that and the room
+# for the landings of both neighbours' pins
+LANDING_ROOM = 1400
 MARGIN = 1500
 REACH = 3000
 SUPPLY_WIDTH = 1000
@@ -237,30 +238,38 @@ class Placement:
     height: int
 
 
-def floorplan(sizes):
+def gaps(kit):
+    """Row to row and cell to cell in nm."""
+    space = kit.rule("nwell_hv_space")
+    return space, kit.ceil(space + LANDING_ROOM)
+
+
+def floorplan(sizes, kit):
     """Place every instance from the cells' sizes: {instance: Placement}, the centre line and the extent.
 
     sizes maps a cell to its (width, height) in nm."""
     every = cells()
+    grid = kit.grid
+    row_gap, cell_gap = gaps(kit)
 
     # the centre column
-    centre_width = max(sum(sizes[every[name]][0] for name in level) + (len(level) - 1) * CELL_GAP
+    centre_width = max(sum(sizes[every[name]][0] for name in level) + (len(level) - 1) * cell_gap
                        for level in CENTRE)
     centre = 0
     placements = {}
     y = 0
     for level in CENTRE:
-        width = sum(sizes[every[name]][0] for name in level) + (len(level) - 1) * CELL_GAP
-        x = centre - width // 2 // 5 * 5
+        width = sum(sizes[every[name]][0] for name in level) + (len(level) - 1) * cell_gap
+        x = centre - width // 2 // grid * grid
         for name in level:
             w, h = sizes[every[name]]
             placements[name] = Placement(name, every[name], x, y, False, w, h)
-            x += w + CELL_GAP
-        y += max(sizes[every[name]][1] for name in level) + ROW_GAP
+            x += w + cell_gap
+        y += max(sizes[every[name]][1] for name in level) + row_gap
 
     # the XP half from the centre column out, and its mirror image
     y = 0
-    inner = centre - centre_width // 2 // 5 * 5 - CELL_GAP
+    inner = centre - centre_width // 2 // grid * grid - cell_gap
     for row in ROWS:
         right = inner
         height = 0
@@ -270,10 +279,10 @@ def floorplan(sizes):
             for name in slot:
                 w, h = sizes[every[name]]
                 placements[name] = Placement(name, every[name], right - w, stack_y, False, w, h)
-                stack_y += h + ROW_GAP
-            height = max(height, stack_y - ROW_GAP - y)
-            right -= width + CELL_GAP
-        y += height + ROW_GAP
+                stack_y += h + row_gap
+            height = max(height, stack_y - row_gap - y)
+            right -= width + cell_gap
+        y += height + row_gap
     for name in HALF_CELLS:
         p = placements[name]
         placements[partner(name)] = Placement(partner(name), p.cell, 2 * centre - p.x - p.width, p.y, True,
@@ -286,8 +295,7 @@ def floorplan(sizes):
 
 def estimate(kit):
     """The floorplan's bounding box in um2 from the cells' own sizes, before any wire."""
-    sizes = cell_sizes(kit)
-    _, _, (x0, y0, x1, y1) = floorplan(sizes)
+    _, _, (x0, y0, x1, y1) = floorplan(cell_sizes(kit), kit)
     return (x1 - x0) * (y1 - y0) / 1e6
 
 
@@ -298,27 +306,10 @@ def cell_sizes(kit, built=None):
 
 def build_cells(kit):
     built = {}
-    for cell in sorted(set(cells().values())):
+    for cell in used_cells():
         primitive = make(kit, cell)
         built[cell] = (primitive, primitive.layout())
     return built
-
-
-def groups(boxes):
-    """Connected groups of boxes: a list of group indices, one per box."""
-    parent = list(range(len(boxes)))
-
-    def root(k):
-        while parent[k] != k:
-            parent[k] = parent[parent[k]]
-            k = parent[k]
-        return k
-
-    for a in range(len(boxes)):
-        for b in range(a + 1, len(boxes)):
-            if touches(boxes[a], boxes[b]):
-                parent[root(a)] = root(b)
-    return [root(k) for k in range(len(boxes))]
 
 
 class Block:
@@ -328,7 +319,7 @@ class Block:
         self.kit = kit
         self.built = build_cells(kit)
         self.table = check_tables(lambda cell: self.built[cell][0].ports())
-        self.placements, self.centre, self.extent = floorplan(cell_sizes(kit, self.built))
+        self.placements, self.centre, self.extent = floorplan(cell_sizes(kit, self.built), kit)
         self.canvas = Canvas(kit, NAME)
         self.pins = {}
 

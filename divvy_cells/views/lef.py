@@ -1,3 +1,4 @@
+from ..draw import groups
 from .spice import TEMPLATES
 
 def _um(nm):
@@ -8,13 +9,6 @@ def _rect(box):
     return " ".join(_um(v) for v in box)
 
 
-def _touches(a, b):
-    """Overlap or a shared edge of some length; a bare corner does not connect."""
-    dx = min(a[2], b[2]) - max(a[0], b[0])
-    dy = min(a[3], b[3]) - max(a[1], b[1])
-    return dx >= 0 and dy >= 0 and (dx > 0 or dy > 0)
-
-
 def _inside(a, b):
     return b[0] <= a[0] and b[1] <= a[1] and a[2] <= b[2] and a[3] <= b[3]
 
@@ -23,25 +17,13 @@ def _claim(cell, metal, pin_boxes, boxes):
     """Give each pin every shape connected to its metal, and return the shapes left over."""
     pinned = [box for rects in pin_boxes.values() for box in rects]
     shapes = list(dict.fromkeys(boxes + pinned))
-    parent = list(range(len(shapes)))
-
-    def root(k):
-        while parent[k] != k:
-            parent[k] = parent[parent[k]]
-            k = parent[k]
-        return k
-
-    # connected shapes
-    for a in range(len(shapes)):
-        for b in range(a + 1, len(shapes)):
-            if _touches(shapes[a], shapes[b]):
-                parent[root(a)] = root(b)
+    labels = groups(shapes)
 
     # one net for each group
     nets = {}
     for net, rects in pin_boxes.items():
         for box in rects:
-            nets.setdefault(root(shapes.index(box)), set()).add(net)
+            nets.setdefault(labels[shapes.index(box)], set()).add(net)
     for group in nets.values():
         if len(group) > 1:
             raise ValueError(f"{cell}: {metal} metal joins pins {' and '.join(sorted(group))}")
@@ -49,7 +31,7 @@ def _claim(cell, metal, pin_boxes, boxes):
     extra = {net: [] for net in pin_boxes}
     rest = []
     for k, box in enumerate(shapes):
-        group = nets.get(root(k))
+        group = nets.get(labels[k])
         if group is None:
             rest.append(box)
             continue

@@ -34,6 +34,8 @@ def build(kit_name, cells, out):
             block, canvas = LAYOUTS[cell].layout(kit)
             canvas.write_gds(folders["gds"] / f"{cell}.gds")
             (folders["lef"] / f"{cell}.lef").write_text(lef.render_block(kit, cell, LAYOUTS[cell].PORTS, canvas))
+            if kit.cdl:
+                (folders["cdl"] / f"{cell}.cdl").write_text(cdl.render_block(kit, cell, BLOCKS[cell].read_text()))
             print(f"{kit_name} {cell}: {canvas.boundary[2] / 1000:.3f} x {canvas.boundary[3] / 1000:.3f} um")
             continue
         primitive = make(kit, cell)

@@ -33,6 +33,11 @@ class Kit:
     cdl: dict = field(default_factory=dict)
     lvs: dict = field(default_factory=dict)
     blocks: tuple = ()
+    wide: tuple = ()
+
+    def wide_rules(self, layer):
+        """The kit's wide-line rules that apply on one layer."""
+        return [rule for rule in self.wide if layer in rule["layers"]]
 
     @property
     def local(self):
@@ -116,11 +121,27 @@ def _check_cdl(path, data):
 
 def _check_lvs(path, data):
     lvs = data.get("lvs", {})
-    if lvs and not (set(lvs) == {"deck", "options"} and isinstance(lvs["deck"], str)
-                    and isinstance(lvs["options"], list) and all(isinstance(o, str) for o in lvs["options"])):
-        raise KitError(f"kit file {path}: [lvs] must hold the deck's path under PDK_ROOT and its options, "
-                       "and nothing else")
+    lists = ("options", "block_options")
+    if lvs and not (set(lvs) == {"deck", *lists} and isinstance(lvs["deck"], str)
+                    and all(isinstance(lvs[key], list) and all(isinstance(o, str) for o in lvs[key])
+                            for key in lists)):
+        raise KitError(f"kit file {path}: [lvs] must hold the deck's path under PDK_ROOT, its options for a "
+                       "cell and for a block, and nothing else")
     return lvs
+
+
+def _check_wide(path, data, grid, layers):
+    wide = data.get("wide", [])
+    keys = {"rule": str, "layers": list, "width": int, "run": int, "space": int}
+    for entry in wide:
+        if set(entry) != set(keys) or not all(isinstance(entry[key], kind) for key, kind in keys.items()):
+            raise KitError(f"kit file {path}: each [[wide]] holds rule, layers, width, run and space, and nothing else")
+        if any(entry[key] % grid or entry[key] <= 0 for key in ("width", "run", "space")):
+            raise KitError(f"kit file {path}: [[wide]] {entry['rule']} is not in whole numbers of {grid} nm")
+        for layer in entry["layers"]:
+            if layer not in layers:
+                raise KitError(f"kit file {path}: [[wide]] {entry['rule']} names layer '{layer}', which [layers] lacks")
+    return tuple(wide)
 
 
 def _check_rules(path, table, grid, where):
@@ -170,4 +191,5 @@ def load_kit(name, path=None):
         polarities=_check_polarities(path, data, layers), stack=_check_stack(path, data, layers),
         lef=data.get("lef", {}), check=data.get("check", {}), cdl=_check_cdl(path, data),
         lvs=_check_lvs(path, data), blocks=tuple(data.get("blocks", [])),
+        wide=_check_wide(path, data, grid, layers),
     )

@@ -73,13 +73,31 @@ def mirrored(box, centre):
 
 
 class Plane:
-    """The shapes of one layer with their nets, bucketed in x and y for the spacing queries."""
+    """The shapes of one layer with their nets, bucketed in x and y for the spacing queries.
 
-    def __init__(self, layer, space):
+    wide holds (width, space) pairs: a shape wider than width keeps space from every other, whatever
+    their parallel run, so the kit's wide-line rules hold without measuring runs."""
+
+    def __init__(self, layer, space, wide=()):
         self.layer = layer
         self.space = space
+        self.wide = sorted(wide)
+        self.reach = max([space] + [wide_space for _, wide_space in self.wide])
         self.buckets = {}
         self.shapes = []
+
+    def spacing(self, a, b):
+        """The least space between two shapes of different nets."""
+        space = self.space
+        for box in (a, b):
+            narrow = min(box[2] - box[0], box[3] - box[1])
+            for width, wide_space in self.wide:
+                if narrow > width:
+                    space = max(space, wide_space)
+        return space
+
+    def apart(self, a, b):
+        return not touches(a, b) and gap(a, b) >= self.spacing(a, b)
 
     def _keys(self, box, margin=0):
         return [(i, j) for i in range((box[0] - margin) // BUCKET, (box[2] + margin) // BUCKET + 1)
@@ -94,11 +112,11 @@ class Plane:
     def near(self, box):
         """Every shape that touches box or lies within the spacing of it."""
         seen = set()
-        for key in self._keys(box, self.space):
+        for key in self._keys(box, self.reach):
             for entry in self.buckets.get(key, ()):
                 if id(entry) not in seen:
                     seen.add(id(entry))
-                    if touches(box, entry[0]) or gap(box, entry[0]) < self.space:
+                    if not self.apart(box, entry[0]):
                         yield entry
 
     def clash(self, box, net):
@@ -167,7 +185,9 @@ class Router:
         tall = max(self.pad3_m3[1], self.pad3_m4[1])
         self.track_pitch = even(kit, max(tall / 2 + rule("met4_space") + self.trunk_width / 2,
                                          tall + rule("met3_space")))
-        self.planes = {layer: Plane(layer, rule(f"{layer}_space")) for layer in ("met2", "met3", "met4")}
+        self.planes = {layer: Plane(layer, rule(f"{layer}_space"),
+                                    [(wide["width"], wide["space"]) for wide in kit.wide_rules(layer)])
+                       for layer in ("met2", "met3", "met4")}
         self.drawn = []
         self.routes = []
         self.junctions = {}
@@ -217,6 +237,11 @@ class Router:
             enclosed = (x - size // 2 - rule("met2_via1_enc_end"), y - size // 2 - rule("met2_via1_enc"),
                         x + size // 2 + rule("met2_via1_enc_end"), y + size // 2 + rule("met2_via1_enc"))
             pad = hull(pad, enclosed)
+            # the pad stands alone on metal 2, so it takes the least area along the ring's side
+            height = pad[3] - pad[1]
+            length = even(self.kit, -(-rule("met2_area") // height))
+            if pad[2] - pad[0] < length:
+                pad = (x - length // 2, pad[1], x + length // 2, pad[3])
             for _, cut in cuts:
                 if (cut[0] - x0 < rule("met1_via1_enc_end") or x1 - cut[2] < rule("met1_via1_enc_end")
                         or cut[1] - y0 < rule("met1_via1_enc") or y1 - cut[3] < rule("met1_via1_enc")):
@@ -237,16 +262,22 @@ class Router:
         shapes.append(("met3", self.pad(self.pad2_m3, x, y)))
         return y, shapes
 
-    def landings(self, pin, reach):
-        """Every landing of pin within reach of its track's ends, the cheapest first."""
+    def landings(self, pin, reach, ends=False):
+        """Every landing of pin within reach of its track's ends, the cheapest first. With ends, the
+        landings at the two ends of a metal 2 track, on the track and off the column pitch."""
         x0, _, x1, _ = pin.box
         if pin.metal != "met2":
             reach = 0
-        first = -(-(x0 - reach - self.centre) // self.column_pitch)
-        last = (x1 + reach - self.centre) // self.column_pitch
+        if ends:
+            half = self.pad2_m2[0] // 2
+            xs = [] if pin.metal != "met2" else sorted({(x0 + half) // self.grid * self.grid,
+                                                        -(-(x1 - half) // self.grid) * self.grid})
+        else:
+            first = -(-(x0 - reach - self.centre) // self.column_pitch)
+            last = (x1 + reach - self.centre) // self.column_pitch
+            xs = [self.column_x(index) for index in range(first, last + 1)]
         found = []
-        for index in range(first, last + 1):
-            x = self.column_x(index)
+        for x in xs:
             made = self.landing_shapes(pin, x)
             if made is None:
                 continue
@@ -278,7 +309,7 @@ class Router:
         """Every reserved pin of another net keeps a landing clear of shapes and of pending, the
         shapes of this net not yet drawn."""
         layers = ("met2", "met3")
-        space = max(self.planes[layer].space for layer in layers)
+        space = max(self.planes[layer].reach for layer in layers)
         mine = [(layer, box) for layer, box in shapes if layer in layers]
         if not mine:
             return True
@@ -299,7 +330,7 @@ class Router:
         for layer, a in first:
             plane = self.planes.get(layer)
             for other_layer, b in second:
-                if other_layer == layer and plane and (touches(a, b) or gap(a, b) < plane.space):
+                if other_layer == layer and plane and not plane.apart(a, b):
                     return False
         return True
 
@@ -327,7 +358,7 @@ class Router:
                 continue
             near = list(plane.near(box))
             near += [(other, other_net) for other_layer, other, other_net in pending
-                     if other_layer == layer and (touches(box, other) or gap(box, other) < plane.space)]
+                     if other_layer == layer and not plane.apart(box, other)]
             for other, other_net in near:
                 if other_net != net:
                     return None
@@ -348,7 +379,7 @@ class Router:
             if touches(box, other):
                 if other_net != net:
                     return False
-            elif gap(box, other) < plane.space:
+            elif gap(box, other) < plane.spacing(box, other):
                 return False
         return True
 
@@ -387,10 +418,14 @@ class Router:
 
     def _trunk(self, net, pins, reach, partner, edge, fixed, width, image, join):
         choices = {pin.name: self.landings(pin, reach) for pin in pins}
+        # where no track takes the trunk with landings on the column pitch, the ends of each track are
+        # tried as well
+        more = {pin.name: [end for end in self.landings(pin, reach, ends=True)
+                           if end.x not in {choice.x for choice in choices[pin.name]}] for pin in pins}
         for pin in pins:
-            if len(choices[pin.name]) < pin.needed:
+            if len(choices[pin.name]) + len(more[pin.name]) < pin.needed:
                 raise RouteError(f"{net}: {pin.name} has no room for {pin.needed} landing(s)")
-        ys = [choice[0].y for choice in choices.values()]
+        ys = [(choice + more[name])[0].y for name, choice in choices.items()]
         ends = list(fixed) + ([edge] if edge is not None else [])
         span = (min([pin.box[0] - reach for pin in pins] + ends), max([pin.box[2] + reach for pin in pins] + ends))
 
@@ -401,16 +436,19 @@ class Router:
             return (crowded, sum(abs(y - other) for other in ys), index)
 
         first = None
-        for index in sorted(self.tracks(), key=cost):
-            track = self.track_y(index)
-            made = self._try(net, pins, choices, track, partner, edge, fixed, width, image, join)
-            if made is not None:
-                landings, shapes, low, high = made
-                self._commit(net, shapes, partner, landings, image)
-                route = Route(net, track, landings, shapes, low, high, edge)
-                self.routes.append(route)
-                return route
-            first = first or f"at y {track / 1000:g} um, {self.why}"
+        tried = [choices] + ([{name: choices[name] + more[name] for name in choices}]
+                             if any(more.values()) else [])
+        for offered in tried:
+            for index in sorted(self.tracks(), key=cost):
+                track = self.track_y(index)
+                made = self._try(net, pins, offered, track, partner, edge, fixed, width, image, join)
+                if made is not None:
+                    landings, shapes, low, high = made
+                    self._commit(net, shapes, partner, landings, image)
+                    route = Route(net, track, landings, shapes, low, high, edge)
+                    self.routes.append(route)
+                    return route
+                first = first or f"at y {track / 1000:g} um, {self.why}"
         raise RouteError(f"{net}: no track takes its trunk (the nearest: {first})")
 
     def riser(self, net, join, track, pending, partner, image, near):

@@ -1,6 +1,7 @@
 import pytest
 
 from divvy_cells.blocks import fdccii
+from divvy_cells.checks import ihp_rules
 from divvy_cells.checks.layout import check_cell
 from divvy_cells.kit import KIT_DIR, Kit, KitError, load_kit
 from divvy_cells.primitives import cell_names, make
@@ -135,6 +136,10 @@ def test_every_rule_of_the_kit_file_is_read(kit, monkeypatch, tmp_path):
     # the floorplan of a block laid out on the kit reads the well spacing
     for _ in kit.blocks:
         assert fdccii.gaps(kit)[0] > 0
+
+    # the SG13G2 rule script reads the latch-up reach
+    if kit.name == ihp_rules.KIT:
+        ihp_rules.check_cell(kit, path)
     names = set(kit.rules) | {name for table in kit.polarity_rules.values() for name in table}
     assert sorted(names - read) == []
 
@@ -143,6 +148,8 @@ def test_every_rule_of_the_kit_file_is_read(kit, monkeypatch, tmp_path):
     '[lvs]\ndeck = "a/run_lvs.py"\n',
     '[lvs]\ndeck = "a/run_lvs.py"\noptions = "--top_lvl_pins"\n',
     '[lvs]\ndeck = "a/run_lvs.py"\noptions = []\nmode = "flat"\n',
+    '[lvs]\ndeck = "a/run_lvs.py"\noptions = []\n',
+    '[lvs]\ndeck = "a/run_lvs.py"\noptions = []\nblock_options = "--run_mode=deep"\n',
     '[cdl]\nprefix = "M"\nvalue_style = "nm"\n',
     '[cdl]\nprefix = "M"\n',
 ])
@@ -156,6 +163,33 @@ def test_garbled_deck_or_cdl_table_is_refused(tmp_path, table):
 def test_deck_and_cdl_tables_load(tmp_path):
     path = variant(tmp_path)
     path.write_text(path.read_text() + '\n[lvs]\ndeck = "a/run_lvs.py"\noptions = ["--top_lvl_pins"]\n'
+                    'block_options = ["--run_mode=deep"]\n'
                     '\n[cdl]\nprefix = "M"\nvalue_style = "u"\n')
     kit = load_kit("nokit", path)
     assert kit.lvs["options"] == ["--top_lvl_pins"] and kit.cdl["prefix"] == "M"
+
+
+WIDE = '[[wide]]\nrule = "Mn.e"\nlayers = ["met3", "met4"]\nwidth = 390\nrun = 1000\nspace = 240\n'
+
+
+def test_wide_rules_load_by_layer(tmp_path):
+    path = variant(tmp_path)
+    path.write_text(path.read_text() + "\n" + WIDE)
+    kit = load_kit("nokit", path)
+    assert [rule["space"] for rule in kit.wide_rules("met3")] == [240]
+    assert kit.wide_rules("met2") == []
+
+
+@pytest.mark.parametrize("old, new", [
+    ("space = 240", "space = 242"),
+    ("space = 240", "space = 0"),
+    ('["met3", "met4"]', '["met3", "met9"]'),
+    ("run = 1000\n", ""),
+    ("run = 1000", "run = 1000\nruns = 2"),
+    ("width = 390", 'width = "390"'),
+])
+def test_garbled_wide_rule_is_refused(tmp_path, old, new):
+    path = variant(tmp_path)
+    path.write_text(path.read_text() + "\n" + WIDE.replace(old, new))
+    with pytest.raises(KitError, match=r"\[\[wide\]\]"):
+        load_kit("nokit", path)

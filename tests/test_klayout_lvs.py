@@ -126,3 +126,14 @@ def test_cdl_that_keeps_dummies_on_their_body_net_fails(kit, tmp_path):
 def test_dummies_off_their_body_net_stay_in_the_cdl(kit):
     text = cdl.render(kit, make(kit, "simple_mirror_p_m"))
     assert "MD1 IN IN IN VDD" in text
+
+
+def test_mismatch_after_a_match_in_the_same_folder_fails(kit, tmp_path):
+    # the deck appends to its folder's log and reads the first outcome there
+    primitive = make(kit, "simple_mirror_p_m")
+    write_cell(kit, primitive, tmp_path)
+    assert run_cell(kit, tmp_path, "simple_mirror_p_m") is True
+    text = cdl.render(kit, primitive)
+    swapped = text.replace(" IN ", " TMP ").replace(" OUT ", " IN ").replace(" TMP ", " OUT ")
+    write_cell(kit, primitive, tmp_path, swapped)
+    assert run_cell(kit, tmp_path, "simple_mirror_p_m") is False

@@ -143,3 +143,72 @@ def test_pins_of_another_net_are_refused(router):
     pins = [track("B", (0, 2000, 4000, 2300), "xa"), track("B", (0, 6000, 4000, 6300), "xb")]
     with pytest.raises(RouteError, match="is on B, not A"):
         router.route("A", pins, 3000)
+
+
+# wide lines: the kit's wide-line space beside a shape wider than the rule's width, in both orders
+
+@pytest.fixture(scope="module")
+def sg13g2():
+    return load_kit("sg13g2")
+
+
+def wide_plane(kit):
+    return Plane("met3", kit.rule("met3_space"), [(w["width"], w["space"]) for w in kit.wide_rules("met3")])
+
+
+@pytest.mark.parametrize("wide_first", [True, False])
+@pytest.mark.parametrize("gap, refused", [(235, True), (240, False)])
+def test_space_beside_a_wide_line(sg13g2, wide_first, gap, refused):
+    plane = wide_plane(sg13g2)
+    wide = (0, 0, 1000, 20000)
+    narrow = (1000 + gap, 0, 1200 + gap, 20000)
+    first, second = (wide, narrow) if wide_first else (narrow, wide)
+    plane.add(first, "A")
+    assert (plane.clash(second, "B") is not None) == refused
+
+
+@pytest.mark.parametrize("width, refused", [(390, False), (395, True)])
+def test_wide_space_starts_past_the_rule_width(sg13g2, width, refused):
+    plane = wide_plane(sg13g2)
+    plane.add((0, 0, width, 20000), "A")
+    assert (plane.clash((width + 220, 0, width + 420, 20000), "B") is not None) == refused
+
+
+def test_kit_without_wide_rules_keeps_its_plain_space(sky130):
+    plane = wide_plane(sky130)
+    plane.add((0, 0, 1000, 20000), "A")
+    assert plane.clash((1300, 0, 1600, 20000), "B") is None
+    assert plane.clash((1295, 0, 1600, 20000), "B") is not None
+
+
+# a landing on a ring's metal 1 side stands alone on metal 2, so it takes the kit's least area
+
+@pytest.mark.parametrize("name", ["sky130", "sg13g2"])
+def test_metal1_landing_pad_has_the_least_metal2_area(name):
+    kit = load_kit(name)
+    router = Router(kit, 0, 0, 40000)
+    pin = Pin("xa", "VSS", "VSS", "met1", (0, 0, 20000, 2 * kit.rule("met1_via1_enc") + kit.rule("via1_size")))
+    _, shapes = router.landing_shapes(pin, 10000)
+    pads = [box for layer, box in shapes if layer == "met2"]
+    assert len(pads) == 1
+    x0, y0, x1, y1 = pads[0]
+    assert (x1 - x0) * (y1 - y0) >= kit.rule("met2_area")
+    if name == "sg13g2":
+        # grown along the side to just the least area; the SKY130 pad holds it without growing
+        assert (x1 - x0 - 2 * kit.grid) * (y1 - y0) < kit.rule("met2_area")
+
+
+# a track with no column of the pitch over it lands at its ends, off the pitch
+
+def test_short_track_off_the_column_pitch_lands_at_its_end(sky130, router):
+    x0 = router.column_x(3) + 100
+    width = router.column_pitch - 300
+    pins = [track("A", (x0, 2000, x0 + width, 2300), "xa"), track("A", (x0, 9000, x0 + width, 9300), "xb")]
+    assert router.landings(pins[0], 0) == []
+    ends = router.landings(pins[0], 0, ends=True)
+    assert ends and all(x0 <= end.x <= x0 + width for end in ends)
+    routes = router.route("A", pins, 0)
+    assert [landing.x for route in routes for landing in route.landings] == [ends[0].x] * 2
+    for route in routes:
+        for landing in route.landings:
+            assert landing_faults(sky130, landing.pin, landing.shapes) == []

@@ -57,6 +57,7 @@ from pathlib import Path
 
 from . import runs, zout
 from .zout import MARGIN, REG_W_MIN, ZoutError
+from .. import blocks
 from ..blocks import BLOCKS
 from ..kit import load_kit
 from ..primitives import make
@@ -134,20 +135,10 @@ class BlockDevice:
 
 def instances(text, name=BLOCK):
     """The ports of one subcircuit of a SPICE text, and its instances as (name, nets, cell)."""
-    match = re.search(rf"(?ims)^\.subckt[ \t]+{re.escape(name)}[ \t]+([^\n]*)\n(.*?)^\.ends\b", text)
-    if not match:
-        raise ZoutError(f"no subcircuit {name}")
-    found = []
-    for line in match[2].splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if not words[0].lower().startswith("x") or len(words) < 3:
-            raise ZoutError(f"{name}: '{line.strip()}' is not an instance of a cell")
-        found.append((words[0].lower(), [net.upper() for net in words[1:-1]], words[-1]))
-    if not found:
-        raise ZoutError(f"{name} holds no instance")
-    return match[1].upper().split(), found
+    try:
+        return blocks.instances(text, name)
+    except blocks.SchematicError as error:
+        raise ZoutError(str(error)) from None
 
 
 def cell_netlist(kit, cell):

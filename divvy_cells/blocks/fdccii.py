@@ -379,7 +379,8 @@ class Block:
 
         # supply spines, VDD outermost, at the block's two edges
         left_cell = (x0 - REACH - self.centre) // pitch - 1
-        apart = -(-(SUPPLY_WIDTH + kit.rule("met3_space")) // pitch)
+        spine = (0, 0, SUPPLY_WIDTH, SUPPLY_WIDTH)
+        apart = -(-(SUPPLY_WIDTH + router.planes["met3"].spacing(spine, spine)) // pitch)
         spines = {"VSS": left_cell, "VDD": left_cell - apart}
         bottom, top = router.bottom, router.top
         for net, index in spines.items():

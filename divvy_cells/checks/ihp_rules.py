@@ -11,9 +11,6 @@ from .layout import FOUR, CheckError, Raster, Shapes
 
 KIT = "sg13g2"
 
-# LU.b, SG13G2 Layout Rules Rev. 0.4, section 7.2.2, in nm
-LU_B = 20000
-
 # The farthest point is searched for by halving boxes until no box can hold a point farther than
 # the farthest found by more than this, in nm. The budget bounds the boxes looked at, so that a
 # search that cannot settle fails the cell instead of running on.
@@ -31,19 +28,20 @@ class WideRule:
     space: int
 
 
-# SG13G2 Layout Rules Rev. 0.4, sections 5.16 Metal1, 5.17 Metal(n=2-5) and 5.25 TopMetal2, in nm:
-# the least space beside a line wider than width over a parallel run longer than run
-WIDE_RULES = (
-    WideRule("M1.e", ("met1",), 300, 1000, 220),
-    WideRule("M1.f", ("met1",), 10000, 10000, 600),
-    WideRule("Mn.e", ("met2", "met3", "met4", "met5"), 390, 1000, 240),
-    WideRule("Mn.f", ("met2", "met3", "met4", "met5"), 10000, 10000, 600),
-    WideRule("TM2.bR", ("topmetal2",), 5000, 50000, 5000),
-)
-RULES = ("LU.b",) + tuple(rule.name for rule in WIDE_RULES)
+def wide_rules(kit):
+    """The kit file's wide-line rules: the least space beside a line wider than width over a parallel
+    run longer than run, in nm."""
+    return tuple(WideRule(entry["rule"], tuple(entry["layers"]), entry["width"], entry["run"], entry["space"])
+                 for entry in kit.wide)
+
+
 METAL_NAMES = {"met1": "Metal1", "met2": "Metal2", "met3": "Metal3", "met4": "Metal4", "met5": "Metal5",
                "topmetal2": "TopMetal2"}
 FRONT_LAYERS = ("diff", "pplus", "nsd_block", "nwell", "pwell_block", "cont")
+
+
+def rule_names(kit):
+    return ("LU.b",) + tuple(rule.name for rule in wide_rules(kit))
 
 
 @dataclass
@@ -170,7 +168,8 @@ def farthest(areas, ties):
         upper = np.where(first[:, None], upper_across, upper_along).ravel()
 
 
-def latch_up(shapes, result):
+def latch_up(kit, shapes, result):
+    reach = kit.rule("substrate_tie_reach")
     result.figures["LU.b"] = None
     if not shapes.get("diff"):
         return
@@ -193,9 +192,9 @@ def latch_up(shapes, result):
 
     distance, (x, y) = farthest(rectangles(raster, nplus), rectangles(raster, ties))
     result.figures["LU.b"] = distance
-    if distance > LU_B:
+    if distance > reach:
         result.failures.append(f"LU.b: N+Activ at {_place(x, y)} lies {_um(distance)} um from the nearest "
-                               f"contacted substrate tie, more than {_um(LU_B)} um")
+                               f"contacted substrate tie, more than {_um(reach)} um")
 
 
 # wide lines
@@ -293,8 +292,8 @@ def check_cell(kit, path):
     shapes = Shapes(kit, path)
     manhattan(shapes, FRONT_LAYERS + tuple(METAL_NAMES) + ("ind",))
     result = Result(shapes.name)
-    latch_up(shapes, result)
-    for rule in WIDE_RULES:
+    latch_up(kit, shapes, result)
+    for rule in wide_rules(kit):
         wide_spaces(shapes, rule, result)
     return result
 
@@ -323,7 +322,7 @@ def main(argv=None):
             continue
         paths = gds_paths(args.build, kit_name, args.cell, args.gds)
         print(f"{kit_name} rule figures in um: LU.b is the farthest N+Activ from a tie (at most "
-              f"{_um(LU_B)}), the others the least space less the rule's, n/a where the rule does not apply")
+              f"{_um(kit.rule('substrate_tie_reach'))}), the others the least space less the rule's, n/a where the rule does not apply")
         for path in paths:
             checked += 1
             try:
@@ -332,7 +331,7 @@ def main(argv=None):
                 print(f"FAIL {kit_name} {path.stem}: {error}")
                 failed += 1
                 continue
-            figures = "  ".join(f"{rule} {figure(rule, result.figures[rule])}" for rule in RULES)
+            figures = "  ".join(f"{rule} {figure(rule, result.figures[rule])}" for rule in rule_names(kit))
             print(f"{'FAIL' if result.failures else 'pass'} {kit_name} {path.stem}  {figures}")
             for message in result.failures:
                 print(f"FAIL {kit_name} {path.stem}: {message}")

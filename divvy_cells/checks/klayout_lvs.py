@@ -2,6 +2,7 @@ import argparse
 import json
 import os
 import re
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -30,8 +31,9 @@ def deck_command(kit, gds, cdl, run_dir, cell):
     for path in (gds, cdl):
         if not Path(path).is_file():
             raise LvsError(f"{path} is missing")
+    options = kit.lvs["block_options"] if cell in kit.blocks else kit.lvs["options"]
     return [interpreter, str(deck), f"--layout={gds}", f"--netlist={cdl}", f"--run_dir={run_dir}",
-            f"--topcell={cell}", *kit.lvs["options"]]
+            f"--topcell={cell}", *options]
 
 
 def outcome(log, report):
@@ -51,7 +53,10 @@ def run_cell(kit, build, cell):
     gds = Path(build) / kit.name / "gds" / f"{cell}.gds"
     cdl = Path(build) / kit.name / "cdl" / f"{cell}.cdl"
     run_dir = Path(build) / kit.name / "lvs_klayout" / cell
-    run_dir.mkdir(parents=True, exist_ok=True)
+    # the deck appends to the log of an earlier run in its folder and reads its outcome from the first
+    # one there, so every run starts in an empty folder
+    shutil.rmtree(run_dir, ignore_errors=True)
+    run_dir.mkdir(parents=True)
     command = deck_command(kit, gds, cdl, run_dir, cell)
     result = subprocess.run(command, capture_output=True, text=True)
     log = result.stdout + result.stderr
@@ -85,7 +90,7 @@ def main(argv=None):
             print(f"FAIL {kit_name}: the kit file names no LVS deck of the kit's own, so there is nothing to run")
             failed += 1
             continue
-        cells = args.cell or cell_names()
+        cells = args.cell or cell_names() + list(kit.blocks)
         with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
             results = dict(zip(cells, pool.map(lambda cell: judge(kit, args.build, cell), cells)))
         for cell, result in results.items():

@@ -17,9 +17,10 @@ def sky130():
     return load_kit("sky130")
 
 
-@pytest.fixture(scope="module")
-def drawn(sky130):
-    block, canvas = fdccii.layout(sky130)
+@pytest.fixture(scope="module", params=["sky130", "sg13g2"])
+def drawn(request):
+    kit = load_kit(request.param)
+    block, canvas = fdccii.layout(kit)
     return block, canvas
 
 
@@ -117,22 +118,31 @@ def test_net_with_one_pin_and_no_block_pin_is_refused(monkeypatch, ports_of):
 
 # the drawn block
 
-def test_mirrored_half_matches_in_wire_length(sky130, drawn):
+def test_mirrored_half_matches_in_wire_length(drawn):
     block, _ = drawn
-    assert asymmetries(block.router.drawn, sky130.grid) == []
+    assert asymmetries(block.router.drawn, block.kit.grid) == []
 
 
-def test_length_check_catches_a_dropped_shape(sky130, drawn):
+def test_length_check_catches_a_dropped_shape(drawn):
     block, _ = drawn
     shapes = list(block.router.drawn)
     shapes.remove(next(shape for shape in shapes if shape[2] == "GP" and shape[0] in ROUTED))
-    assert [found[0] for found in asymmetries(shapes, sky130.grid)] == ["GP"]
+    assert [found[0] for found in asymmetries(shapes, block.kit.grid)] == ["GP"]
 
 
-def test_estimate_and_drawn_area_are_under_their_limits(sky130, drawn):
+def test_drawn_area_is_under_its_limit(drawn):
     _, canvas = drawn
-    assert under(fdccii.estimate(sky130), ESTIMATE_LIMIT)
     assert under(area(canvas.boundary), AREA_LIMIT)
+
+
+@pytest.mark.parametrize("name", [
+    "sky130",
+    pytest.param("sg13g2", marks=pytest.mark.xfail(strict=True, reason=(
+        "miss: the SG13G2 estimate is 18,667 um2, over the 18,000 um2 at which the plan gives the largest "
+        "cells sizes of their own; its widest row is the bottom row of cascodes, load, series PMOS and "
+        "output cascode, which such sizes would not narrow")))])
+def test_estimate_is_under_the_plans_threshold(name):
+    assert under(fdccii.estimate(load_kit(name)), ESTIMATE_LIMIT)
 
 
 def test_area_check_refuses_just_past_each_limit():

@@ -1,9 +1,11 @@
 import hashlib
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from divvy_cells.blocks import BLOCKS
+from divvy_cells import build as build_module
+from divvy_cells.blocks import BLOCKS, fdccii
 from divvy_cells.build import build, main
 from divvy_cells.kit import load_kit
 from divvy_cells.primitives import SizeError, cell_names, load_sizes, make, sizes_of
@@ -151,7 +153,16 @@ def test_block_sizes_are_cells_and_others_are_not():
         make(kit, "guard_ring_n_miller")
 
 
-def test_block_is_copied_as_its_schematic_and_nothing_else(tmp_path):
+def test_block_is_built_with_every_view_and_its_cells(tmp_path):
+    build("sg13g2", ["fdccii"], tmp_path)
+    assert (tmp_path / "sg13g2" / "spice" / "fdccii.spice").read_text() == BLOCKS["fdccii"].read_text()
+    for view in ("gds", "lef", "cdl"):
+        names = {path.stem for path in (tmp_path / "sg13g2" / view).iterdir()}
+        assert names == set(fdccii.used_cells()) | {"fdccii"}
+
+
+def test_block_on_a_kit_that_does_not_lay_it_out_is_its_schematic_alone(tmp_path, monkeypatch):
+    monkeypatch.setattr(build_module, "load_kit", lambda name: replace(load_kit(name), blocks=()))
     build("sg13g2", ["fdccii"], tmp_path)
     assert (tmp_path / "sg13g2" / "spice" / "fdccii.spice").read_text() == BLOCKS["fdccii"].read_text()
     assert not list((tmp_path / "sg13g2" / "gds").iterdir())

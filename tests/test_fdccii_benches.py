@@ -23,7 +23,8 @@ def subcells(text):
 
 
 def project_copy(folder, kit, patch=None):
-    """The configurations, benches and package in a folder, the block patched, and the block's cells built."""
+    """The configurations, benches and package in a folder, the block patched, the block's cells built and
+    its schematic beside them."""
     copy = folder / "project"
     for part in ("divvy_cells", "benches", "signoff"):
         shutil.copytree(ROOT / part, copy / part, ignore=shutil.ignore_patterns("__pycache__"))
@@ -32,11 +33,13 @@ def project_copy(folder, kit, patch=None):
                               capture_output=True, text=True)
         assert done.returncode == 0, done.stdout + done.stderr
     cells = subcells((copy / BLOCK).read_text())
-    command = [sys.executable, "-m", "divvy_cells.build", "--kit", kit, "--out", "build", "--cell", "fdccii"]
+    command = [sys.executable, "-m", "divvy_cells.build", "--kit", kit, "--out", "build"]
     for cell in cells:
         command += ["--cell", cell]
     done = subprocess.run(command, cwd=copy, capture_output=True, text=True, env={**os.environ, "PYTHONPATH": str(copy)})
     assert done.returncode == 0, done.stdout + done.stderr
+    # the benches run on the schematic, which may hold a test's own sources, so the block is not laid out
+    shutil.copyfile(copy / BLOCK, copy / "build" / kit / "spice" / "fdccii.spice")
     return copy
 
 

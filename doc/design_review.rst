@@ -690,3 +690,93 @@ fingers on SG13G2, which gave 167 to 168 ns at worst on the schematic at tt, ss 
 extracted SG13G2 block wants more resistance, as the SKY130 one does, waits for its layout. The hand analysis leaves the series
 PMOS out of the margins and of the DC conductance at GP, as ``test_resistors_of_the_block_are_left_out_of_the_margins_and_of_the_gate_conductance``
 holds.
+
+Review of the SG13G2 block
+--------------------------
+
+The same generator draws the SG13G2 block from the same floorplan and net tables. The kit file adds
+the rules that the block reads there: NW.b1, the 1.8 um of PWell between N-wells of different nets,
+kept between every two cells as the 2.0 um of the SKY130 N-wells is; the wide-line rules, which the
+router keeps beside every wider line whatever its parallel run; and M2.d, the least Metal2 area.
+
+.. list-table:: Findings of the first SG13G2 runs
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - what failed
+     - the mend
+     - held by
+   * - With the SG13G2 Miller capacitor of 10 by 20 um with four fingers (84.1 um long), the row of
+       the output stage was 118.9 um wide against 91.4 um for the next row, the estimate 24,584 um2
+       and the first drawn block 266.7 by 100.7 um, 26,859 um2, over the 22,500 um2 of the area row.
+     - The Miller capacitor and its series PMOS take the SKY130 sizes on SG13G2 as well (table
+       below). The estimate is 18,667 um2 and the block 205.64 by 100.71 um, 20,710 um2.
+     - ``spec:area``; the estimate over the plan's 18,000 um2 is the listed miss
+       ``miss:block:sg13g2-estimate``
+   * - The Metal2 pad of a landing on a ring's Metal1 side, 0.29 by 0.29 um, is under the
+       0.144 um2 of M2.d (24 such pads in the first DRC run).
+     - The pad grows along the ring's side to the kit's ``met2_area``. The SKY130 pad already holds
+       its 0.0676 um2 (m2.6), and the SKY130 block keeps its geometry digest.
+     - ``drc:fdccii``, ``test_metal1_landing_pad_has_the_least_metal2_area``
+   * - The 1.0 um supply spines and trunks need 0.24 um beside them (Mn.e), more than the 0.21 um of
+       Mn.b that the router kept.
+     - Each plane of the router holds the kit's ``[[wide]]`` rules and keeps their space beside any
+       shape wider than their width.
+     - the rule script (least space 0.355 um), ``test_space_beside_a_wide_line``
+   * - In its flat mode the kit's KLayout deck joins the labels of the placed cells into the block's
+       net names and makes a top-level pin of each, so the block failed on its ports.
+     - A block runs in the deck's hierarchical mode (``block_options`` of the kit file).
+     - ``make lvs-klayout``, ``test_kit_deck_matches_the_block``
+   * - The deck reads its outcome from the first of the logs that it appends in one folder, so a
+       mismatch run after a match in the same folder was reported as a match.
+     - Every run of the deck starts in an empty folder.
+     - ``test_mismatch_after_a_match_in_the_same_folder_fails``
+   * - The ``iafccm_shrink`` build narrows each IAFCCM by 8.3 um, and its SG13G2 block did not
+       route: the VDD track of the fold IAFCCM could land only at its inner end, where the last
+       landings of its VBIAS track were held, because no column of the pitch fell on the few hundred
+       nm at the outer end where a pad clears the cell's other tracks.
+     - Where no track takes a trunk with landings on the column pitch, the router tries the two
+       ends of each track as well, on the track and off the pitch. Neither block uses such a landing;
+       the faulted one does, and the SKY130 block keeps its geometry digest.
+     - the fault's build in ``signoff run``, ``test_short_track_off_the_column_pitch_lands_at_its_end``
+
+.. list-table:: The SG13G2 schematic's settle bench at tt, ss and ff, worst row of the 16
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Miller capacitor, 10 um wide, four fingers
+     - series PMOS, L = 1 um
+     - worst (ns)
+   * - L = 20 um
+     - 4 um, four fingers
+     - 167.75, ``settle_i_x_r`` (signoff run of a19ee23)
+   * - L = 12 um
+     - 4 um, four fingers
+     - 181.25, ``settle_i_x_rc`` at ss
+   * - L = 14 um
+     - 4 um, four fingers
+     - 172.25, ``settle_i_x_rc`` at ss
+   * - L = 12 um
+     - 8 um, four fingers
+     - 197.25, ``settle_i_x_rc`` at ss
+   * - L = 12 um
+     - 4 um, two fingers
+     - 155.25, ``settle_i_x_rc`` at ss
+   * - L = 12 um
+     - 2 um, two fingers
+     - 123.75, ``settle_i_x_rc`` at ff
+
+Each line is one ``signoff sim signoff/divvy_sg13g2.toml settle --schematic --corner tt,ss,ff
+--samples 0`` on a copy of commit f967a12 with the two sizes edited. With the smaller capacitor the
+SG13G2 follower, like the extracted SKY130 one, settles best with more resistance, and the SKY130
+sizes of both settle fastest. The 14 um capacitor would have made its row 95 um wide, wider than the
+bottom row.
+
+After extraction (``signoff run signoff/divvy_sg13g2.toml`` at commit 0fe031c, sign-off's Magic
+extraction) the SG13G2 block meets every binding row at tt, ss and ff, with 136.75 ns of settling at
+worst (``settle_i_x_rc`` at tt). The faults ``x_via_open``, ``swap_z`` and ``swap_z_wiring`` are
+caught as on SKY130. ``iafccm_shrink`` escapes as the hand analysis predicts: the extracted block
+with every regulating transistor at 0.3 um keeps Rz+ of 5.69, 5.96 and 8.77 Mohm at tt, ss and ff,
+against 5.69, 5.96 and 8.78 Mohm predicted from the schematic's own operating point, as the section
+on the Z outputs above works out for the shrunk P IAFCCM of SG13G2. The IAFCCM is not resized for
+the fault, which stands as ``divvy_sg13g2:faults:iafccm_shrink``.

@@ -4,8 +4,9 @@ SG13G2 rules
 ``divvy_cells/checks/ihp_rules.py`` measures two groups of rules of the SG13G2 Layout Rules
 (Rev. 0.4) on the built SG13G2 cells: the latch-up rule LU.b and the spaces beside wide metal
 lines. It reads each GDS with gdstk, apart from the klayout.db writer that drew it, and takes the
-layer numbers from ``divvy_cells/kits/sg13g2.toml``. The rule values are those of the document and
-are held in the script, because they belong to SG13G2 alone. Any other kit is refused.
+layer numbers and the rule values from ``divvy_cells/kits/sg13g2.toml``: the reach of LU.b is the
+rule ``substrate_tie_reach`` and each wide-line rule a ``[[wide]]`` table, which the block's router
+reads as well. The values are those of the document, and any kit but SG13G2 is refused.
 
 ``make check-layout KIT=sg13g2 [CELL=<cell>]`` runs the script on the cells that ``make cells``
 built, after the layout check, and ``make check-layout`` with both kits does the same. The command
@@ -90,58 +91,74 @@ horizontal or vertical fail the cell, because the 45-degree rules M1.i and Mn.i 
 Figures of the cells
 --------------------
 
-The table is taken from one run at commit 29e43b0 of
+The table is taken from one run at commit f313e0f of
 ``make cells KIT=sg13g2 && python3 -m divvy_cells.checks.ihp_rules --kit sg13g2``. Every cell
-passes. No cell draws a Metal1 line wider than 0.3 um or a Metal2 line wider than 0.39 um, and
-none draws Metal3 or above, so none of the wide-line rules applies. The P cells other than the
-IAFCCM hold no N+Activ in PWell. The run of the script over all 42 cells takes about 1.4 s.
+passes. No primitive draws a Metal1 line wider than 0.3 um or a Metal2 line wider than 0.39 um, and
+none draws Metal3 or above, so none of the wide-line rules applies to them. The P cells other than
+the IAFCCM hold no N+Activ in PWell. The run of the script over all 51 cells takes about 3 s.
 
-======================  =========  ====  ====  ====  ====  ======
-cell                    LU.b (um)  M1.e  M1.f  Mn.e  Mn.f  TM2.bR
-======================  =========  ====  ====  ====  ====  ======
-``simple_mirror_n_s``   0.730      n/a   n/a   n/a   n/a   n/a
-``simple_mirror_n_m``   2.935      n/a   n/a   n/a   n/a   n/a
-``simple_mirror_n_l``   2.935      n/a   n/a   n/a   n/a   n/a
-``simple_mirror_p_s``   n/a        n/a   n/a   n/a   n/a   n/a
-``simple_mirror_p_m``   n/a        n/a   n/a   n/a   n/a   n/a
-``simple_mirror_p_l``   n/a        n/a   n/a   n/a   n/a   n/a
-``guard_ring_n_s``      0.730      n/a   n/a   n/a   n/a   n/a
-``guard_ring_n_m``      1.435      n/a   n/a   n/a   n/a   n/a
-``guard_ring_n_l``      2.435      n/a   n/a   n/a   n/a   n/a
-``guard_ring_p_s``      n/a        n/a   n/a   n/a   n/a   n/a
-``guard_ring_p_m``      n/a        n/a   n/a   n/a   n/a   n/a
-``guard_ring_p_l``      n/a        n/a   n/a   n/a   n/a   n/a
-``array_id_n_s``        0.730      n/a   n/a   n/a   n/a   n/a
-``array_id_n_m``        2.935      n/a   n/a   n/a   n/a   n/a
-``array_id_n_l``        2.935      n/a   n/a   n/a   n/a   n/a
-``array_id_p_s``        n/a        n/a   n/a   n/a   n/a   n/a
-``array_id_p_m``        n/a        n/a   n/a   n/a   n/a   n/a
-``array_id_p_l``        n/a        n/a   n/a   n/a   n/a   n/a
-``array_cc_n_s``        0.730      n/a   n/a   n/a   n/a   n/a
-``array_cc_n_m``        5.380      n/a   n/a   n/a   n/a   n/a
-``array_cc_n_l``        5.430      n/a   n/a   n/a   n/a   n/a
-``array_cc_p_s``        n/a        n/a   n/a   n/a   n/a   n/a
-``array_cc_p_m``        n/a        n/a   n/a   n/a   n/a   n/a
-``array_cc_p_l``        n/a        n/a   n/a   n/a   n/a   n/a
-``diff_pair_n_s``       0.730      n/a   n/a   n/a   n/a   n/a
-``diff_pair_n_m``       5.380      n/a   n/a   n/a   n/a   n/a
-``diff_pair_n_l``       5.430      n/a   n/a   n/a   n/a   n/a
-``diff_pair_p_s``       n/a        n/a   n/a   n/a   n/a   n/a
-``diff_pair_p_m``       n/a        n/a   n/a   n/a   n/a   n/a
-``diff_pair_p_l``       n/a        n/a   n/a   n/a   n/a   n/a
-``cascode_mirror_n_s``  0.730      n/a   n/a   n/a   n/a   n/a
-``cascode_mirror_n_m``  5.430      n/a   n/a   n/a   n/a   n/a
-``cascode_mirror_n_l``  10.430     n/a   n/a   n/a   n/a   n/a
-``cascode_mirror_p_s``  n/a        n/a   n/a   n/a   n/a   n/a
-``cascode_mirror_p_m``  n/a        n/a   n/a   n/a   n/a   n/a
-``cascode_mirror_p_l``  n/a        n/a   n/a   n/a   n/a   n/a
-``iafccm_n_s``          0.730      n/a   n/a   n/a   n/a   n/a
-``iafccm_n_m``          5.430      n/a   n/a   n/a   n/a   n/a
-``iafccm_n_l``          10.430     n/a   n/a   n/a   n/a   n/a
-``iafccm_p_s``          0.730      n/a   n/a   n/a   n/a   n/a
-``iafccm_p_m``          1.435      n/a   n/a   n/a   n/a   n/a
-``iafccm_p_l``          2.435      n/a   n/a   n/a   n/a   n/a
-======================  =========  ====  ====  ====  ====  ======
+The FDCCII is the first cell with long wide wires: its VDD and VSS spines on Metal3 and its supply
+trunks on Metal4 are 1.0 um wide and run the block's full height and width. Mn.e applies to them,
+and the least space beside them is 0.355 um, 0.115 um over the rule, because the router keeps the
+0.24 um of Mn.e beside every line wider than 0.39 um whatever the parallel run. No wire reaches the
+10 um of Mn.f. The block's LU.b figure, 5.43 um, is that of its placed cells, each of which ties its
+own N+ to its own ring.
+
+========================  =========  ====  ====  ======  ====  ======
+cell                      LU.b (um)  M1.e  M1.f  Mn.e    Mn.f  TM2.bR
+========================  =========  ====  ====  ======  ====  ======
+``simple_mirror_n_s``     0.730      n/a   n/a   n/a     n/a   n/a
+``simple_mirror_n_m``     2.935      n/a   n/a   n/a     n/a   n/a
+``simple_mirror_n_l``     2.935      n/a   n/a   n/a     n/a   n/a
+``simple_mirror_p_s``     n/a        n/a   n/a   n/a     n/a   n/a
+``simple_mirror_p_m``     n/a        n/a   n/a   n/a     n/a   n/a
+``simple_mirror_p_l``     n/a        n/a   n/a   n/a     n/a   n/a
+``simple_mirror_p_load``  n/a        n/a   n/a   n/a     n/a   n/a
+``guard_ring_n_s``        0.730      n/a   n/a   n/a     n/a   n/a
+``guard_ring_n_m``        1.435      n/a   n/a   n/a     n/a   n/a
+``guard_ring_n_l``        2.435      n/a   n/a   n/a     n/a   n/a
+``guard_ring_n_casc``     2.935      n/a   n/a   n/a     n/a   n/a
+``guard_ring_n_cbias``    0.850      n/a   n/a   n/a     n/a   n/a
+``guard_ring_p_s``        n/a        n/a   n/a   n/a     n/a   n/a
+``guard_ring_p_m``        n/a        n/a   n/a   n/a     n/a   n/a
+``guard_ring_p_l``        n/a        n/a   n/a   n/a     n/a   n/a
+``guard_ring_p_miller``   n/a        n/a   n/a   n/a     n/a   n/a
+``guard_ring_p_casc``     n/a        n/a   n/a   n/a     n/a   n/a
+``guard_ring_p_cbias``    n/a        n/a   n/a   n/a     n/a   n/a
+``guard_ring_p_null``     n/a        n/a   n/a   n/a     n/a   n/a
+``array_id_n_s``          0.730      n/a   n/a   n/a     n/a   n/a
+``array_id_n_m``          2.935      n/a   n/a   n/a     n/a   n/a
+``array_id_n_l``          2.935      n/a   n/a   n/a     n/a   n/a
+``array_id_p_s``          n/a        n/a   n/a   n/a     n/a   n/a
+``array_id_p_m``          n/a        n/a   n/a   n/a     n/a   n/a
+``array_id_p_l``          n/a        n/a   n/a   n/a     n/a   n/a
+``array_cc_n_s``          0.730      n/a   n/a   n/a     n/a   n/a
+``array_cc_n_m``          5.380      n/a   n/a   n/a     n/a   n/a
+``array_cc_n_l``          5.430      n/a   n/a   n/a     n/a   n/a
+``array_cc_n_tail``       4.430      n/a   n/a   n/a     n/a   n/a
+``array_cc_p_s``          n/a        n/a   n/a   n/a     n/a   n/a
+``array_cc_p_m``          n/a        n/a   n/a   n/a     n/a   n/a
+``array_cc_p_l``          n/a        n/a   n/a   n/a     n/a   n/a
+``diff_pair_n_s``         0.730      n/a   n/a   n/a     n/a   n/a
+``diff_pair_n_m``         5.380      n/a   n/a   n/a     n/a   n/a
+``diff_pair_n_l``         5.430      n/a   n/a   n/a     n/a   n/a
+``diff_pair_p_s``         n/a        n/a   n/a   n/a     n/a   n/a
+``diff_pair_p_m``         n/a        n/a   n/a   n/a     n/a   n/a
+``diff_pair_p_l``         n/a        n/a   n/a   n/a     n/a   n/a
+``cascode_mirror_n_s``    0.730      n/a   n/a   n/a     n/a   n/a
+``cascode_mirror_n_m``    5.430      n/a   n/a   n/a     n/a   n/a
+``cascode_mirror_n_l``    10.430     n/a   n/a   n/a     n/a   n/a
+``cascode_mirror_p_s``    n/a        n/a   n/a   n/a     n/a   n/a
+``cascode_mirror_p_m``    n/a        n/a   n/a   n/a     n/a   n/a
+``cascode_mirror_p_l``    n/a        n/a   n/a   n/a     n/a   n/a
+``iafccm_n_s``            0.730      n/a   n/a   n/a     n/a   n/a
+``iafccm_n_m``            5.430      n/a   n/a   n/a     n/a   n/a
+``iafccm_n_l``            10.430     n/a   n/a   n/a     n/a   n/a
+``iafccm_p_s``            0.730      n/a   n/a   n/a     n/a   n/a
+``iafccm_p_m``            1.435      n/a   n/a   n/a     n/a   n/a
+``iafccm_p_l``            2.435      n/a   n/a   n/a     n/a   n/a
+``fdccii``                5.430      n/a   n/a   +0.115  n/a   n/a
+========================  =========  ====  ====  ======  ====  ======
 
 The kit's deck
 --------------

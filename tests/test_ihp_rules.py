@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 import xml.etree.ElementTree as ET
+from dataclasses import replace
 from pathlib import Path
 
 import gdstk
@@ -292,3 +293,21 @@ def test_kit_deck_agrees(deck_markers, tmp_path, case):
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason="miss:ihp-rules:kit-deck-lu-b in signoff/pending")
 def test_kit_deck_agrees_just_past_20um(deck_markers, tmp_path):
     assert deck_fails(deck_markers, "at 20.005 um") == script_fails(tmp_path, "at 20.005 um")
+
+
+def test_cases_hold_every_threshold_of_the_kit_file():
+    # the cases above are written by hand from the rules document; the script reads the kit file
+    kit_rules = {(rule.name, rule.width, rule.run, rule.space) for rule in ihp_rules.wide_rules(KIT)}
+    assert kit_rules == {(rule, width, run, space) for rule, _, width, run, space, _ in WIDE}
+    assert {layer for rule in ihp_rules.wide_rules(KIT) for layer in rule.layers} >= {layer for _, layer, *_ in WIDE}
+    assert KIT.rule("substrate_tie_reach") == 20000
+
+
+def test_wide_rule_read_from_the_kit_file(tmp_path):
+    # a kit file whose Mn.e space is one step larger fails the pair that the document's value passes
+    table = tuple({**entry, "space": entry["space"] + STEP} if entry["rule"] == "Mn.e" else entry
+                  for entry in KIT.wide)
+    wider = replace(KIT, wide=table)
+    boxes = pair("met2", 390 + STEP, 1000 + STEP, 240, 200)
+    assert check_cell(KIT, draw(tmp_path / "wide.gds", boxes)).failures == []
+    assert [m.split(":")[0] for m in check_cell(wider, draw(tmp_path / "wide.gds", boxes)).failures] == ["Mn.e"]

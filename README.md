@@ -27,15 +27,17 @@ its series resistor `guard_ring_p_null`, the cascodes `guard_ring_p_casc` and `g
 and their bias diodes `guard_ring_p_cbias` and `guard_ring_n_cbias`), and they are built, checked and signed off like every other cell. `make
 cells` copies the schematic into `build/<kit>/spice`.
 
-On SKY130 the block is laid out by `divvy_cells/blocks/fdccii.py` from a floorplan table and net
-tables of its own, which never read the schematic, so LVS compares two descriptions. Every instance
+On both kits the block is laid out by `divvy_cells/blocks/fdccii.py` from a floorplan table and net
+tables of its own, which never read the schematic, so LVS compares two descriptions; only the kit
+file differs between the kits. Every instance
 is a reference to its primitive's signed-off cell. The XN half is the mirror image of the XP half
 about the centre line, and `divvy_cells/route.py` wires the cells with metal 3 branches and metal 4
 trunks above them, with the supplies on metal 3 spines at both edges. `make cells KIT=sky130
 CELL=fdccii` builds the block and the cells that it places, and sign-off measures every row that
-names the block on its extracted netlist. Its floorplan and area are in [doc/cells.rst](doc/cells.rst).
-On SG13G2 the block has no layout yet (the kit file lists the blocks laid out on each kit), so
-sign-off holds the schematic to those rows there.
+names the block on its extracted netlist. On SG13G2 the block also gets a flat CDL view, every
+primitive expanded into its devices, which the kit's KLayout LVS deck compares in its hierarchical
+mode, and the rule script of [doc/ihp_rules.rst](doc/ihp_rules.rst) measures its wide supply wires.
+Its floorplan and area on each kit are in [doc/cells.rst](doc/cells.rst).
 
 Each X output stage and the copy of its current sit under cascodes, and so do the X sinks, so the
 copy carries the X device's current whatever the voltages of X and of the copy's drain. The current

@@ -135,12 +135,15 @@ def _check_wide(path, data, grid, layers):
     keys = {"rule": str, "layers": list, "width": int, "run": int, "space": int}
     for entry in wide:
         if set(entry) != set(keys) or not all(isinstance(entry[key], kind) for key, kind in keys.items()):
-            raise KitError(f"kit file {path}: each [[wide]] holds rule, layers, width, run and space, and nothing else")
+            raise KitError(f"kit file {path}: each [[wide]] holds rule, layers, width, run and space, and "
+                           "nothing else")
         if any(entry[key] % grid or entry[key] <= 0 for key in ("width", "run", "space")):
-            raise KitError(f"kit file {path}: [[wide]] {entry['rule']} is not in whole numbers of {grid} nm")
+            raise KitError(f"kit file {path}: [[wide]] {entry['rule']} holds a value that is not a positive "
+                           f"whole number of {grid} nm")
         for layer in entry["layers"]:
             if layer not in layers:
-                raise KitError(f"kit file {path}: [[wide]] {entry['rule']} names layer '{layer}', which [layers] lacks")
+                raise KitError(f"kit file {path}: [[wide]] {entry['rule']} names layer '{layer}', which "
+                               "[layers] lacks")
     return tuple(wide)
 
 

@@ -322,7 +322,8 @@ def main(argv=None):
             continue
         paths = gds_paths(args.build, kit_name, args.cell, args.gds)
         print(f"{kit_name} rule figures in um: LU.b is the farthest N+Activ from a tie (at most "
-              f"{_um(kit.rule('substrate_tie_reach'))}), the others the least space less the rule's, n/a where the rule does not apply")
+              f"{_um(kit.rule('substrate_tie_reach'))}), the others the least space less the rule's, n/a where "
+              "the rule does not apply")
         for path in paths:
             checked += 1
             try:

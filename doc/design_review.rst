@@ -772,7 +772,7 @@ SG13G2 follower, like the extracted SKY130 one, settles best with more resistanc
 sizes of both settle fastest. The 14 um capacitor would have made its row 95 um wide, wider than the
 bottom row.
 
-After extraction (``signoff run signoff/divvy_sg13g2.toml`` at commit 0fe031c, sign-off's Magic
+After extraction (``signoff run signoff/divvy_sg13g2.toml`` at commit 8bcc618, sign-off's Magic
 extraction) the SG13G2 block meets every binding row at tt, ss and ff, with 136.75 ns of settling at
 worst (``settle_i_x_rc`` at tt). The faults ``x_via_open``, ``swap_z`` and ``swap_z_wiring`` are
 caught as on SKY130. ``iafccm_shrink`` escapes as the hand analysis predicts: the extracted block

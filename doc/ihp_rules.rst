@@ -91,11 +91,12 @@ horizontal or vertical fail the cell, because the 45-degree rules M1.i and Mn.i 
 Figures of the cells
 --------------------
 
-The table is taken from one run at commit f313e0f of
-``make cells KIT=sg13g2 && python3 -m divvy_cells.checks.ihp_rules --kit sg13g2``. Every cell
-passes. No primitive draws a Metal1 line wider than 0.3 um or a Metal2 line wider than 0.39 um, and
-none draws Metal3 or above, so none of the wide-line rules applies to them. The P cells other than
-the IAFCCM hold no N+Activ in PWell. The run of the script over all 51 cells takes about 3 s.
+The table is taken from one run at commit f313e0f of ``make cells KIT=sg13g2 && python3 -m
+divvy_cells.checks.ihp_rules --kit sg13g2``. Every cell passes. No primitive draws a Metal1 line
+wider than 0.3 um or a Metal2 line wider than 0.39 um, and none draws Metal3 or above, so none of
+the wide-line rules applies to them. The P cells other than the IAFCCM hold no N+Activ in PWell. The
+run of the script over all 51 cells took 7.5 s of wall time and 3.2 s of CPU beside two sign-off
+runs.
 
 The FDCCII is the first cell with long wide wires: its VDD and VSS spines on Metal3 and its supply
 trunks on Metal4 are 1.0 um wide and run the block's full height and width. Mn.e applies to them,

@@ -1,18 +1,16 @@
 Timing
 ======
 
-Each step of ``.ci/run`` was timed on a clean clone of commit d8552ef with ``taskset -c 0,1 env
-HOME=EMPTY CI=true bash .ci/run``, so on two cores of an 8-core machine, with a copy of the shared
-folder beside the clone, while other jobs ran on the other cores. The sign-off checks are the
-``seconds`` of each check in the ``report.json`` of that run. The plan of CI is 30 minutes on a
-2-core machine, and the run took 33 minutes 35 seconds, 3 minutes 35 seconds over it. The run of
-5483bbf took 26 minutes 2 seconds. Most of the growth is in sign-off (1,447 s against 1,122 s). On
-SKY130 every FDCCII bench now simulates the extracted block (spec 571 s against 469 s), and the four
-faults of the block (faults 112 s against 42 s) each rebuild the block and the cells that it places,
-and ``iafccm_shrink`` extracts it and runs the ``zout`` bench at three corners. The SG13G2 spec
-check grew from 581 s to 726 s on the same schematic benches, and the cause was not studied. The
-tests grew by 98 s with the router and floorplan cases, which build the block, and the layout check
-cases, which now build it as well.
+Each step of ``.ci/run`` was timed on a clean clone of commit a919dea with ``taskset -c 0,1 env -i
+PATH=... PDK_ROOT=... PYTHON_EXE=... HOME=EMPTY CI=true bash .ci/run``, so on two cores of an 8-core
+machine, with a copy of the shared folder beside the clone, while other jobs ran on the other cores.
+The sign-off checks are the ``seconds`` of each check in the ``report.json`` of that run. The plan
+of CI is 30 minutes on a 2-core machine, and the run took 33 minutes 53 seconds, 3 minutes 53
+seconds over it, against 33 minutes 35 seconds for d8552ef. The SG13G2 benches now simulate the
+extracted block, and its four block faults each rebuild the block and the cells that it places
+(faults 69 s against 36 s), yet the SG13G2 spec check took 633 s against 726 s, and the cause was
+not studied; the two spec checks ran one after the other on the same two cores as before. The tests
+grew by 30 s with the SG13G2 block's cases, which build it and run the kit's deck on it.
 
 .. list-table:: Steps of ``.ci/run``
    :header-rows: 1
@@ -22,19 +20,19 @@ cases, which now build it as well.
      - time (s)
    * - set-up
      - ``make setup``
-     - 17
+     - 28
    * - cells, layout checks and the SG13G2 kit's LVS deck
      - ``make``
-     - 129
+     - 146
    * - tests
      - ``make test``
-     - 422
+     - 452
    * - sign-off, both configurations
      - ``make signoff``
-     - 1447
+     - 1407
    * - whole run
      - ``bash .ci/run``
-     - 2015
+     - 2033
 
 The set-up makes the clone's own ``.venv`` and installs the package and its dependencies there from
 PyPI. With the empty HOME of that run pip had no cache, so the 20 s include every download. The
@@ -51,42 +49,41 @@ set-up left in HOME).
      - ``divvy_sky130``
      - ``divvy_sg13g2``
    * - lock
-     - 0.2
-     - 0.1
+     - 0.0
+     - 0.0
    * - drc
-     - 41.4
-     - 56.8
+     - 43.2
+     - 49.0
    * - lvs
-     - 66.2
-     - 64.8
+     - 60.0
+     - 62.0
    * - pex
-     - 66.0
-     - 64.8
+     - 59.9
+     - 62.0
    * - lef
-     - 2.5
-     - 0.9
+     - 2.9
+     - 1.4
    * - rebuilt
-     - 0.9
-     - 0.2
+     - 0.5
+     - 0.3
    * - goals
      - 0.0
      - 0.0
    * - faults
-     - 112.3
-     - 36.1
+     - 135.6
+     - 69.3
    * - spec
-     - 571.1
-     - 725.8
+     - 567.7
+     - 633.3
 
-The spec check is mostly the FDCCII's benches, on the extracted block on SKY130 and on the
-schematic on SG13G2. Each configuration runs the ``dc`` bench 33 times (tt, ss and ff, and the 30
+The spec check is mostly the FDCCII's benches, on the extracted block on both kits. Each configuration runs the ``dc`` bench 33 times (tt, ss and ff, and the 30
 mismatch samples of the offset rows at tt), and the ``zout``, ``ac`` and ``settle`` benches three
 times each. The first table gives one run of each bench at tt on the schematic, timed with
 ``/usr/bin/time signoff sim signoff/divvy_<kit>.toml BENCH --schematic --corner tt --samples 0 -j 1``
 on the working tree of 5483bbf, one run at a time on a core of its own while CI ran on two others.
-The second gives one run on the extracted SKY130 block, timed with ``/usr/bin/time signoff sim
-signoff/divvy_sky130.toml BENCH --corner tt --samples 0 -j 1`` on the working tree of 3709969, four
-runs at once beside other jobs. A run includes signoff's own preparation of the netlist, on the
+The second gives one run on the extracted block, timed with ``/usr/bin/time signoff sim
+signoff/divvy_<kit>.toml BENCH --corner tt --samples 0 -j 1`` on the working tree of 3709969
+(SKY130) and of a919dea (SG13G2), four runs at once beside other jobs. A run includes signoff's own preparation of the netlist, on the
 extracted block its Magic extraction, and every SKY130 run spends about 5 s loading the kit's
 models.
 
@@ -114,19 +111,24 @@ models.
      - 46.9
      - 61.7
 
-.. list-table:: One run of each FDCCII bench at tt on the extracted SKY130 block (s)
+.. list-table:: One run of each FDCCII bench at tt on the extracted block (s)
    :header-rows: 1
 
    * - bench
      - ``divvy_sky130``
+     - ``divvy_sg13g2``
    * - ``dc``
      - 21.9
+     - 37.2
    * - ``zout``
      - 7.3
+     - 9.1
    * - ``ac``
      - 10.8
+     - 15.4
    * - ``settle``
      - 66.0
+     - 83.5
 
 The block's own checks were timed with ``/usr/bin/time signoff run CONFIG --only CHECK -j 1`` on
 the working tree of 3709969, where CONFIG is a copy of the library table of
@@ -136,7 +138,9 @@ rules took 22.1 s, its LVS 10.8 s and its extraction 8.3 s, each with the checks
 where they are listed. ``make cells KIT=sky130 CELL=fdccii`` builds the block and its 14 cells. ``time python3 -m
 divvy_cells.build --kit sky130 --cell fdccii`` took 4.7 s, and 4.4 s in a copy with the
 ``iafccm_shrink`` patch applied, on the working tree of e6efc50, with the nets routed in the order
-that ``FIRST`` names and no retry.
+that ``FIRST`` names and no retry. ``time python3 -m divvy_cells.build --kit sg13g2 --cell fdccii``
+took 2.7 s, and 8.2 s in a copy with the ``iafccm_shrink`` patch applied, where the supply VDD finds
+its trunk only with the landings at the track ends, on the working tree of a919dea.
 
 The ``dc`` bench is one ``.op`` and seven three-point sweeps. The ``ac`` bench takes 50 points a
 decade in its short form, and its Iz/Ix peaking lies within 0.001 dB of that of the long form's 200
@@ -149,9 +153,11 @@ kohm, and 10 kohm with 2 pF) for 1,050 ns at a step of 0.5 ns, and its run time 
 settling times moved by 0.5 ns at most, at 2.5 times the run time (SKY130, tt, working tree of
 af5c1b7). The long forms of ``make characterise`` are not run by CI and were not timed.
 
-Most of ``make`` is the kit's LVS deck on the 45 SG13G2 cells, two at a time. It took 73 s alone for
-42 cells (``make lvs-klayout KIT=sg13g2`` at commit 78b3bd3). The SG13G2 rules script takes about
-1.4 s for 42 cells (``python3 -m divvy_cells.checks.ihp_rules --kit sg13g2`` at commit 29e43b0).
+Most of ``make`` is the kit's LVS deck on the 51 SG13G2 cells, the block among them, two at a
+time. It took 101 s for the 51 cells beside two sign-off runs on the other cores (``make lvs-klayout
+KIT=sg13g2`` on the working tree of f313e0f), and 73 s alone for 42 cells at commit 78b3bd3. The
+SG13G2 rules script took 7.5 s of wall time and 3.2 s of CPU for the 51 cells beside the same
+runs (``python3 -m divvy_cells.checks.ihp_rules --kit sg13g2`` on the working tree of f313e0f).
 
 The ``pair_offset``, ``mirror_op`` and ``fdccii_op`` benches are named in both configurations but
 used by no row, so sign-off does not run them. The studies that use them are run outside CI:
@@ -160,9 +166,9 @@ used by no row, so sign-off does not run them. The studies that use them are run
 corners on both kits, ``python3 -m divvy_cells.analysis.fdccii --write`` 2 minutes 59 seconds for
 both kits at three corners (the ``fdccii_op`` and ``dc`` benches, one ngspice run at a time, at
 commit dc04335), and ``python3 studies/crossings.py`` about 4 minutes for both kits at two
-crossings. The faults check rebuilds the 45 cells of its own kit and runs the layout check on them,
-three times, for ``drop_guard_ring``, ``drop_dummies`` and ``drop_port_label``, and the last also
-runs the port label check.
+crossings. The faults check rebuilds the 51 cells of its own kit, the block among them, and runs the
+layout check on them, three times, for ``drop_guard_ring``, ``drop_dummies`` and
+``drop_port_label``, and the last also runs the port label check.
 
 .. list-table:: Slowest tests (s)
    :header-rows: 1

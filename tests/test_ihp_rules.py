@@ -296,7 +296,7 @@ def test_kit_deck_agrees_just_past_20um(deck_markers, tmp_path):
 
 
 def test_cases_hold_every_threshold_of_the_kit_file():
-    # the cases above are written by hand from the rules document; the script reads the kit file
+    # the cases above hold the rules document's values as literals; the script reads the kit file
     kit_rules = {(rule.name, rule.width, rule.run, rule.space) for rule in ihp_rules.wide_rules(KIT)}
     assert kit_rules == {(rule, width, run, space) for rule, _, width, run, space, _ in WIDE}
     assert {layer for rule in ihp_rules.wide_rules(KIT) for layer in rule.layers} >= {layer for _, layer, *_ in WIDE}

@@ -153,8 +153,9 @@ class Router:
     """Trunks on metal 4 and branches on metal 3 over a block whose cells use metal 2 and below.
 
     Every landing drops from a metal 3 column onto a pin track through one via2 cut, since a pin track
-    is too narrow for two across it, and every branch meets its trunk through a via3 pair. Columns lie on the metal 3 pitch from the centre line and
-    tracks on the metal 4 pitch from the block's bottom, so a mirrored route stays on both."""
+    is too narrow for two across it, and every branch meets its trunk through a via3 pair. Columns lie
+    on the metal 3 pitch from the centre line and tracks on the metal 4 pitch from the block's bottom,
+    so a mirrored route stays on both."""
 
     def __init__(self, kit, centre, bottom, top):
         self.kit = kit

@@ -699,6 +699,12 @@ the rules that the block reads there: NW.b1, the 1.8 um of PWell between N-wells
 kept between every two cells as the 2.0 um of the SKY130 N-wells is; the wide-line rules, which the
 router keeps beside every wider line whatever its parallel run; and M2.d, the least Metal2 area.
 
+The first row's sizes are those that ``python3 -m divvy_cells.build --kit sg13g2 --cell fdccii``
+printed, and the second row's count is that of ``signoff run CONFIG --only drc,lvs``, where CONFIG
+listed the block and its 15 cells; both were run on the uncommitted working tree that followed
+commit f967a12, and CONFIG was a scratch copy of the library table of ``signoff/divvy_sg13g2.toml``
+that is not committed.
+
 .. list-table:: Findings of the first SG13G2 runs
    :header-rows: 1
    :widths: 35 35 30

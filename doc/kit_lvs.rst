@@ -51,7 +51,7 @@ runs in the deck's hierarchical mode (``--run_mode=deep``). The deck's alignment
 placed cells, which the block's CDL view lacks, and their labels name nets inside them only.
 
 The block's CDL view is flat. ``divvy_cells.views.cdl`` expands each instance line of the
-hand-written schematic into the devices of its cell, names a cell's inner nets ``instance/net``, and
+hand-written schematic into the devices of its cell, names a cell's inner nets ``INSTANCE.NET``, and
 leaves out the devices whose four terminals share one net after the expansion.
 ``test_block_cdl_holds_every_device_of_the_flat_schematic_once`` compares the view with the
 committed CDL views of the cells placed by the schematic's instance lines, and

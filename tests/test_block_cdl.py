@@ -35,7 +35,7 @@ def expected(text):
         ports, cell_devices = devices((VIEWS / f"{cell}.cdl").read_text())
         on = dict(zip(ports, nets))
         for drain, gate, source, body, *rest in cell_devices:
-            mapped = [on.get(net, f"{instance}/{net}".upper()) for net in (drain, gate, source, body)]
+            mapped = [on.get(net, f"{instance}.{net}".upper()) for net in (drain, gate, source, body)]
             if len(set(mapped)) > 1:
                 every.append((*mapped, *rest))
     return Counter(every)

@@ -151,14 +151,12 @@ def cell_netlist(kit, cell):
 
 def block_devices(kit, text, name=BLOCK):
     """{instance.letter: BlockDevice} of every working device, its terminals on block nets."""
-    _, found = instances(text, name)
+    try:
+        _, placed = blocks.expand(text, name, lambda cell: cell_netlist(kit, cell))
+    except blocks.SchematicError as error:
+        raise ZoutError(str(error)) from None
     devices = {}
-    for instance, nets, cell in found:
-        netlist = cell_netlist(kit, cell)
-        if len(nets) != len(netlist.ports):
-            raise ZoutError(f"{instance} has {len(nets)} nets, and {cell} has the ports {' '.join(netlist.ports)}")
-        ports = dict(zip(netlist.ports, nets))
-        net = lambda inner: ports.get(inner, f"{instance}.{inner}".upper())  # noqa: E731
+    for instance, cell, netlist, net in placed:
         for finger in netlist.instances:
             if finger.dummy:
                 continue

@@ -28,3 +28,21 @@ def instances(text, name):
     if not found:
         raise SchematicError(f"{name} holds no instance")
     return match[1].upper().split(), found
+
+
+def expand(text, name, netlist_of):
+    """Each instance line of a block's schematic with its cell's netlist, as (instance, cell, netlist,
+    net), where net maps a net of the cell to the block's and names an inner one INSTANCE.NET.
+
+    netlist_of gives the netlist of a cell by its name."""
+    ports, found = instances(text, name)
+    placed = []
+    for instance, nets, cell in found:
+        netlist = netlist_of(cell)
+        if len(nets) != len(netlist.ports):
+            raise SchematicError(f"{name}: {instance} has {len(nets)} nets, and {cell} has the ports "
+                                 f"{' '.join(netlist.ports)}")
+        on = dict(zip(netlist.ports, nets))
+        placed.append((instance, cell, netlist,
+                       lambda inner, on=on, instance=instance: on.get(inner, f"{instance}.{inner}".upper())))
+    return ports, placed

@@ -1,6 +1,6 @@
 from dataclasses import replace
 
-from ..blocks import instances
+from ..blocks import expand
 from ..primitives import make
 from .spice import TEMPLATES, value
 
@@ -24,20 +24,11 @@ def render(kit, primitive):
 
 
 def flat_devices(kit, name, text):
-    """Every device of a block's hand-written schematic, each cell expanded into its own devices; a
-    cell's inner nets are named instance/net."""
-    ports, found = instances(text, name)
-    devices = []
-    for instance, nets, cell in found:
-        netlist = make(kit, cell).netlist()
-        if len(nets) != len(netlist.ports):
-            raise ValueError(f"{name}: {instance} has {len(nets)} nets, and {cell} has the ports "
-                             f"{' '.join(netlist.ports)}")
-        on = dict(zip(netlist.ports, nets))
-        net = lambda inner: on.get(inner, f"{instance}/{inner}".upper())  # noqa: E731
-        for device in netlist.instances:
-            devices.append(replace(device, name=f"{instance}_{device.name}", drain=net(device.drain),
-                                   gate=net(device.gate), source=net(device.source), body=net(device.body)))
+    """Every device of a block's hand-written schematic, each cell expanded into its own devices."""
+    ports, placed = expand(text, name, lambda cell: make(kit, cell).netlist())
+    devices = [replace(device, name=f"{instance}_{device.name}", drain=net(device.drain), gate=net(device.gate),
+                       source=net(device.source), body=net(device.body))
+               for instance, _, netlist, net in placed for device in netlist.instances]
     return ports, devices
 
 

@@ -6,18 +6,24 @@ CELL ?=
 PACKAGES = klayout.db, gdstk, numpy, scipy, spicelib, jinja2, pytest
 CONFIGS = sky130 sg13g2
 
+# the specification's Python where the machine has it
+BASE_PYTHON := $(or $(shell command -v python3.11),python3)
+
 .PHONY: all setup deps cells check-layout lvs-klayout views test signoff characterise
 
 all: cells check-layout
 	$(if $(filter sg13g2,$(KIT)),$(MAKE) lvs-klayout KIT=sg13g2 $(if $(CELL),CELL='$(CELL)'))
 
+# a .venv copied from another clone is made anew, so nothing of that clone stays on its path
 setup:
-	python3 -m venv $(VENV)
+	$(BASE_PYTHON) -m venv --clear $(VENV)
+	@echo "setup: .venv made with $$($(PYTHON) --version) from $(BASE_PYTHON)"
 	$(PYTHON) -m pip install -e '.[test]'
 
+# the import is tried from / so that the working folder cannot stand in for the installed package
 deps:
-	@cd / && $(CURDIR)/$(PYTHON) -c "import $(PACKAGES), divvy_cells, sys; \
-	  sys.exit(divvy_cells.__file__ != '$(CURDIR)/divvy_cells/__init__.py')" 2>/dev/null || $(MAKE) setup
+	@(cd / && $(CURDIR)/$(PYTHON) -c "import $(PACKAGES), divvy_cells, sys; \
+	  sys.exit(divvy_cells.__file__ != '$(CURDIR)/divvy_cells/__init__.py')") 2>/dev/null || $(MAKE) setup
 
 cells: deps
 	$(PYTHON) -m divvy_cells.build $(addprefix --kit ,$(KIT)) $(addprefix --cell ,$(CELL))

@@ -549,7 +549,7 @@ Four findings were repaired.
        package.
      - ``make setup`` makes ``.venv`` inside the clone and installs there, and every make target
        runs with its interpreter.
-     - ``test_second_clone_setup_leaves_the_first_clones_imports``
+     - ``test_copy_with_another_clones_venv_sets_up_again_and_builds``
    * - ``make lvs-klayout KIT=sky130`` printed that SKY130 has no deck of its own and passed.
      - It fails with that message, and ``make`` runs the deck on SG13G2 alone.
      - ``test_kit_lvs_deck_on_sky130_fails`` and ``test_make_runs_the_kit_lvs_deck_on_sg13g2_alone``

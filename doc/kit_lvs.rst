@@ -4,14 +4,16 @@ The kit's LVS deck on SG13G2
 Every SG13G2 cell is also compared by the kit's own KLayout LVS deck (``run_lvs.py`` of the kit's
 ``libs.tech/klayout/tech/lvs``), beside signoff's Magic and netgen LVS. ``make lvs-klayout`` runs
 the deck in flat mode (a block in its hierarchical mode, below) with top-level pins made from the
-text labels, so the ports must match by
-name, on the built GDS of each cell against its CDL view, two cells at a time, each in
-``build/sg13g2/lvs_klayout/<cell>``. It fails a cell on a mismatch, on a deck or interpreter that
-cannot be found, on a run that ends with an error, on a log without exactly one comparison outcome
-and on a missing ``.lvsdb`` report. The results of the last run are kept in
-``build/sg13g2/lvs_klayout/summary.json``, which the cells page reads. The SKY130 kit file names no
-deck of the kit's own, so ``make lvs-klayout KIT=sky130`` fails with that message rather than
-passing on nothing, and ``make`` runs the deck on SG13G2 alone.
+text labels, so the ports must match by name, on the built GDS of each cell against its CDL view,
+two cells at a time, each in ``build/sg13g2/lvs_klayout/<cell>``. It fails a cell on a mismatch, on
+a deck that cannot be found, on a Python that cannot import klayout, on a run that ends with an
+error, on a log without exactly one comparison outcome and on a missing ``.lvsdb`` report. The
+results of the last run are kept in ``build/sg13g2/lvs_klayout/summary.json``, which the cells page
+reads. The deck runs with ``$PYTHON_EXE`` where it is set and otherwise with the Python of the check
+itself, the clone's ``.venv``, whose klayout module comes from PyPI, and ``deck.log`` begins with
+the interpreter and its source. The SKY130 kit file names no deck of the kit's own, so ``make
+lvs-klayout KIT=sky130`` fails with that message rather than passing on nothing, and ``make`` runs
+the deck on SG13G2 alone.
 
 Three things of the deck shape the views:
 

@@ -9,13 +9,13 @@ import gdstk
 import pytest
 
 from divvy_cells.checks import ihp_rules
+from divvy_cells.checks.klayout_lvs import interpreter
 from divvy_cells.checks.ihp_rules import check_cell, main
 from divvy_cells.checks.layout import CheckError
 from divvy_cells.kit import load_kit
 
 KIT = load_kit("sg13g2")
 DECK = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
-DECK_PYTHON = os.environ.get("PYTHON_EXE", "")
 
 
 def draw(path, boxes, name="cell"):
@@ -254,9 +254,8 @@ def deck_markers(tmp_path_factory):
     path = draw(folder / "lu.gds", boxes, name="lu")
     if not os.environ.get("PDK_ROOT") or not DECK.is_file():
         raise RuntimeError(f"the kit's DRC deck {DECK} is missing (PDK_ROOT must name the kits)")
-    if not DECK_PYTHON:
-        raise RuntimeError("PYTHON_EXE must name a Python with klayout to run the kit's DRC deck")
-    run = subprocess.run([DECK_PYTHON, str(DECK), f"--path={path}", "--table=latchup", "--mp=1",
+    python, _ = interpreter()
+    run = subprocess.run([python, str(DECK), f"--path={path}", "--table=latchup", "--mp=1",
                           "--density_thr=1", f"--run_dir={folder / 'run'}"],
                          cwd=folder, capture_output=True, text=True)
     reports = list((folder / "run").glob("*.lyrdb"))

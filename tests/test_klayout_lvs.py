@@ -1,9 +1,10 @@
-import os
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
-from divvy_cells.checks.klayout_lvs import LvsError, deck_command, main, outcome, run_cell
+from divvy_cells.checks.klayout_lvs import LvsError, deck_command, interpreter, main, outcome, run_cell
 from divvy_cells.kit import load_kit
 from divvy_cells.primitives import make
 from divvy_cells.views import cdl
@@ -51,16 +52,37 @@ def test_outcome_refuses_a_missing_report(tmp_path):
 def test_missing_deck_fails(kit, tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(LvsError, match="deck .* is missing"):
-        deck_command(kit, tmp_path / "a.gds", tmp_path / "a.cdl", tmp_path, "a")
+        deck_command(kit, tmp_path / "a.gds", tmp_path / "a.cdl", tmp_path, "a", sys.executable)
     write_cell(kit, make(kit, "guard_ring_n_s"), tmp_path)
     assert main(["--kit", "sg13g2", "--cell", "guard_ring_n_s", "--build", str(tmp_path)]) == 1
     assert "FAIL sg13g2 guard_ring_n_s: error: the kit's LVS deck" in capsys.readouterr().out
 
 
-def test_missing_interpreter_fails(kit, tmp_path, monkeypatch):
+def test_without_python_exe_the_checks_own_python_runs_the_deck(kit, tmp_path, monkeypatch, capsys):
     monkeypatch.delenv("PYTHON_EXE", raising=False)
-    with pytest.raises(LvsError, match="PYTHON_EXE"):
-        deck_command(kit, tmp_path / "a.gds", tmp_path / "a.cdl", tmp_path, "a")
+    assert interpreter() == (sys.executable, "this check's own Python, as PYTHON_EXE is not set")
+    write_cell(kit, make(kit, "guard_ring_n_s"), tmp_path)
+    assert main(["--kit", "sg13g2", "--cell", "guard_ring_n_s", "--build", str(tmp_path)]) == 0
+    assert f"sg13g2: the deck runs with {sys.executable} (this check's own Python" in capsys.readouterr().out
+    log = (tmp_path / "sg13g2" / "lvs_klayout" / "guard_ring_n_s" / "deck.log").read_text()
+    assert log.startswith(f"interpreter: {sys.executable} (this check's own Python")
+
+
+def test_python_without_klayout_fails(kit, tmp_path, monkeypatch, capsys):
+    subprocess.run([sys.executable, "-m", "venv", "--without-pip", str(tmp_path / "bare")], check=True)
+    bare = tmp_path / "bare" / "bin" / "python"
+    monkeypatch.setenv("PYTHON_EXE", str(bare))
+    with pytest.raises(LvsError, match=f"the Python {bare} \\(PYTHON_EXE\\) cannot import klayout"):
+        interpreter()
+    write_cell(kit, make(kit, "guard_ring_n_s"), tmp_path)
+    assert main(["--kit", "sg13g2", "--cell", "guard_ring_n_s", "--build", str(tmp_path)]) == 1
+    assert "FAIL sg13g2: the Python" in capsys.readouterr().out
+
+
+def test_missing_python_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PYTHON_EXE", str(tmp_path / "no_python"))
+    with pytest.raises(LvsError, match="cannot be run"):
+        interpreter()
 
 
 def test_missing_cdl_fails(kit, tmp_path):

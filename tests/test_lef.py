@@ -5,6 +5,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 import pytest
 
+from divvy_cells.blocks import fdccii
 from divvy_cells.draw import Canvas
 from divvy_cells.kit import load_kit
 from divvy_cells.primitives import cell_names, make
@@ -160,6 +161,54 @@ def test_no_obstruction_covers_a_pin(kit, cell):
 def test_all_metal_is_under_a_pin_or_obstruction(kit, cell):
     canvas, macro = built(kit, cell)
     assert uncovered_metal(kit, canvas, macro) == []
+
+
+@pytest.fixture(scope="module", params=["sky130", "sg13g2"])
+def block(request):
+    kit = load_kit(request.param)
+    _, canvas = fdccii.layout(kit)
+    return kit, canvas, parse_lef(lef.render_block(kit, "fdccii", fdccii.PORTS, canvas))["fdccii"]
+
+
+def test_no_obstruction_covers_a_pin_of_the_block(block):
+    _, _, macro = block
+    assert set(macro.pins) == set(fdccii.PORTS)
+    assert covered_pins(macro) == []
+
+
+def test_all_metal_of_the_block_is_under_a_pin_or_obstruction(block):
+    kit, canvas, macro = block
+    assert uncovered_metal(kit, canvas, macro) == []
+
+
+def test_block_wires_are_exactly_their_pins_and_obstructions(block):
+    kit, canvas, macro = block
+    for metal in ("met3", "met4"):
+        name = kit.lef.get(metal, metal)
+        drawn = db.Region(canvas.cell.shapes(canvas.layout.find_layer(*kit.layer(metal)))).merged()
+        pins = db.Region([db.Box(*box) for shapes in macro.pins.values() for layer, box in shapes if layer == name])
+        obstructions = db.Region([db.Box(*box) for layer, box in macro.obstructions if layer == name])
+        assert (pins & obstructions).is_empty()
+        assert ((pins + obstructions) ^ drawn).is_empty()
+
+
+def area(boxes):
+    return sum((x1 - x0) * (y1 - y0) for x0, y0, x1, y1 in boxes)
+
+
+@pytest.mark.parametrize("holes, left", [
+    ([(40, 40, 60, 60)], 10000 - 400),
+    ([(-10, 40, 20, 60)], 10000 - 400),
+    ([(200, 200, 300, 300)], 10000),
+    ([(0, 0, 100, 100)], 0),
+    ([(0, 0, 50, 100), (40, 0, 100, 50)], 2500),
+    ([(40, 0, 100, 50), (0, 0, 50, 100)], 2500),
+])
+def test_cut_leaves_the_box_less_its_holes(holes, left):
+    pieces = lef._cut((0, 0, 100, 100), holes)
+    assert area(pieces) == left
+    assert db.Region([db.Box(*piece) for piece in pieces]).merged().area() == left
+    assert all(not (db.Box(*piece) & db.Box(*hole)).area() for piece in pieces for hole in holes)
 
 
 def test_lef_is_the_same_on_every_render(kit):

@@ -18,11 +18,24 @@ class LvsError(Exception):
     """The deck cannot judge the cell."""
 
 
-def deck_command(kit, gds, cdl, run_dir, cell):
+def interpreter():
+    """PYTHON_EXE where it is set, or else the Python that runs this check, which the set-up gave the
+    klayout module; returned with where it came from, once it has imported klayout.db."""
+    if os.environ.get("PYTHON_EXE"):
+        python, source = os.environ["PYTHON_EXE"], "PYTHON_EXE"
+    else:
+        python, source = sys.executable, "this check's own Python, as PYTHON_EXE is not set"
+    try:
+        done = subprocess.run([python, "-c", "import klayout.db"], capture_output=True, text=True)
+    except OSError as error:
+        raise LvsError(f"the Python {python} ({source}) cannot be run: {error}") from None
+    if done.returncode:
+        raise LvsError(f"the Python {python} ({source}) cannot import klayout, so it cannot run the deck")
+    return python, source
+
+
+def deck_command(kit, gds, cdl, run_dir, cell, python):
     """The deck's command line; the kit file names the deck under PDK_ROOT and its options."""
-    interpreter = os.environ.get("PYTHON_EXE")
-    if not interpreter:
-        raise LvsError("PYTHON_EXE is not set, so there is no Python with klayout to run the deck")
     if not os.environ.get("PDK_ROOT"):
         raise LvsError("PDK_ROOT is not set, so the deck cannot be found")
     deck = Path(os.environ["PDK_ROOT"]) / kit.lvs["deck"]
@@ -32,7 +45,7 @@ def deck_command(kit, gds, cdl, run_dir, cell):
         if not Path(path).is_file():
             raise LvsError(f"{path} is missing")
     options = kit.lvs["block_options"] if cell in kit.blocks else kit.lvs["options"]
-    return [interpreter, str(deck), f"--layout={gds}", f"--netlist={cdl}", f"--run_dir={run_dir}",
+    return [python, str(deck), f"--layout={gds}", f"--netlist={cdl}", f"--run_dir={run_dir}",
             f"--topcell={cell}", *options]
 
 
@@ -49,7 +62,8 @@ def outcome(log, report):
     return verdict == "PASS"
 
 
-def run_cell(kit, build, cell):
+def run_cell(kit, build, cell, runner=None):
+    python, source = runner or interpreter()
     gds = Path(build) / kit.name / "gds" / f"{cell}.gds"
     cdl = Path(build) / kit.name / "cdl" / f"{cell}.cdl"
     run_dir = Path(build) / kit.name / "lvs_klayout" / cell
@@ -57,18 +71,18 @@ def run_cell(kit, build, cell):
     # one there, so every run starts in an empty folder
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
-    command = deck_command(kit, gds, cdl, run_dir, cell)
+    command = deck_command(kit, gds, cdl, run_dir, cell, python)
     result = subprocess.run(command, capture_output=True, text=True)
     log = result.stdout + result.stderr
-    (run_dir / "deck.log").write_text(log)
+    (run_dir / "deck.log").write_text(f"interpreter: {python} ({source})\ncommand: {' '.join(command)}\n{log}")
     if result.returncode:
         raise LvsError(f"the deck ended with status {result.returncode} (log {run_dir / 'deck.log'})")
     return outcome(log, run_dir / f"{gds.stem}.lvsdb")
 
 
-def judge(kit, build, cell):
+def judge(kit, build, cell, runner):
     try:
-        return "match" if run_cell(kit, build, cell) else "mismatch"
+        return "match" if run_cell(kit, build, cell, runner) else "mismatch"
     except (LvsError, OSError) as error:
         return f"error: {error}"
 
@@ -90,9 +104,16 @@ def main(argv=None):
             print(f"FAIL {kit_name}: the kit file names no LVS deck of the kit's own, so there is nothing to run")
             failed += 1
             continue
+        try:
+            runner = interpreter()
+        except LvsError as error:
+            print(f"FAIL {kit_name}: {error}")
+            failed += 1
+            continue
+        print(f"{kit_name}: the deck runs with {runner[0]} ({runner[1]})")
         cells = args.cell or cell_names() + list(kit.blocks)
         with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-            results = dict(zip(cells, pool.map(lambda cell: judge(kit, args.build, cell), cells)))
+            results = dict(zip(cells, pool.map(lambda cell: judge(kit, args.build, cell, runner), cells)))
         for cell, result in results.items():
             print(f"{'pass' if result == 'match' else 'FAIL'} {kit_name} {cell}: {result}")
             failed += result != "match"

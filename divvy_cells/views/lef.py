@@ -13,6 +13,22 @@ def _inside(a, b):
     return b[0] <= a[0] and b[1] <= a[1] and a[2] <= b[2] and a[3] <= b[3]
 
 
+def _cut(box, holes):
+    """What is left of a box once every hole is taken out, as boxes that do not overlap."""
+    pieces = [box]
+    for hole in holes:
+        kept = []
+        for x0, y0, x1, y1 in pieces:
+            hx0, hy0, hx1, hy1 = max(x0, hole[0]), max(y0, hole[1]), min(x1, hole[2]), min(y1, hole[3])
+            if hx0 >= hx1 or hy0 >= hy1:
+                kept.append((x0, y0, x1, y1))
+                continue
+            sides = ((x0, y0, hx0, y1), (hx1, y0, x1, y1), (hx0, y0, hx1, hy0), (hx0, hy1, hx1, y1))
+            kept += [piece for piece in sides if piece[0] < piece[2] and piece[1] < piece[3]]
+        pieces = kept
+    return pieces
+
+
 def _claim(cell, metal, pin_boxes, boxes):
     """Give each pin every shape connected to its metal, and return the shapes left over."""
     pinned = [box for rects in pin_boxes.values() for box in rects]
@@ -87,7 +103,7 @@ def render(kit, primitive, canvas):
 
 def render_block(kit, name, ports, canvas):
     """A block's LEF: its pins as drawn, its own wires above the cells as obstructions, and every
-    layer below them obstructed over the whole block."""
+    layer below them obstructed over the whole block, each obstruction cut back from the pins of its layer."""
     names = kit.lef
     x0, y0, x1, y1 = canvas.boundary
     pins = []
@@ -104,10 +120,9 @@ def render_block(kit, name, ports, canvas):
     obstructions = []
     for metal in kit.lef:
         drawn = [box for box in canvas.boxes(metal) if (metal, box) not in pinned]
-        if metal in ("met3", "met4"):
-            rects = [_rect(box) for box in dict.fromkeys(drawn)]
-        else:
-            rects = [_rect(canvas.boundary)]
+        boxes = list(dict.fromkeys(drawn)) if metal in ("met3", "met4") else [canvas.boundary]
+        holes = [box for pin_metal, box in pinned if pin_metal == metal]
+        rects = [_rect(piece) for box in boxes for piece in _cut(box, sorted(holes))]
         if rects:
             obstructions.append((names.get(metal, metal), rects))
     return TEMPLATES.get_template("cell.lef.j2").render(

@@ -62,11 +62,14 @@ specification's ranges and writes [doc/crossings.rst](doc/crossings.rst).
 
 ## Set-up and use
 
-Two commands do all the set-up on a fresh machine. Each first makes the clone's own Python
-environment, `.venv`, when it is missing or does not import this clone's package, and installs the
-package and its dependencies there. Every make target runs with `.venv/bin/python`, so two clones on
-one machine never import each other's package. The commands below that start with `python3` are run
-in that environment, after `. .venv/bin/activate`.
+Two commands do all the set-up on a fresh machine, `make` and `make test`, with nothing run before
+them. Each first makes the clone's own Python environment, `.venv`, when it is missing or does not
+import this clone's package, and installs the package and its dependencies there. `.venv` is made
+from `python3.11`, the specification's Python, where the machine has it and from `python3`
+otherwise, and the set-up prints the version that it got. A `.venv` copied from another clone is
+made anew. Every make target runs with `.venv/bin/python`, so two clones on one machine never import
+each other's package. The commands below that start with `python3` are run in that environment,
+after `. .venv/bin/activate`.
 
 | command | what it does |
 |---|---|
@@ -80,10 +83,12 @@ the ring, or whose row of two or more devices lacks a tied dummy at either end. 
 fails a cell when a port of its SPICE view has no label on the pin purpose of its GDS, which is
 the only text that Magic makes a port of ([doc/layout_check.rst](doc/layout_check.rst)).
 
-`make lvs-klayout` runs the kit's KLayout LVS deck (`run_lvs.py` under `$PDK_ROOT`, with
-`$PYTHON_EXE`) on every SG13G2 cell against its CDL view, two cells at a time, each in
-`build/sg13g2/lvs_klayout/<cell>`, and fails on a mismatch, on a deck that cannot run and on a
-missing report. SKY130 has no such deck, so `make lvs-klayout KIT=sky130` fails, and `make` runs
+`make lvs-klayout` runs the kit's KLayout LVS deck (`run_lvs.py` under `$PDK_ROOT`) on every SG13G2
+cell against its CDL view, two cells at a time, each in `build/sg13g2/lvs_klayout/<cell>`, and fails
+on a mismatch, on a deck that cannot run and on a missing report. The deck runs with `$PYTHON_EXE`
+where it is set and otherwise with `.venv/bin/python`, whose klayout module comes from PyPI; the
+output and each cell's `deck.log` name the interpreter, and a Python that cannot import klayout
+fails every cell. SKY130 has no such deck, so `make lvs-klayout KIT=sky130` fails, and `make` runs
 the deck on SG13G2 alone; [doc/kit_lvs.rst](doc/kit_lvs.rst) describes it. `make views` copies the
 built SPICE, LEF and CDL views to the committed copies under `views/`, and `make setup` makes
 `.venv` and installs the package there with its test dependencies. The kits are taken from
@@ -101,7 +106,8 @@ The project needs the `signoff` command, which judges DRC, LVS, extraction, LEF,
 views, the specification and the planted faults. `make signoff` runs it on
 `signoff/divvy_sky130.toml` and `signoff/divvy_sg13g2.toml`. Only a run whose last line is
 SIGNOFF PASS is signed off. Everything that is not met or not built yet is listed in
-`signoff/pending`, which CI prints.
+`signoff/pending`, which CI prints. CI (`.ci/run`) runs `make` and `make test` as a user would, with
+no `PYTHON_EXE` and no set-up step before them, then `make signoff`.
 
 The `[[spec]]` rows on the mirrors (output resistance, ratio and bandwidth of each `m` cascode
 mirror and IAFCCM) and on the FDCCII (the eight slopes of Eq. 1, the settling after small steps, the

@@ -11,6 +11,7 @@ REQUIRED_LAYERS = (
     "met1_pin", "met1_label", "met2_pin", "met2_label", "boundary",
 )
 POLARITY_KEYS = {"body": str, "implant": str, "markers": list, "ring_implant": str}
+RESISTANCES = ("met1", "met2", "met3", "met4", "via1", "via2", "via3")
 
 
 class KitError(Exception):
@@ -34,6 +35,7 @@ class Kit:
     lvs: dict = field(default_factory=dict)
     blocks: tuple = ()
     wide: tuple = ()
+    resistances: dict = field(default_factory=dict)
 
     def wide_rules(self, layer):
         """The kit's wide-line rules that apply on one layer."""
@@ -47,6 +49,13 @@ class Kit:
     @property
     def met1_cut(self):
         return self.local[1] if self.local else "cont"
+
+    def resistance(self, layer):
+        """Typical resistance of a metal in ohm per square, or of one cut of a via in ohm."""
+        try:
+            return self.resistances[layer]
+        except KeyError:
+            raise KitError(f"kit {self.name} has no resistance for '{layer}'") from None
 
     def layer(self, name):
         try:
@@ -147,6 +156,21 @@ def _check_wide(path, data, grid, layers):
     return tuple(wide)
 
 
+def _check_resistances(path, data, layers):
+    table = data.get("resistance")
+    if not isinstance(table, dict):
+        raise KitError(f"kit file {path} lacks [resistance]")
+    for layer in RESISTANCES:
+        if layer not in table:
+            raise KitError(f"kit file {path}: [resistance] lacks '{layer}'")
+    for layer, value in table.items():
+        if layer not in layers:
+            raise KitError(f"kit file {path}: [resistance] names layer '{layer}', which [layers] lacks")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0 or value == float("inf"):
+            raise KitError(f"kit file {path}: [resistance] {layer} = {value!r} is not a positive number of ohms")
+    return dict(table)
+
+
 def _check_rules(path, table, grid, where):
     for rule, value in table.items():
         if not isinstance(value, int) or isinstance(value, bool) or value % grid:
@@ -194,5 +218,5 @@ def load_kit(name, path=None):
         polarities=_check_polarities(path, data, layers), stack=_check_stack(path, data, layers),
         lef=data.get("lef", {}), check=data.get("check", {}), cdl=_check_cdl(path, data),
         lvs=_check_lvs(path, data), blocks=tuple(data.get("blocks", [])),
-        wide=_check_wide(path, data, grid, layers),
+        wide=_check_wide(path, data, grid, layers), resistances=_check_resistances(path, data, layers),
     )

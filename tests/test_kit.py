@@ -193,3 +193,31 @@ def test_garbled_wide_rule_is_refused(tmp_path, old, new):
     path.write_text(path.read_text() + "\n" + WIDE.replace(old, new))
     with pytest.raises(KitError, match=r"\[\[wide\]\]"):
         load_kit("nokit", path)
+
+
+def test_resistances_of_both_kits_load(kit):
+    for layer in ("met1", "met2", "met3", "met4", "via1", "via2", "via3"):
+        assert kit.resistance(layer) > 0
+    with pytest.raises(KitError, match="no resistance for 'met9'"):
+        kit.resistance("met9")
+
+
+def test_least_positive_resistance_loads(tmp_path):
+    kit = load_kit("nokit", variant(tmp_path, ("met3 = 0.047 ", "met3 = 1e-9 ")))
+    assert kit.resistance("met3") == 1e-9
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("met3 = 0.047 ", "", r"\[resistance\] lacks 'met3'"),
+    ("via2 = 3.41 ", "", r"\[resistance\] lacks 'via2'"),
+    ("[resistance]", "[resistances]", r"lacks \[resistance\]"),
+    ("met3 = 0.047 ", 'met3 = "0.047" ', "met3 = '0.047' is not a positive"),
+    ("met3 = 0.047 ", "met3 = 0 ", "met3 = 0 is not a positive"),
+    ("met3 = 0.047 ", "met3 = -0.047 ", "met3 = -0.047 is not a positive"),
+    ("met3 = 0.047 ", "met3 = nan ", "met3 = nan is not a positive"),
+    ("met3 = 0.047 ", "met3 = true ", "met3 = True is not a positive"),
+    ("met4 = 0.047 ", "met4 = 0.047\nmet9 = 0.047 ", "names layer 'met9'"),
+])
+def test_missing_or_garbled_resistance_is_refused(tmp_path, old, new, says):
+    with pytest.raises(KitError, match=says):
+        load_kit("nokit", variant(tmp_path, (old, new)))

@@ -27,20 +27,27 @@ class Finger:
         return self.device is None
 
 
-def check_size(kit, polarity, width, length):
+def check_size(kit, polarity, width, length, names=("finger width", "gate length")):
     """Reject a finger width or gate length that breaks a rule of the kit file."""
-    for value, what in ((width, "finger width"), (length, "gate length")):
+    for value, what in zip((width, length), names):
         if value % kit.grid:
-            raise RowError(f"{what} {value} nm is off the {kit.grid} nm grid (grid)")
+            low = value // kit.grid * kit.grid
+            raise RowError(f"{what} {value} nm is off the {kit.grid} nm grid (grid; nearest {low} and "
+                           f"{low + kit.grid} nm)")
     shortest = kit.rule("gate_length_min", polarity)
     if length < shortest:
-        raise RowError(f"gate length {length} nm is under gate_length_min ({shortest} nm)")
-    for rule in ("gate_width_min", "diff_width"):
-        if width < kit.rule(rule, polarity):
-            raise RowError(f"finger width {width} nm is under {rule} ({kit.rule(rule, polarity)} nm)")
+        raise RowError(f"{names[1]} {length} nm is under gate_length_min ({shortest} nm)")
+
+    # only the rule that sets the least width is named, so that its value is the least legal width
     need = kit.rule("cont_size", polarity) + 2 * kit.rule("cont_diff_enc_end", polarity)
-    if width < need:
-        raise RowError(f"finger width {width} nm leaves no room for a contact (cont_diff_enc_end, {need} nm)")
+    least = {"gate_width_min": kit.rule("gate_width_min", polarity), "diff_width": kit.rule("diff_width", polarity),
+             "cont_diff_enc_end": need}
+    rule = max(least, key=least.get)
+    if width >= least[rule]:
+        return
+    if rule == "cont_diff_enc_end":
+        raise RowError(f"{names[0]} {width} nm leaves no room for a contact (cont_diff_enc_end, {need} nm)")
+    raise RowError(f"{names[0]} {width} nm is under {rule} ({least[rule]} nm)")
 
 
 def parse(pattern, devices):

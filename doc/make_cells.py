@@ -36,6 +36,16 @@ stages) and ``guard_ring_p_cbias`` and ``guard_ring_n_cbias`` (the diodes that b
 cascodes). Every cell sits in a closed tap ring, P+ in the substrate around NMOS and N+ in
 the N-well around PMOS.
 
+A size can also be given in numbers, in nm and counts, and the cell is then named from them in a
+fixed order: ``w``, ``l`` and ``f`` (fingers a device), then ``cl`` (``casc_l``) on the cascode
+mirror and the IAFCCM, and ``rw``, ``rl``, ``lw``, ``ll`` and ``lf`` (``reg_w``, ``reg_l``,
+``load_w``, ``load_l`` and ``load_fingers``) on the IAFCCM, as in ``simple_mirror_n_w3000l800f6``.
+Such a cell is built by its name like any other, and ``sized(kit, kind, polarity, **numbers)`` in
+``divvy_cells.primitives`` gives its primitive. Every primitive but ``guard_ring`` needs an even
+finger count, while the IAFCCM's ``load_fingers`` may be odd. A size off the kit's grid or under one
+of its rules is refused with the rule's name and the least legal value. Numeric cells are built on
+request only, so ``make`` and ``make signoff`` do not cover them.
+
 .. list-table:: Primitives
    :header-rows: 1
 

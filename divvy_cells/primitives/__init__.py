@@ -1,3 +1,4 @@
+from ..kit import load_kit
 from .arrays import ArrayCc, ArrayId, DiffPair
 from .base import Primitive, SizeError, load_sizes
 from .guard_ring import GuardRing
@@ -28,11 +29,31 @@ def cell_names(table=None):
             for size in sizes_of(kind, polarity, table)]
 
 
+def drawable(primitive):
+    """The primitive, once its rows' patterns resolve, so that a refused finger count shows before drawing."""
+    primitive.fingers_resolved()
+    return primitive
+
+
 def make(kit, cell):
-    kind, polarity, size = cell.rsplit("_", 2)
-    if kind not in PRIMITIVES or polarity not in POLARITIES or size not in sizes_of(kind, polarity):
+    """The primitive of a cell name, its size one of sizes.toml or spelled in numbers (simple_mirror_n_w3000l800f6)."""
+    kind, polarity, size = (["", "", ""] + cell.rsplit("_", 2))[-3:]
+    if kind not in PRIMITIVES or polarity not in POLARITIES:
         raise KeyError(f"no cell '{cell}'")
-    return PRIMITIVES[kind](kit, polarity, size)
+    if size in sizes_of(kind, polarity):
+        return drawable(PRIMITIVES[kind](kit, polarity, size))
+    if not any(char.isdigit() for char in size):
+        raise KeyError(f"no cell '{cell}'")
+    return drawable(PRIMITIVES[kind](kit, polarity, PRIMITIVES[kind].parse(polarity, size)))
 
 
-__all__ = ["Primitive", "SizeError", "load_sizes", "PRIMITIVES", "cell_names", "make", "sizes_of"]
+def sized(kit, kind, polarity, **size):
+    """A primitive of a size in nm and counts, as in sized("sky130", "simple_mirror", "n", w=3000, l=800, fingers=6)."""
+    if isinstance(kit, str):
+        kit = load_kit(kit)
+    if kind not in PRIMITIVES or polarity not in POLARITIES:
+        raise KeyError(f"no primitive '{kind}' of polarity '{polarity}'")
+    return drawable(PRIMITIVES[kind](kit, polarity, size))
+
+
+__all__ = ["Primitive", "SizeError", "load_sizes", "PRIMITIVES", "cell_names", "make", "sized", "sizes_of"]

@@ -21,7 +21,7 @@ class ArrayId(Primitive):
         try:
             return interdigitated(self.fingers)
         except RowError as error:
-            raise SizeError(f"{self.name}: {error}") from None
+            raise self.fingers_error(error) from None
 
 
 class ArrayCc(ArrayId):
@@ -36,7 +36,7 @@ class ArrayCc(ArrayId):
         try:
             patterns = common_centroid(self.fingers)
         except RowError as error:
-            raise SizeError(f"{self.name}: {error}") from None
+            raise self.fingers_error(error) from None
         return [Row(self.width, self.length, pattern) for pattern in patterns]
 
 

@@ -1,3 +1,4 @@
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -55,32 +56,95 @@ class Placed:
     ring: object
 
 
+NUMERIC = re.compile(r"(?:[a-z]+[0-9]+)+")
+PART = re.compile(r"([a-z]+)([0-9]+)")
+
+
 class Primitive:
-    """Groups of rows, each of one polarity inside its own ring; subclasses name the devices and rows."""
+    """Groups of rows, each of one polarity inside its own ring; subclasses name the devices and rows.
+
+    A size is the name of a sizes.toml entry, or a dict of the same keys in nm and counts. A cell of
+    a dict is named from its numbers, each key's letters followed by its value in the order of keys
+    (simple_mirror_n_w3000l800f6).
+    """
 
     kind = ""
+    keys = {"w": "w", "l": "l", "fingers": "f"}
+    counts = ("fingers",)
 
     def __init__(self, kit, polarity, size, sizes=None):
         self.kit = kit
         self.polarity = polarity
-        self.size = size
-        table = load_sizes() if sizes is None else sizes
-        try:
-            self.entry = table[self.kind][polarity][kit.name][size]
-        except KeyError:
-            raise SizeError(f"sizes.toml has no {self.kind} {polarity} {kit.name} {size}") from None
+        if isinstance(size, dict):
+            self.entry = self.checked(size, f"{self.kind}_{polarity}")
+            self.size = self.size_name(self.entry)
+        else:
+            self.size = size
+            table = load_sizes() if sizes is None else sizes
+            try:
+                entry = table[self.kind][polarity][kit.name][size]
+            except KeyError:
+                raise SizeError(f"sizes.toml has no {self.kind} {polarity} {kit.name} {size}") from None
+            self.entry = self.checked(entry, f"{self.kind}_{polarity}_{size}: sizes.toml")
         self.width = self.entry["w"]
         self.length = self.entry["l"]
         self.fingers = self.entry["fingers"]
-        if self.fingers < 1:
-            raise SizeError(f"{self.name}: fingers must be at least 1")
         self.check(polarity, self.width, self.length)
 
-    def check(self, polarity, width, length):
+    @classmethod
+    def form(cls):
+        return "".join(f"{letter}<{'count' if key in cls.counts else 'nm'}>" for key, letter in cls.keys.items())
+
+    @classmethod
+    def checked(cls, size, where):
+        """The size's values in the order of keys, each a whole number above zero."""
+        for key in size:
+            if key not in cls.keys:
+                raise SizeError(f"{where}: no size key '{key}' (keys: {' '.join(cls.keys)})")
+        for key in cls.keys:
+            if key not in size:
+                raise SizeError(f"{where} lacks '{key}' (a size is {cls.form()})")
+            value = size[key]
+            if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+                unit = "a count" if key in cls.counts else "in nm"
+                raise SizeError(f"{where}: {key} = {value!r} is not an integer above zero ({unit})")
+        return {key: size[key] for key in cls.keys}
+
+    @classmethod
+    def size_name(cls, entry):
+        return "".join(f"{letter}{entry[key]}" for key, letter in cls.keys.items())
+
+    @classmethod
+    def parse(cls, polarity, text):
+        """The size of a name's size part, which must be spelled exactly as size_name spells it."""
+        where = f"{cls.kind}_{polarity}_{text}"
+        if not NUMERIC.fullmatch(text):
+            raise SizeError(f"{where}: the size is not letters each followed by digits ({cls.form()})")
+        keys = {letter: key for key, letter in cls.keys.items()}
+        size = {}
+        for letters, digits in PART.findall(text):
+            if letters not in keys:
+                raise SizeError(f"{where}: no size key '{letters}' (a size is {cls.form()})")
+            if keys[letters] in size:
+                raise SizeError(f"{where}: '{letters}' is given twice (a size is {cls.form()})")
+            size[keys[letters]] = int(digits)
+        entry = cls.checked(size, where)
+        canonical = cls.size_name(entry)
+        if text != canonical:
+            raise SizeError(f"{where}: the size is spelled {cls.kind}_{polarity}_{canonical}")
+        return entry
+
+    def check(self, polarity, width, length, names=("finger width w", "gate length l")):
         try:
-            check_size(self.kit, polarity, width, length)
+            check_size(self.kit, polarity, width, length, names)
         except RowError as error:
             raise SizeError(f"{self.name}: {error}") from None
+
+    def fingers_error(self, error, key="fingers"):
+        """A pattern's refusal, with the even count that it needs."""
+        value = self.entry[key]
+        return SizeError(f"{self.name}: {error} ({key} must be even and at least 2, the next legal count "
+                         f"is {max(2, value + value % 2)})")
 
     @property
     def name(self):
@@ -305,19 +369,56 @@ def spine_room(kit, polarity, count, ring_metal):
     return gap_spines(kit, polarity, ring_metal).room(count)
 
 
+def spine_order(kit, polarity, left, right):
+    """Shared nets in the order of their spines from the left, so that no track runs beside another net's track.
+
+    A track of the right group reaches left to its own spine, past the spines after it, where the
+    left group's tracks of those nets arrive, so each such pair must keep met2_space. Rows offset
+    by less than a track pitch keep it only with the nets taken from one end of the channel.
+    """
+    space = kit.rule("met2_space", polarity)
+
+    def clear(order):
+        for index, net in enumerate(order):
+            reach = right.stack.tracks[net][0]
+            for later in order[index + 1:]:
+                track = left.stack.tracks[later][0]
+                if reach[1] - track[3] < space and track[1] - reach[3] < space:
+                    return False
+        return True
+
+    nets = shared_nets(left, right)
+    rising = sorted(nets, key=lambda net: left.stack.tracks[net][0][1])
+    for order in (nets, rising, rising[::-1]):
+        if clear(order):
+            return order
+    raise SizeError(f"the tracks of {', '.join(nets)} in two rings of the cell cannot be joined in any order "
+                    f"that keeps met2_space ({space} nm)")
+
+
 def join_groups(canvas, kit, left, right):
     """Join each net that both groups carry by a metal 1 spine in the gap between their rings."""
     polarity = left.group.polarity
     gap = gap_spines(kit, polarity, max(left.ring.metal, right.ring.metal))
     size = gap.size
     x = left.ring.outer[2] + gap.first
-    for net in shared_nets(left, right):
-        _, (left.stack.tracks[net][0], right.stack.tracks[net][0]) = draw_spine(
-            canvas, kit, size, x, [left.stack.tracks[net][0], right.stack.tracks[net][0]])
+    via_y = lambda track: track[1] + (track[3] - track[1] - size.via) // 2 // kit.grid * kit.grid
+    for net in spine_order(kit, polarity, left, right):
+        tracks = [left.stack.tracks[net][0], right.stack.tracks[net][0]]
+        vx = x + size.low_margin
+        low, high = sorted(tracks, key=lambda box: box[1])
+
+        # two vias on one spine closer than via1_space would break it, so such tracks meet on metal 2 alone
+        metal2_only = 0 < via_y(high) - via_y(low) < size.via + kit.rule("via1_space", polarity)
+        if metal2_only:
+            reached = [canvas.rect("met2", min(track[0], vx - size.track_enc_end), track[1],
+                                   max(track[2], vx + size.via + size.track_enc_end), track[3]) for track in tracks]
+        else:
+            _, reached = draw_spine(canvas, kit, size, x, tracks)
+        left.stack.tracks[net][0], right.stack.tracks[net][0] = reached
 
         # tracks that nearly line up are joined on metal 2 as well, to leave no notch between them
-        low, high = sorted((left.stack.tracks[net][0], right.stack.tracks[net][0]), key=lambda box: box[1])
-        if high[1] - low[3] < kit.rule("met2_space", polarity):
-            vx = x + size.low_margin
+        low, high = sorted(reached, key=lambda box: box[1])
+        if metal2_only or high[1] - low[3] < kit.rule("met2_space", polarity):
             canvas.rect("met2", vx - size.track_enc_end, low[1], vx + size.via + size.track_enc_end, high[3])
         x += gap.pitch

@@ -20,17 +20,12 @@ class CascodeMirror(Primitive):
     """
 
     kind = "cascode_mirror"
+    keys = {**Primitive.keys, "casc_l": "cl"}
 
     def __init__(self, kit, polarity, size, sizes=None):
         super().__init__(kit, polarity, size, sizes)
-        self.cascode_length = self.named("casc_l")
-        self.check(polarity, self.width, self.cascode_length)
-
-    def named(self, key):
-        try:
-            return self.entry[key]
-        except KeyError:
-            raise SizeError(f"{self.name}: sizes.toml lacks '{key}'") from None
+        self.cascode_length = self.entry["casc_l"]
+        self.check(polarity, self.width, self.cascode_length, ("finger width w", "gate length casc_l"))
 
     def ports(self):
         return ["IN", "OUT", "VCASC", self.body]
@@ -53,7 +48,7 @@ class CascodeMirror(Primitive):
         try:
             mirror = interdigitated(self.fingers)
         except RowError as error:
-            raise SizeError(f"{self.name}: {error}") from None
+            raise self.fingers_error(error) from None
         # the cascodes share no source or drain, so the output cascode takes the middle of its own
         # diffusion and the input cascode's halves flank it
         half = "C" * (self.fingers // 2)
@@ -78,18 +73,24 @@ class Iafccm(CascodeMirror):
     """
 
     kind = "iafccm"
+    keys = {**CascodeMirror.keys, "reg_w": "rw", "reg_l": "rl", "load_w": "lw", "load_l": "ll", "load_fingers": "lf"}
+    counts = ("fingers", "load_fingers")
 
     def __init__(self, kit, polarity, size, sizes=None):
         super().__init__(kit, polarity, size, sizes)
-        self.regulating = (self.named("reg_w"), self.named("reg_l"))
-        self.load = (self.named("load_w"), self.named("load_l"), self.named("load_fingers"))
-        fingers = -(-self.regulating[0] // self.width)
-        if self.regulating[0] % (fingers * kit.grid):
-            raise SizeError(f"{self.name}: reg_w {self.regulating[0]} nm does not split into {fingers} "
-                            f"fingers on the {kit.grid} nm grid")
+        entry = self.entry
+        self.regulating = (entry["reg_w"], entry["reg_l"])
+        self.load = (entry["load_w"], entry["load_l"], entry["load_fingers"])
+        width = self.regulating[0]
+        fingers = -(-width // self.width)
+        step = fingers * kit.grid
+        if width % step:
+            raise SizeError(f"{self.name}: reg_w {width} nm does not split into {fingers} fingers on the "
+                            f"{kit.grid} nm grid (grid; the next legal reg_w is {-(-width // step) * step} nm)")
         self.regulating_fingers = fingers
-        self.check(polarity, self.regulating[0] // fingers, self.regulating[1])
-        self.check(OTHER[polarity], *self.load[:2])
+        split = "reg_w" if fingers == 1 else f"reg_w {width} nm in {fingers} fingers, each"
+        self.check(polarity, width // fingers, self.regulating[1], (split, "gate length reg_l"))
+        self.check(OTHER[polarity], *self.load[:2], ("finger width load_w", "gate length load_l"))
 
     def ports(self):
         return ["IN", "OUT", "VBIAS", "VDD", "VSS"]

@@ -1,6 +1,6 @@
 from ..arrays import interdigitated
 from ..row import Device, RowError
-from .base import Primitive, SizeError
+from .base import Primitive
 
 
 class SimpleMirror(Primitive):
@@ -19,4 +19,4 @@ class SimpleMirror(Primitive):
         try:
             return interdigitated(self.fingers)
         except RowError as error:
-            raise SizeError(f"{self.name}: {error}") from None
+            raise self.fingers_error(error) from None

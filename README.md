@@ -83,6 +83,20 @@ the ring, or whose row of two or more devices lacks a tied dummy at either end. 
 fails a cell when a port of its SPICE view has no label on the pin purpose of its GDS, which is
 the only text that Magic makes a port of ([doc/layout_check.rst](doc/layout_check.rst)).
 
+A cell can also be of a size given in numbers rather than one of `divvy_cells/sizes.toml`, in nm
+and counts, and it is named from them in the order that [doc/cells.rst](doc/cells.rst) gives.
+`make cells KIT=sky130 CELL=simple_mirror_n_w3000l800f6` builds a mirror of six fingers a device,
+each 3 um wide and 0.8 um long, and from Python the same primitive is
+
+```python
+from divvy_cells.primitives import sized
+mirror = sized("sky130", "simple_mirror", "n", w=3000, l=800, fingers=6)
+```
+
+whose `layout()` draws the cell. A size that breaks a rule of the kit is refused with the rule and
+the least legal value, as in `simple_mirror_n_w3000l490f6: gate length l 490 nm is under
+gate_length_min (500 nm)`.
+
 `make lvs-klayout` runs the kit's KLayout LVS deck (`run_lvs.py` under `$PDK_ROOT`) on every SG13G2
 cell against its CDL view, two cells at a time, each in `build/sg13g2/lvs_klayout/<cell>`, and fails
 on a mismatch, on a deck that cannot run and on a missing report. The deck runs with `$PYTHON_EXE`

@@ -571,6 +571,58 @@ Four findings were repaired.
        at tt, ss and ff, ``test_z_sink_scaled_by_five_percent_fails_the_offset_rows`` on both kits,
        and ``test_z_offset_against_the_dc_bench_at_tt``
 
+Review of the laid-out FDCCII
+-----------------------------
+
+Commit faaf3d0 was run as a new user would run it, in a fresh clone, and its views were read by
+outside tools. Six findings were repaired.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 30 35
+
+   * - finding
+     - fix
+     - covered by
+   * - ``make cells`` in a fresh clone stopped with "No rule to make target 'setup'", because the
+       check of ``.venv`` ran ``cd /`` and then ``make setup`` in the same shell. CI passed only
+       because it ran ``make setup`` first.
+     - The check runs in a subshell. ``.ci/run`` runs ``make`` and ``make test`` with no set-up
+       step and no ``PYTHON_EXE``, then ``make signoff``.
+     - ``test_fresh_clone_builds_a_cell_with_make_cells_alone`` and
+       ``test_copy_with_another_clones_venv_sets_up_again_and_builds``
+   * - With ``PYTHON_EXE`` unset the kit's LVS deck failed on every SG13G2 cell.
+     - The deck runs with ``PYTHON_EXE`` where it is set and otherwise with the interpreter of
+       ``.venv``, whose klayout module comes from PyPI, and ``deck.log`` names the interpreter. A
+       Python that cannot import klayout still fails.
+     - ``test_without_python_exe_the_checks_own_python_runs_the_deck`` and
+       ``test_python_without_klayout_fails``
+   * - ``.venv`` was made with ``python3``, 3.13 on some machines, against the specification's
+       Python 3.11.
+     - ``make setup`` takes ``python3.11`` where the machine has it and ``python3`` otherwise, and
+       prints the version.
+     - ``test_setup_takes_the_specifications_python_where_there_is_one`` and
+       ``test_setup_falls_back_to_python3``
+   * - 20 pin rectangles of the block LEF on each kit lay under an OBS rectangle of their own
+       layer.
+     - Every OBS is cut back from the pin shapes of its layer.
+     - ``test_no_obstruction_covers_a_pin_of_the_block`` and
+       ``test_block_wires_are_exactly_their_pins_and_obstructions``
+   * - The block is extracted with capacitance alone, so the resistance of its 200 um supply
+       wires and trunks was judged nowhere.
+     - ``"c"`` is kept, because ``"rc"`` is too slow for the benches, and
+       ``python3 -m divvy_cells.analysis.wires`` works out the resistance of the metal 3 and metal
+       4 wires, the supply drop and the RC of the X and Z wires (Timing, section Wire resistance
+       left out of the extraction).
+     - ``test_xp_against_magics_rc_extraction``, within 30 % of Magic's RC extraction on both kits
+   * - A primitive could be built only at a size named in ``divvy_cells/sizes.toml``.
+     - A size can be given in numbers, from Python and from the build command, and the cell is
+       named from them. A size under a rule is refused with the rule's name and the least legal
+       value. Tracks of two rings of a cell are joined in an order that keeps met2_space, which
+       some numeric sizes broke.
+     - ``test_numeric_cells_pass_drc_and_lvs`` on both kits and the refusals of
+       ``tests/test_numeric_sizes.py``
+
 Review of the block layout plan
 -------------------------------
 

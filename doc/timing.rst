@@ -38,9 +38,10 @@ The set-up makes the clone's own ``.venv`` and installs the package and its depe
 PyPI. With the empty HOME of that run pip had no cache, so the 20 s include every download. The
 same two steps took 22 s in the working tree of 87bc936 with a warm cache (3.6 s for ``python3 -m
 venv .venv`` and 18.5 s for the install), so the downloads cost little on this machine. The tests
-repeat the set-up once in a second copy of the clone
-(``test_second_clone_setup_leaves_the_first_clones_imports``, 23.6 s with the cache that the first
-set-up left in HOME).
+repeat the set-up in a fresh copy of the clone, where ``make cells`` makes ``.venv`` and builds one
+cell (``test_fresh_clone_builds_a_cell_with_make_cells_alone``, 22.3 s), and again in a copy of that
+copy whose ``.venv`` is the first copy's (``test_copy_with_another_clones_venv_sets_up_again_and_builds``,
+26.5 s), both with the cache that the first set-up left in HOME.
 
 .. list-table:: Sign-off checks (s)
    :header-rows: 1
@@ -191,11 +192,479 @@ layout check on them, three times, for ``drop_guard_ring``, ``drop_dummies`` and
      - 20.8
    * - ``test_drop_dummies_fails_every_matched_cell_and_leaves_the_ring_cells`` (SKY130)
      - 20.4
-   * - ``test_second_clone_setup_leaves_the_first_clones_imports``
-     - 20.1
 
 Five tests of ``tests/test_fdccii_benches.py`` build the block's cells in a copy, three of them
 patched, and run one bench through ``signoff sim`` on its schematic. The whole suite took 362 s with
 ``python3 -m pytest -q --durations=15 tests/`` on the working tree of 3709969 on eight cores. The
 block is built once in each of ``tests/test_block_layout.py`` and ``tests/test_layout_check.py``,
 about 6 s each.
+
+
+Wire resistance left out of the extraction
+------------------------------------------
+
+Sign-off extracts the FDCCII with ``parasitics = "c"`` on both kits, so the benches see the
+capacitance of its wiring and not the resistance. With ``"rc"`` Magic's extraction of the SKY130
+block took 15 s and gave a netlist of 18,654 resistors, and that of the SG13G2 block 5 s and 4,510
+resistors. One run of the ``dc`` bench at tt took 1,160 s on the SKY130 netlist with ``"rc"``
+against 16.7 s with ``"c"``, and 394 s against 25.5 s on SG13G2. Sign-off runs that bench 33 times
+a configuration, so ``"c"`` is kept, and the resistance of the block's routing is worked out from
+its drawn wires by ``python3 -m divvy_cells.analysis.wires``.
+
+The same four runs give the effect of the wire resistance on the dc figures at tt. Each was one
+``/usr/bin/time signoff sim CONFIG dc --corner tt --samples 0 -j 1`` in a copy of the tree at
+e46999a, whose block is drawn as at 93ade6b, where CONFIG is a copy of ``signoff/divvy_<kit>.toml``
+with or without ``parasitics = "rc"`` on the block. Every row that such a run judges is met with
+``"rc"`` as with ``"c"``, but for the tracking rows, which are stretch goals missed with both. The
+offset rows over mismatch samples were not run with ``"rc"``. The resistance
+moves the systematic X offset by about 1 mV and adds 2 to 4 ohm to Rx.
+
+.. list-table:: The ``dc`` bench at tt on the extracted block, ``"c"`` against ``"rc"``
+   :header-rows: 1
+
+   * - figure
+     - SKY130 ``"c"``
+     - SKY130 ``"rc"``
+     - SG13G2 ``"c"``
+     - SG13G2 ``"rc"``
+   * - IDD (mA)
+     - 1.384
+     - 1.366
+     - 1.239
+     - 1.208
+   * - X+ offset (mV)
+     - 0.039
+     - 0.851
+     - -0.152
+     - 1.690
+   * - X- offset (mV)
+     - 0.039
+     - 0.840
+     - -0.152
+     - 1.647
+   * - current into ZP with no input (uA)
+     - 0.030
+     - 0.152
+     - 0.055
+     - 0.254
+   * - current into ZN with no input (uA)
+     - 0.030
+     - 0.170
+     - 0.055
+     - 0.259
+   * - Vx/Vy, XP against Y1
+     - 0.9977
+     - 0.9983
+     - 0.9944
+     - 0.9953
+   * - Iz/Ix error, ZP (%)
+     - 0.091
+     - 0.133
+     - 0.007
+     - 0.043
+   * - Iz/Ix error, ZN (%)
+     - 0.091
+     - 0.130
+     - 0.006
+     - 0.034
+   * - Rx+ (ohm)
+     - 23.5
+     - 25.3
+     - 56.0
+     - 60.2
+   * - Rx- (ohm)
+     - 23.5
+     - 25.3
+     - 57.4
+     - 61.7
+   * - XP tracking error over VCM +-0.5 V (%)
+     - 35.5
+     - 33.7
+     - 40.0
+     - 30.5
+   * - XN tracking error over VCM +-0.5 V (%)
+     - 42.9
+     - 43.1
+     - 71.0
+     - 66.0
+
+The command draws the block, and for each net makes a resistor network of its metal 3 and metal 4
+wire from the router's rectangles. Every via cut, every overlap of two rectangles and the pin are
+nodes. Each rectangle adds its squares between neighbouring nodes along its length, at the sheet
+resistance of the kit file, and each cut adds the resistance of one via. The network is solved for
+the resistance from the pin to every via2 landing of the net, where the wire drops into a cell, and
+the farthest landing is reported. Metal 2 and below, inside the cells, are left out. The supply drop
+is the block's greatest IDD over the corners times that resistance, a bound, because the current of
+the block leaves the supply at many landings. The RC of an X or Z wire is the same resistance times
+the net's whole capacitance in sign-off's extracted netlist, also a bound, since the capacitance is
+spread along the wire. IDD and the least Iz/Ix bandwidth of either Z output over the corners are
+read from the datasheets. The sheet resistances are the kits' typical values, from the extract
+section of each kit's Magic technology. At the high-resistance corner of SG13G2 (hrhc) metal 3 and
+metal 4 are 0.103 ohm a square and a via 20 ohm, which raises these figures by 17 % and more.
+
+.. list-table:: Typical resistance of the routing layers
+   :header-rows: 1
+
+   * - kit
+     - metal 3 (ohm/sq)
+     - metal 4 (ohm/sq)
+     - via2 (ohm a cut)
+     - via3 (ohm a cut)
+   * - SKY130
+     - 0.047
+     - 0.047
+     - 3.41
+     - 3.41
+   * - SG13G2
+     - 0.088
+     - 0.088
+     - 9
+     - 9
+
+.. list-table:: Metal 4 trunks and metal 3 supply spines, the longest of each net
+   :header-rows: 1
+
+   * - kit
+     - net
+     - count
+     - length (um)
+     - width (um)
+     - squares
+     - ohm
+     - pin to farthest landing (ohm)
+   * - SKY130
+     - VDD
+     - 6
+     - 196.81
+     - 1.00
+     - 196.8
+     - 9.25
+     - 11.04
+   * - SKY130
+     - VSS
+     - 6
+     - 193.37
+     - 1.00
+     - 193.4
+     - 9.09
+     - 11.02
+   * - SKY130
+     - XP
+     - 1
+     - 90.94
+     - 0.33
+     - 275.6
+     - 12.95
+     - 19.57
+   * - SKY130
+     - XN
+     - 1
+     - 90.94
+     - 0.33
+     - 275.6
+     - 12.95
+     - 19.57
+   * - SKY130
+     - Y1
+     - 1
+     - 110.72
+     - 0.33
+     - 335.5
+     - 15.77
+     - 22.35
+   * - SKY130
+     - Y2
+     - 1
+     - 110.72
+     - 0.33
+     - 335.5
+     - 15.77
+     - 22.44
+   * - SKY130
+     - Y3
+     - 1
+     - 65.14
+     - 0.33
+     - 197.4
+     - 9.28
+     - 14.89
+   * - SKY130
+     - Y4
+     - 1
+     - 65.14
+     - 0.33
+     - 197.4
+     - 9.28
+     - 14.89
+   * - SKY130
+     - ZP
+     - 1
+     - 11.82
+     - 0.33
+     - 35.8
+     - 1.68
+     - 8.35
+   * - SKY130
+     - ZN
+     - 1
+     - 11.82
+     - 0.33
+     - 35.8
+     - 1.68
+     - 8.35
+   * - SKY130
+     - VDD spine
+     - 2
+     - 98.23
+     - 1.00
+     - 98.2
+     - 4.62
+     -
+   * - SKY130
+     - VSS spine
+     - 2
+     - 98.23
+     - 1.00
+     - 98.2
+     - 4.62
+     -
+   * - SG13G2
+     - VDD
+     - 6
+     - 202.34
+     - 1.00
+     - 202.3
+     - 17.81
+     - 26.84
+   * - SG13G2
+     - VSS
+     - 6
+     - 199.50
+     - 1.00
+     - 199.5
+     - 17.56
+     - 25.74
+   * - SG13G2
+     - XP
+     - 1
+     - 93.23
+     - 0.29
+     - 321.5
+     - 28.29
+     - 44.98
+   * - SG13G2
+     - XN
+     - 1
+     - 93.23
+     - 0.29
+     - 321.5
+     - 28.29
+     - 44.98
+   * - SG13G2
+     - Y1
+     - 1
+     - 111.69
+     - 0.29
+     - 385.1
+     - 33.89
+     - 48.73
+   * - SG13G2
+     - Y2
+     - 1
+     - 111.69
+     - 0.29
+     - 385.1
+     - 33.89
+     - 48.89
+   * - SG13G2
+     - Y3
+     - 1
+     - 65.54
+     - 0.29
+     - 226.0
+     - 19.89
+     - 34.70
+   * - SG13G2
+     - Y4
+     - 1
+     - 65.54
+     - 0.29
+     - 226.0
+     - 19.89
+     - 34.70
+   * - SG13G2
+     - ZP
+     - 1
+     - 42.82
+     - 0.29
+     - 147.7
+     - 12.99
+     - 30.65
+   * - SG13G2
+     - ZN
+     - 1
+     - 42.82
+     - 0.29
+     - 147.7
+     - 12.99
+     - 30.65
+   * - SG13G2
+     - VDD spine
+     - 2
+     - 100.71
+     - 1.00
+     - 100.7
+     - 8.86
+     -
+   * - SG13G2
+     - VSS spine
+     - 2
+     - 100.71
+     - 1.00
+     - 100.7
+     - 8.86
+     -
+
+.. list-table:: Supply drop, bound
+   :header-rows: 1
+
+   * - kit
+     - supply
+     - IDD (mA)
+     - pin to farthest landing (ohm)
+     - IDD times that (mV)
+   * - SKY130
+     - VDD
+     - 1.421
+     - 11.04
+     - 15.68
+   * - SKY130
+     - VSS
+     - 1.421
+     - 11.02
+     - 15.66
+   * - SG13G2
+     - VDD
+     - 1.244
+     - 26.84
+     - 33.38
+   * - SG13G2
+     - VSS
+     - 1.244
+     - 25.74
+     - 32.02
+
+.. list-table:: RC of the X and Z wires against the Iz/Ix bandwidth
+   :header-rows: 1
+
+   * - kit
+     - net
+     - pin to farthest landing (ohm)
+     - net capacitance (fF)
+     - RC (ps)
+     - pole (GHz)
+     - Iz/Ix -3 dB (MHz)
+     - pole / bandwidth
+   * - SKY130
+     - XP
+     - 19.57
+     - 175.0
+     - 3.424
+     - 46.5
+     - 154.9
+     - 300
+   * - SKY130
+     - XN
+     - 19.57
+     - 175.0
+     - 3.424
+     - 46.5
+     - 154.9
+     - 300
+   * - SKY130
+     - ZP
+     - 8.35
+     - 55.5
+     - 0.464
+     - 343.3
+     - 154.9
+     - 2217
+   * - SKY130
+     - ZN
+     - 8.35
+     - 55.5
+     - 0.464
+     - 343.3
+     - 154.9
+     - 2217
+   * - SG13G2
+     - XP
+     - 44.98
+     - 157.5
+     - 7.086
+     - 22.5
+     - 177.9
+     - 126
+   * - SG13G2
+     - XN
+     - 44.98
+     - 157.4
+     - 7.080
+     - 22.5
+     - 177.9
+     - 126
+   * - SG13G2
+     - ZP
+     - 30.65
+     - 60.3
+     - 1.850
+     - 86.0
+     - 177.9
+     - 484
+   * - SG13G2
+     - ZN
+     - 30.65
+     - 60.3
+     - 1.850
+     - 86.0
+     - 177.9
+     - 484
+
+With ``--magic-rc`` the command also runs ``signoff extract`` on a scratch configuration that sets
+``parasitics = "rc"`` on the block, in a temporary folder where it builds the block, and solves
+Magic's own resistor network of XP, read from the ``.res.ext`` file of that run. Magic's node is
+the one nearest the pin in resistance among its nodes within 3 um of the farthest landing, since
+the others lie past the landing on lower metals. Magic's port node sits at the pin's centre, which
+gives the scale of its coordinates. Z cannot be compared this way, because Magic's nearest node of
+ZP lies 13.8 um from the farthest landing on SKY130 and 15.4 um on SG13G2, on a stretch of wire that
+Magic keeps as one resistor.
+
+.. list-table:: Pin to farthest landing, from the squares and from Magic's RC extraction
+   :header-rows: 1
+
+   * - kit
+     - net
+     - squares (ohm)
+     - Magic (ohm)
+     - Magic's node
+     - node to landing (um)
+     - difference (%)
+   * - SKY130
+     - XP
+     - 19.57
+     - 19.18
+     - label0x.n1610
+     - 2.38
+     - +2.0
+   * - SG13G2
+     - XP
+     - 44.98
+     - 46.08
+     - label0x.n68
+     - 2.49
+     - -2.4
+
+Every table of this section was written by ``python3 -m divvy_cells.analysis.wires --magic-rc`` at
+commit 93ade6b, after ``make``, in 56 s on eight cores. ``tests/test_wires.py`` holds XP within
+30 % of Magic on both kits (``test_xp_against_magics_rc_extraction``), the SKY130 XP trunk and the
+SKY130 supply drop and pole against a hand calculation, and took 50 s.

@@ -51,7 +51,11 @@ Its benches are `benches/dc.sp`, `zout.sp`, `ac.sp` and `settle.sp`, each a `[[b
 configurations. Each runs its short form by default, and `make characterise` runs the long forms on
 the schematic. `python3 -m divvy_cells.analysis.fdccii` works out Rx, the follower's loop gain, Rz
 of both Z outputs and the margin of every device from the block's own operating point (the
-`fdccii_op` bench, written by `--write-deck KIT`), and predicts the iafccm_shrink fault. The
+`fdccii_op` bench, written by `--write-deck KIT`), and predicts the iafccm_shrink fault. Sign-off extracts the block with
+capacitance alone, and `python3 -m divvy_cells.analysis.wires` works out the resistance of its metal
+3 and metal 4 wires that this leaves out, with the supply drop and the RC of the X and Z wires, and
+with `--magic-rc` compares XP with a Magic RC extraction of the block
+([doc/timing.rst](doc/timing.rst)). The
 datasheets [doc/datasheets/sky130/fdccii.rst](doc/datasheets/sky130/fdccii.rst) and
 [doc/datasheets/sg13g2/fdccii.rst](doc/datasheets/sg13g2/fdccii.rst) are written by
 `python3 doc/make_datasheets.py --commit HASH` from the sign-off runs in `build/signoff` and

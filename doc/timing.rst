@@ -636,8 +636,7 @@ Magic's own resistor network of XP, read from the ``.res.ext`` file of that run.
 the one nearest the pin in resistance among its nodes within 3 um of the farthest landing, since
 the others lie past the landing on lower metals. Magic's port node sits at the pin's centre, which
 gives the scale of its coordinates. Z cannot be compared this way, because Magic's nearest node of
-ZP lies 13.8 um from the farthest landing on SKY130 and 15.4 um on SG13G2, on a stretch of wire that
-Magic keeps as one resistor.
+ZP lies 13.8 um from the farthest landing on SKY130 and 15.4 um on SG13G2.
 
 .. list-table:: Pin to farthest landing, from the squares and from Magic's RC extraction
    :header-rows: 1

@@ -113,7 +113,7 @@ Findings R1 to R13
    * - R13
      - A one-hour CI run uses most of a three-hour issue.
      - medium
-     - CI is planned for 30 minutes on two cores, and the working loop uses ``--only`` and one
+     - CI is planned for 45 minutes on two cores, and the working loop uses ``--only`` and one
        corner on one kit.
      - ``doc/timing.rst``
 

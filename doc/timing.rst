@@ -1,16 +1,16 @@
 Timing
 ======
 
-Each step of ``.ci/run`` was timed on a clean clone of commit a919dea with ``taskset -c 0,1 env -i
+Each step of ``.ci/run`` was timed on a clean clone of commit ca1a609 with ``taskset -c 0,1 env -i
 PATH=... PDK_ROOT=... PYTHON_EXE=... HOME=EMPTY CI=true bash .ci/run``, so on two cores of an 8-core
-machine, with a copy of the shared folder beside the clone, while other jobs ran on the other cores.
-The sign-off checks are the ``seconds`` of each check in the ``report.json`` of that run. The plan
-of CI is 30 minutes on a 2-core machine, and the run took 33 minutes 53 seconds, 3 minutes 53
-seconds over it, against 33 minutes 35 seconds for d8552ef. The SG13G2 benches now simulate the
-extracted block, and its four block faults each rebuild the block and the cells that it places
-(faults 69 s against 36 s), yet the SG13G2 spec check took 633 s against 726 s, and the cause was
-not studied; the two spec checks ran one after the other on the same two cores as before. The tests
-grew by 30 s with the SG13G2 block's cases, which build it and run the kit's deck on it.
+machine, with a copy of the shared folder beside the clone, while ``make`` and the test suite ran
+in the working tree on six of the other cores. The sign-off checks are the ``seconds`` of each
+check in the ``report.json`` of that run. The plan of CI is 45 minutes on a 2-core machine, and
+the run took 36 minutes 27 seconds, against 33 minutes 53 seconds for a919dea. ``.ci/run`` now runs the README's commands alone, so
+the set-up is part of ``make``, which ran with ``PYTHON_EXE`` unset as ``make test`` did. The tests
+grew by 128 s. Among the slowest tests below, the new ones are the two fresh-clone cases of
+``tests/test_make.py`` (46 s together) and the set-up of ``tests/test_wires.py`` that runs Magic's
+RC extraction of the SKY130 block (29 s); the rest of the growth was not split by test.
 
 .. list-table:: Steps of ``.ci/run``
    :header-rows: 1
@@ -18,30 +18,28 @@ grew by 30 s with the SG13G2 block's cases, which build it and run the kit's dec
    * - step
      - command
      - time (s)
-   * - set-up
-     - ``make setup``
-     - 28
-   * - cells, layout checks and the SG13G2 kit's LVS deck
+   * - set-up, cells, layout checks and the SG13G2 kit's LVS deck
      - ``make``
-     - 146
+     - 151
    * - tests
      - ``make test``
-     - 452
+     - 580
    * - sign-off, both configurations
      - ``make signoff``
-     - 1407
+     - 1456
    * - whole run
      - ``bash .ci/run``
-     - 2033
+     - 2187
 
-The set-up makes the clone's own ``.venv`` and installs the package and its dependencies there from
-PyPI. With the empty HOME of that run pip had no cache, so the 20 s include every download. The
-same two steps took 22 s in the working tree of 87bc936 with a warm cache (3.6 s for ``python3 -m
-venv .venv`` and 18.5 s for the install), so the downloads cost little on this machine. The tests
-repeat the set-up in a fresh copy of the clone, where ``make cells`` makes ``.venv`` and builds one
-cell (``test_fresh_clone_builds_a_cell_with_make_cells_alone``, 22.3 s), and again in a copy of that
-copy whose ``.venv`` is the first copy's (``test_copy_with_another_clones_venv_sets_up_again_and_builds``,
-26.5 s), both with the cache that the first set-up left in HOME.
+``make`` makes the clone's own ``.venv`` and installs the package and its dependencies there from
+PyPI before it builds. With the empty HOME of that run pip had no cache, so the set-up includes
+every download. The set-up alone took 28 s at a919dea, and 22 s in the working tree of 87bc936
+with a warm cache (3.6 s for ``python3 -m venv .venv`` and 18.5 s for the install), so the
+downloads cost little on this machine. The tests repeat the set-up in a fresh copy of the clone,
+where ``make cells`` makes ``.venv`` and builds one cell
+(``test_fresh_clone_builds_a_cell_with_make_cells_alone``), and again in a copy of that copy whose
+``.venv`` is the first copy's (``test_copy_with_another_clones_venv_sets_up_again_and_builds``),
+both with the cache that the first set-up left in HOME.
 
 .. list-table:: Sign-off checks (s)
    :header-rows: 1
@@ -50,32 +48,32 @@ copy whose ``.venv`` is the first copy's (``test_copy_with_another_clones_venv_s
      - ``divvy_sky130``
      - ``divvy_sg13g2``
    * - lock
-     - 0.0
-     - 0.0
+     - 0.2
+     - 0.1
    * - drc
-     - 43.2
-     - 49.0
+     - 39.3
+     - 24.4
    * - lvs
-     - 60.0
-     - 62.0
+     - 68.2
+     - 56.6
    * - pex
-     - 59.9
-     - 62.0
+     - 68.1
+     - 56.5
    * - lef
-     - 2.9
-     - 1.4
+     - 3.0
+     - 1.1
    * - rebuilt
-     - 0.5
-     - 0.3
+     - 1.8
+     - 0.6
    * - goals
      - 0.0
      - 0.0
    * - faults
-     - 135.6
-     - 69.3
+     - 145.5
+     - 81.0
    * - spec
-     - 567.7
-     - 633.3
+     - 570.5
+     - 658.1
 
 The spec check is mostly the FDCCII's benches, on the extracted block on both kits. Each configuration runs the ``dc`` bench 33 times (tt, ss and ff, and the 30
 mismatch samples of the offset rows at tt), and the ``zout``, ``ac`` and ``settle`` benches three
@@ -177,27 +175,31 @@ layout check on them, three times, for ``drop_guard_ring``, ``drop_dummies`` and
    * - test
      - time
    * - ``test_follower_without_miller_capacitor_fails_settling``
-     - 68.5
-   * - ``test_z_sink_scaled_by_five_percent_fails_the_offset_rows`` (SG13G2)
-     - 28.7
-   * - ``test_exchanged_y3_y4_fail_the_slope_rows`` (SG13G2)
-     - 24.8
-   * - ``test_clean_copy_meets_the_slope_rows``
-     - 23.7
-   * - ``test_exchanged_y3_y4_fail_the_slope_rows`` (SKY130)
-     - 22.7
-   * - ``test_iz_peaking_of_the_short_form_agrees_with_the_long_form``
-     - 21.4
-   * - ``test_z_sink_scaled_by_five_percent_fails_the_offset_rows`` (SKY130)
-     - 20.8
+     - 64.5
    * - ``test_drop_dummies_fails_every_matched_cell_and_leaves_the_ring_cells`` (SKY130)
-     - 20.4
+     - 36.3
+   * - ``test_drop_guard_ring_fails_every_cell`` (SKY130)
+     - 32.3
+   * - ``test_z_sink_scaled_by_five_percent_fails_the_offset_rows`` (SG13G2)
+     - 30.2
+   * - ``test_xp_against_magics_rc_extraction`` (SKY130, its set-up)
+     - 28.9
+   * - ``test_clean_copy_meets_the_slope_rows``
+     - 27.7
+   * - ``test_exchanged_y3_y4_fail_the_slope_rows`` (SG13G2)
+     - 26.8
+   * - ``test_copy_with_another_clones_venv_sets_up_again_and_builds``
+     - 23.3
+   * - ``test_fresh_clone_builds_a_cell_with_make_cells_alone`` (its set-up)
+     - 22.5
 
 Five tests of ``tests/test_fdccii_benches.py`` build the block's cells in a copy, three of them
-patched, and run one bench through ``signoff sim`` on its schematic. The whole suite took 362 s with
-``python3 -m pytest -q --durations=15 tests/`` on the working tree of 3709969 on eight cores. The
-block is built once in each of ``tests/test_block_layout.py`` and ``tests/test_layout_check.py``,
-about 6 s each.
+patched, and run one bench through ``signoff sim`` on its schematic. The whole suite, 1,819 passed
+and 6 expected failures, took 585 s with ``python3 -m pytest -q --durations=15 tests/`` in the
+working tree of ca1a609 on six cores, beside the timed CI run on the other two. The block is built
+once in each of ``tests/test_block_layout.py`` and ``tests/test_layout_check.py``, about 6 s each,
+and the SKY130 set-up of ``tests/test_wires.py`` runs Magic's RC extraction of the block in a
+scratch configuration.
 
 
 Wire resistance left out of the extraction

@@ -58,6 +58,16 @@ def test_width_just_narrow_is_refused(kit, rule):
         check_size(eased, "n", narrowest(kit, rule) - kit.grid, kit.rule("gate_length_min", "n"))
 
 
+@pytest.mark.parametrize("gate, diff, named", [(600, 400, "gate_width_min"), (400, 600, "diff_width")])
+def test_the_greater_width_rule_is_named_with_its_value(kit, gate, diff, named):
+    rules = {**only(kit, "gate_width_min").rules, "gate_width_min": gate, "diff_width": diff}
+    two = dataclasses.replace(kit, rules=rules)
+    length = kit.rule("gate_length_min", "n")
+    check_size(two, "n", 600, length)
+    with pytest.raises(RowError, match=rf"under {named} \(600 nm\)"):
+        check_size(two, "n", 500, length)
+
+
 def test_size_off_the_grid_is_refused(kit):
     width, length = limits(kit, "n")
     with pytest.raises(RowError, match="grid"):

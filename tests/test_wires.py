@@ -124,6 +124,43 @@ def test_solve_series_parallel_and_apart():
     assert wires.solve(edges, "a", ["a", "b", "c", "d"]) == [0.0, pytest.approx(1.0), pytest.approx(2.0), None]
 
 
+def small_network(first, second):
+    """A pin with two landings, each through one resistor."""
+    wire = wires.Network("XP")
+    wire.pin = wire.node("met4", 0, 0)
+    for x, ohm in ((1000, first), (2000, second)):
+        landing = wire.node("met2", x, 0)
+        wire.resistor(wire.pin, landing, ohm, "met4", 1.0)
+        wire.landings.append(landing)
+    return wire
+
+
+@pytest.mark.parametrize("first, second, at", [(2.0, 3.0, 2000), (3.0, 2.0, 1000)])
+def test_farthest_landing_is_the_greatest_resistance(first, second, at):
+    wire = small_network(first, second)
+    ohm, landing = wire.farthest()
+    assert ohm == pytest.approx(3.0)
+    assert wire.describe(landing) == f"met2 at ({at / 1000:g}, 0) um"
+
+
+def test_landing_not_joined_to_the_pin_fails():
+    wire = small_network(2.0, 3.0)
+    wire.landings.append(wire.node("met2", 5000, 0))
+    with pytest.raises(WireError, match=r"met2 at \(5, 0\) um is not joined"):
+        wire.farthest()
+
+
+@pytest.mark.parametrize("first, second, node", [(1.0, 2.0, "p.n1"), (2.0, 1.0, "p.n2")])
+def test_magic_node_least_in_resistance_is_taken(first, second, node):
+    edges = [("p", "p.n1", first), ("p", "p.n2", second), ("p.n3", "p.n4", 0.5)]
+    assert wires.nearest_node(edges, "p", ["p.n1", "p.n2", "p.n3"]) == (pytest.approx(1.0), node)
+
+
+def test_magic_nodes_none_joined_to_the_port_fail():
+    with pytest.raises(WireError, match="none of Magic's nodes"):
+        wires.nearest_node([("p", "p.n1", 1.0), ("p.n3", "p.n4", 0.5)], "p", ["p.n3", "p.n4"])
+
+
 @pytest.mark.parametrize("line", ['rnode "a.n1" 0 10.5 12 x 0', 'rnode a.n1 0 10.5 12 14 0', 'rnode "a.n1" 0 1 2', ""])
 def test_garbled_node_line_fails(line):
     with pytest.raises(WireError, match="not a node line"):

@@ -188,6 +188,12 @@ class Network:
                 raise WireError(f"{self.net}: {self.describe(target)} is not joined to {self.describe(ground)}")
         return ohms
 
+    def farthest(self):
+        """The resistance from the pin to the landing farthest from it, and that landing; the first of equals."""
+        ohms = self.resistances(self.pin, self.landings)
+        worst = max(range(len(ohms)), key=lambda k: ohms[k])
+        return ohms[worst], self.landings[worst]
+
     def describe(self, index):
         for (layer, x, y), number in self.points.items():
             if number == index:
@@ -306,11 +312,9 @@ class NetFigures:
 
 def net_figures(kit, block, canvas, net):
     wire = network(kit, block, canvas, net)
-    ohms = wire.resistances(wire.pin, wire.landings)
-    worst = max(range(len(ohms)), key=lambda k: ohms[k])
+    ohm, landing = wire.farthest()
     return NetFigures(net, trunks(block, net), spines(block, net) if net in SUPPLIES else [],
-                      {layer: wire.squares(layer) for layer in METALS}, ohms[worst],
-                      wire.describe(wire.landings[worst]))
+                      {layer: wire.squares(layer) for layer in METALS}, ohm, wire.describe(landing))
 
 
 def spice_value(text):
@@ -343,19 +347,25 @@ def net_capacitance(text, nets):
     return totals
 
 
-def extract(kit, root=ROOT):
-    """Sign-off's extraction of the block, run from the project's root."""
-    command = ["signoff", "extract", CONFIG.format(kit=kit), fdccii.NAME]
+def signoff_extract(config, where):
+    """Sign-off's extraction of the block with one configuration, run in where; returns the command."""
+    command = ["signoff", "extract", str(config), fdccii.NAME]
     try:
-        run = subprocess.run(command, cwd=root, capture_output=True, text=True)
+        run = subprocess.run(command, cwd=where, capture_output=True, text=True)
     except OSError as error:
         raise WireError(f"{' '.join(command)} cannot run: {error}") from None
     if run.returncode != 0:
         tail = (run.stdout + run.stderr).strip().splitlines()[-5:]
         raise WireError(f"{' '.join(command)} ended with status {run.returncode}: {' | '.join(tail)}")
+    return " ".join(command)
+
+
+def extract(kit, root=ROOT):
+    """Sign-off's extraction of the block, run from the project's root."""
+    command = signoff_extract(CONFIG.format(kit=kit), root)
     path = Path(root) / EXTRACTED
     if not path.is_file():
-        raise WireError(f"{' '.join(command)} wrote no {EXTRACTED}")
+        raise WireError(f"{command} wrote no {EXTRACTED}")
     return path.read_text()
 
 
@@ -500,9 +510,8 @@ def compare(name, spice_text, res_text, net=MAGIC_NET, snap=MAGIC_SNAP):
     beyond the landing on the lower metals and their contacts."""
     kit, block, canvas = laid_out(name)
     wire = network(kit, block, canvas, net)
-    ohms = wire.resistances(wire.pin, wire.landings)
-    worst = max(range(len(ohms)), key=lambda k: ohms[k])
-    (_, x, y), = [key for key, index in wire.points.items() if index == wire.landings[worst]]
+    ours, landing = wire.farthest()
+    (_, x, y), = [key for key, index in wire.points.items() if index == landing]
 
     label = magic_label(spice_text, net)
     edges, positions = magic_network(res_text, label)
@@ -519,14 +528,18 @@ def compare(name, spice_text, res_text, net=MAGIC_NET, snap=MAGIC_SNAP):
     near = {node: math.hypot(px * unit + dx - x, py * unit + dy - y) for node, (px, py) in positions.items()}
     near = {node: distance for node, distance in near.items() if distance <= snap}
     if not near:
-        raise WireError(f"{net}: Magic has no node within {snap} nm of {wire.describe(wire.landings[worst])}")
-    nodes = sorted(near)
-    magic = solve(edges, label, nodes)
-    found = [(ohm, node) for ohm, node in zip(magic, nodes) if ohm is not None]
+        raise WireError(f"{net}: Magic has no node within {snap} nm of {wire.describe(landing)}")
+    ohm, node = nearest_node(edges, label, near)
+    return Comparison(name, net, ours, (x, y), ohm, node, near[node])
+
+
+def nearest_node(edges, label, nodes):
+    """Of Magic's nodes, the one least in resistance from the port, with that resistance."""
+    nodes = sorted(nodes)
+    found = [(ohm, node) for ohm, node in zip(solve(edges, label, nodes), nodes) if ohm is not None]
     if not found:
-        raise WireError(f"{net}: none of Magic's nodes near the landing is joined to the port")
-    ohm, node = min(found)
-    return Comparison(name, net, ohms[worst], (x, y), ohm, node, near[node])
+        raise WireError(f"{label}: none of Magic's nodes near the landing is joined to the port")
+    return min(found)
 
 
 def magic_rc(name, work, root=ROOT):
@@ -550,18 +563,11 @@ def magic_rc(name, work, root=ROOT):
     with contextlib.redirect_stdout(io.StringIO()):
         build(name, [fdccii.NAME], work / "build")
 
-    command = ["signoff", "extract", str(scratch.relative_to(work)), fdccii.NAME]
-    try:
-        run = subprocess.run(command, cwd=work, capture_output=True, text=True)
-    except OSError as error:
-        raise WireError(f"{' '.join(command)} cannot run: {error}") from None
-    if run.returncode != 0:
-        tail = (run.stdout + run.stderr).strip().splitlines()[-5:]
-        raise WireError(f"{' '.join(command)} ended with status {run.returncode}: {' | '.join(tail)}")
+    command = signoff_extract(scratch.relative_to(work), work)
     netlist = work / EXTRACTED
     found = sorted(work.glob(RES_EXT))
     if not netlist.is_file() or len(found) != 1:
-        raise WireError(f"{' '.join(command)} left {EXTRACTED} {'in place' if netlist.is_file() else 'missing'} "
+        raise WireError(f"{command} left {EXTRACTED} {'in place' if netlist.is_file() else 'missing'} "
                         f"and {len(found)} .res.ext files")
     return netlist.read_text(), found[0].read_text()
 

@@ -14,6 +14,8 @@ BLOCK = "divvy_cells/blocks/fdccii.spice"
 FAULTS = ROOT / "tests" / "faults"
 ROW = re.compile(r"^row (\w+), (met|missed) on the schematic: (.*)$")
 Z_ROWS = ["z_offset_plus", "z_offset_minus", "iz_plus_centred", "iz_minus_centred"]
+CROSSING = "_ss_m40_3v0"
+X_OPEN = ["settle_y_x_open", "settle_y_xn_open", "settle_i_x_open", "settle_i_z_open"]
 SLOPES = ["eq1_xp_y1", "eq1_xp_y2", "eq1_xp_y3", "null_xp_y4", "eq1_xn_y1", "eq1_xn_y2", "null_xn_y3", "eq1_xn_y4"]
 
 
@@ -43,10 +45,11 @@ def project_copy(folder, kit, patch=None):
     return copy
 
 
-def rows(copy, kit, bench):
-    """{row: (met, text)} of one bench on the schematic at tt, without mismatch."""
-    command = ["signoff", "sim", f"signoff/divvy_{kit}.toml", bench, "--schematic", "--corner", "tt", "--samples", "0",
-               "-j", "1", "--out", "build/sim"]
+def rows(copy, kit, bench, corner="tt", temp=27, vdd=3.3):
+    """{row: (met, text)} of one bench on the schematic at one corner, temperature and supply, without mismatch."""
+    # the temperature and supply are given, so rows with settings of their own run here alone
+    command = ["signoff", "sim", f"signoff/divvy_{kit}.toml", bench, "--schematic", "--corner", corner, "--samples", "0",
+               "--at", f"temp={temp}", "--at", f"vdd={vdd}", "-j", "1", "--out", "build/sim"]
     done = subprocess.run(command, cwd=copy, capture_output=True, text=True)
     assert "Not a sign-off." in done.stdout, done.stdout[-2000:] + done.stderr[-2000:]
     found = {}
@@ -94,11 +97,19 @@ def test_z_sink_scaled_by_five_percent_fails_the_offset_rows(tmp_path, kit):
 
 def test_follower_without_miller_capacitor_fails_settling(tmp_path):
     found = rows(project_copy(tmp_path, "sky130", "drop_miller.patch"), "sky130", "settle")
-    assert len(found) == 16
+    assert len([name for name in found if not name.endswith(CROSSING)]) == 16
     for load in ("open", "rc"):
         assert not found[f"settle_y_x_{load}"][0], found[f"settle_y_x_{load}"]
         assert not found[f"settle_i_x_{load}"][0], found[f"settle_i_x_{load}"]
 
+
+
+@pytest.mark.xfail(strict=True, reason="miss:block:x-open-ss-m40-3v0 in signoff/pending")
+def test_x_open_follower_settles_on_the_schematic_at_ss_minus_40_c_and_3_v(tmp_path):
+    found = rows(project_copy(tmp_path, "sky130"), "sky130", "settle", corner="ss", temp=-40, vdd=3.0)
+    for name in X_OPEN:
+        assert found[name + CROSSING][0], found[name + CROSSING]
+        assert "at ss temp=-40.0 vdd=3.0" in found[name + CROSSING][1]
 
 
 def printed(copy, kit, bench, names, form):

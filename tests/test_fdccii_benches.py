@@ -104,7 +104,6 @@ def test_follower_without_miller_capacitor_fails_settling(tmp_path):
 
 
 
-@pytest.mark.xfail(strict=True, reason="miss:block:x-open-ss-m40-3v0 in signoff/pending")
 def test_x_open_follower_settles_on_the_schematic_at_ss_minus_40_c_and_3_v(tmp_path):
     found = rows(project_copy(tmp_path, "sky130"), "sky130", "settle", corner="ss", temp=-40, vdd=3.0)
     for name in X_OPEN:

@@ -268,15 +268,16 @@ def test_resistor_is_found_by_its_gate_not_its_name():
 
 
 def test_resistors_of_the_block_are_left_out_of_the_margins_and_of_the_gate_conductance(kept):
-    assert set(kept.resistors) == {"xnull_p.A", "xnull_n.A"}
+    assert set(kept.resistors) == {"xnull_p.A", "xnulln_p.A", "xnull_n.A", "xnulln_n.A"}
     assert not set(kept.resistors) & set(kept.devices)
     kit = load_kit(kept.kit)
     points = zout.read_op(case(kept.kit)[0])
-    resistor = fdccii._instance_devices(kit, points, "xdut", "xnull_p", "guard_ring_p_null")["A"]
-    # in triode with no current, VDS - VDSAT is negative, and its gds would swamp the conductance at GP
-    assert resistor.margin < zout.MARGIN
     devices = fdccii.block_devices(kit, fdccii.block_text())
-    assert "xnull_p.A" not in fdccii._on(devices, "GP")
+    for instance, cell in (("xnull_p", "guard_ring_p_null"), ("xnulln_p", "guard_ring_n_null")):
+        resistor = fdccii._instance_devices(kit, points, "xdut", instance, cell)["A"]
+        # in triode with no current, VDS - VDSAT is negative, and its gds would swamp the conductance at GP
+        assert resistor.margin < zout.MARGIN
+        assert f"{instance}.A" not in fdccii._on(devices, "GP")
 
 
 def test_margins_cover_every_other_device_of_the_block(kept):

@@ -19,6 +19,7 @@ HALF_CELLS = {
     "xcasc_out_p": "guard_ring_p_casc",
     "xcasc_copy_p": "guard_ring_p_casc",
     "xnull_p": "guard_ring_p_null",
+    "xnulln_p": "guard_ring_n_null",
     "xmiller_p": "guard_ring_p_miller",
     "xrep_p": "array_cc_p_m",
     "xcasc_rep_p": "guard_ring_p_casc",
@@ -48,7 +49,7 @@ CENTRE_CELLS = {
 # and each slot a stack of cells from its bottom; the centre column is a stack of levels, each a list
 # of cells from the left
 ROWS = [
-    [["xcasc_sink_p"], ["xcasc_rsink_p"], ["xload_p"], ["xnull_p"], ["xcasc_out_p"]],
+    [["xcasc_sink_p"], ["xcasc_rsink_p"], ["xload_p"], ["xnull_p", "xnulln_p"], ["xcasc_out_p"]],
     [["xpair_p1"], ["xpair_p2"], ["xtail_p"]],
     [["xout_p"], ["xrep_p"], ["xmiller_p"]],
     [["xcasc_copy_p", "xcasc_repcopy_p"], ["xfold_p"]],
@@ -74,8 +75,8 @@ HALF_NETS = {
                   "xmiller_p.VDD"]),
     "Y3": ("Y4", ["xpair_p2.INP"]),
     "GP": ("GN", ["xpair_p1.DP", "xpair_p2.DP", "xload_p.OUT", "xout_p.GA", "xout_p.GB", "xnull_p.D",
-                  "xnull_p.VDD"]),
-    "MP": ("MN", ["xnull_p.S", "xmiller_p.G"]),
+                  "xnull_p.VDD", "xnulln_p.D"]),
+    "MP": ("MN", ["xnull_p.S", "xnulln_p.S", "xmiller_p.G"]),
     "LP": ("LN", ["xpair_p1.DN", "xpair_p2.DN", "xload_p.IN"]),
     "TP1": ("TN1", ["xtail_p.DA", "xpair_p1.TAIL"]),
     "TP2": ("TN2", ["xtail_p.DB", "xpair_p2.TAIL"]),
@@ -117,7 +118,8 @@ SUPPLY_PINS = {
     "VSS": ["xsink_x.S", "xsink_r.S", "xtail_p.S", "xtail_n.S", "xbias_n.S", "xbias_cp_sink.S", "xreg_p_sink.S",
             "xreg_n.S", "xbias_cn.S", "xnull_p.G", "xnull_n.G"],
     "VDD": ["xbias_cp.S", "xbias_cn_source.S", "xreg_p1.S", "xreg_p2.S", "xreg_p3.S", "xreg_p4.S",
-            "xreg_n_source.S", "xout_p.S", "xout_n.S", "xrep_p.S", "xrep_n.S"],
+            "xreg_n_source.S", "xout_p.S", "xout_n.S", "xrep_p.S", "xrep_n.S", "xnulln_p.G",
+            "xnulln_n.G"],
 }
 BODY_PORTS = ("VDD", "VSS")
 SUPPLIES = ("VDD", "VSS")
@@ -126,7 +128,7 @@ SUPPLIES = ("VDD", "VSS")
 EDGE = {"XP": "left", "Y3": "left", "ZP": "left", "IBIAS": "left", "Y1": "left", "Y2": "right"}
 
 # nets routed first after the supplies, found by the retries of draw(), which start from here
-FIRST = ["VCN", "GP", "OXP", "RXP", "XP"]
+FIRST = ["KRP", "VCP", "VCN", "GP", "OXP", "RXP", "XP"]
 
 # the landing of XP on the output cascode's drain, a named junction of the X net
 X_JUNCTION = "xcasc_out_p.D"

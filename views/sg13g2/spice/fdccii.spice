@@ -38,9 +38,12 @@ xload_p LP GP VDD simple_mirror_p_load
 xout_p GP GP OXP OCP VDD VDD array_cc_p_m
 xcasc_out_p XP VCP OXP VDD guard_ring_p_casc
 xcasc_copy_p CP VCP OCP VDD guard_ring_p_casc
-* the Miller capacitor meets GP through a PMOS in triode, whose resistance moves the capacitor's
-* right-half-plane zero into the left half-plane; its well is on GP, so its resistance has no body effect
+* the Miller capacitor meets GP through a PMOS and an NMOS in triode, in parallel, whose resistance
+* moves the capacitor's right-half-plane zero into the left half-plane. The PMOS loses its drive as
+* V(GP) falls at low supply and in the cold, and the NMOS, whose gate is on VDD, gains it, so the pair
+* holds its resistance where the follower with nothing on X needs it.
 xnull_p GP VSS MP GP guard_ring_p_null
+xnulln_p GP VDD MP VSS guard_ring_n_null
 xmiller_p XP MP XP XP guard_ring_p_miller
 
 * replica of the XP output stage with no input: its X device is a diode on the replica sink, so its
@@ -64,6 +67,7 @@ xout_n GN GN OXN OCN VDD VDD array_cc_p_m
 xcasc_out_n XN VCP OXN VDD guard_ring_p_casc
 xcasc_copy_n CN VCP OCN VDD guard_ring_p_casc
 xnull_n GN VSS MN GN guard_ring_p_null
+xnulln_n GN VDD MN VSS guard_ring_n_null
 xmiller_n XN MN XN XN guard_ring_p_miller
 xrep_n RXN RXN ORN ORCN VDD VDD array_cc_p_m
 xcasc_rep_n RXN VCP ORN VDD guard_ring_p_casc

@@ -30,8 +30,8 @@ Every primitive is drawn in N and P polarity at three sizes on both kits, and ea
 fingers per device, ``m`` is the size meant for the FDCCII, and ``l`` has at least four times the
 gate area of ``m``. The FDCCII adds sizes of its own: ``array_cc_n_tail`` (the tails of its input
 pairs), ``simple_mirror_p_load`` (their load), ``guard_ring_p_miller`` (its Miller capacitor, a
-PMOS in accumulation), ``guard_ring_p_null`` (the PMOS in triode in series with it),
-``guard_ring_p_casc`` and ``guard_ring_n_casc`` (the cascodes of its output
+PMOS in accumulation), ``guard_ring_p_null`` and ``guard_ring_n_null`` (the PMOS and the NMOS in
+triode, in parallel, in series with it), ``guard_ring_p_casc`` and ``guard_ring_n_casc`` (the cascodes of its output
 stages) and ``guard_ring_p_cbias`` and ``guard_ring_n_cbias`` (the diodes that bias those
 cascodes). Every cell sits in a closed tap ring, P+ in the substrate around NMOS and N+ in
 the N-well around PMOS.

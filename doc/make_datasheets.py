@@ -260,8 +260,11 @@ same gate. The output device, its copy and the sink each sit under a cascode (``
 and ``guard_ring_n_casc``), so the copy carries the output device's current whatever the voltages of
 X and of the copy's drain. The Miller capacitor (``guard_ring_p_miller``) is a PMOS in accumulation,
 with its well, source and drain on X. Its gate meets the output device's gate (GP or GN) through a
-PMOS in triode (``guard_ring_p_null``, gate on VSS and well on GP or GN), whose resistance moves the
-capacitor's right-half-plane zero into the left half-plane. The copy's current is folded through an
+PMOS and an NMOS in triode in parallel (``guard_ring_p_null``, gate on VSS and well on GP or GN,
+and ``guard_ring_n_null``, gate on VDD), whose resistance moves the capacitor's right-half-plane
+zero into the left half-plane. The PMOS loses drive as GP falls with the supply and the temperature,
+and the NMOS gains it, so the pair keeps the resistance that the follower with nothing on X needs
+at slow devices, -40 C and 3.0 V. The copy's current is folded through an
 NMOS IAFCCM into a PMOS IAFCCM that sources it into Z. An NMOS IAFCCM sinks from Z the copy of a
 replica of the output stage with no input, whose output device is a diode on a replica of the sink,
 so that Z sinks and sources currents made the same way and both sides of Z are regulated cascodes.

@@ -18,6 +18,7 @@ BENCHES = ("dc", "zout", "ac", "settle")
 CASES = [
     ("ss, -40 C", "ss", ["temp=-40"]),
     ("ff, 125 C, 3.0 V", "ff", ["temp=125", "vdd=3.0"]),
+    ("ss, -40 C, 3.0 V", "ss", ["temp=-40", "vdd=3.0"]),
 ]
 ROW = re.compile(r"^row (\w+), (met|missed|not measured)(?: on the schematic)?: (.*)$")
 COMMAND = "python3 studies/crossings.py"
@@ -60,11 +61,24 @@ def figure(text):
     return match[1]
 
 
-def stretch_rows(kit):
-    names = set()
+def spec_rows(kit):
+    rows = []
     for path in (ROOT / "signoff" / f"divvy_{kit}.limits.toml", ROOT / "signoff" / f"divvy_{kit}.toml"):
-        names |= {row["name"] for row in tomllib.loads(path.read_text()).get("spec", []) if row.get("stretch")}
-    return names
+        rows += tomllib.loads(path.read_text()).get("spec", [])
+    return rows
+
+
+def stretch_rows(kit):
+    return {row["name"] for row in spec_rows(kit) if row.get("stretch")}
+
+
+def own_settings_rows(kit):
+    """Rows with a temperature or supply of their own, which a case's settings replace in signoff sim."""
+    return {row["name"] for row in spec_rows(kit) if row.get("at")}
+
+
+def case_rows(found, kit):
+    return {name: value for name, value in found.items() if name not in own_settings_rows(kit)}
 
 
 def render(results, made_at):
@@ -92,7 +106,7 @@ def render(results, made_at):
         lines.append("")
         missed = sorted({name for found in cases.values() for name, (status, _) in found.items()
                          if status != "met" and name not in stretch})
-        lines += [("Every row that is not a stretch row is met at both crossings." if not missed else
+        lines += [("Every row that is not a stretch row is met at every crossing." if not missed else
                    f"Missed or not measured at a crossing: {', '.join(f'``{name}``' for name in missed)}."), ""]
     return "\n".join(lines)
 
@@ -108,7 +122,7 @@ def main(argv=None):
         results[kit] = {}
         for name, corner, settings in CASES:
             out = f"build/crossings/{kit}/{corner}_{'_'.join(settings).replace('=', '')}"
-            results[kit][name] = run(kit, corner, settings, out)
+            results[kit][name] = case_rows(run(kit, corner, settings, out), kit)
             print(f"{kit} {name}: {sum(status == 'met' for status, _ in results[kit][name].values())} of "
                   f"{len(results[kit][name])} rows met")
     args.write.write_text(render(results, made_at) + "\n")

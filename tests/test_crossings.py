@@ -49,3 +49,11 @@ def test_a_missed_row_is_named_unless_it_is_a_stretch_row(crossings):
     assert "36.5 %, missed (stretch)" in text
     clean = {name: value for name, value in found.items() if name != "settle_i_x_rc"}
     assert "Every row that is not a stretch row is met" in crossings.render({"sky130": {"ss, -40 C": clean}}, "abc1234")
+
+
+def test_rows_with_settings_of_their_own_are_left_out_of_a_case(crossings):
+    found = crossings.rows(OUTPUT + "row settle_y_x_open_ss_m40_3v0, met on the schematic: 40 ns (at most 200) at ss temp=-40.0\n")
+    kept = crossings.case_rows(found, "sky130")
+    assert "settle_y_x_open_ss_m40_3v0" not in kept
+    assert set(kept) == {"idd", "x_tracking_plus", "settle_i_x_rc"}
+    assert "settle_y_x_open_ss_m40_3v0" in crossings.own_settings_rows("sg13g2")

@@ -21,9 +21,9 @@ which `python3 doc/make_mirrors.py --commit HASH` writes from named `signoff sim
 ## The FDCCII
 
 The FDCCII is the hand-written schematic `divvy_cells/blocks/fdccii.spice`, one deck of the
-primitives' subcircuits for both kits, with the ports `VDD VSS IBIAS Y1 Y2 Y3 Y4 XP XN ZP ZN`. Eight
+primitives' subcircuits for both kits, with the ports `VDD VSS IBIAS Y1 Y2 Y3 Y4 XP XN ZP ZN`. Nine
 primitive sizes are its own (`array_cc_n_tail`, `simple_mirror_p_load`, `guard_ring_p_miller` and
-its series resistor `guard_ring_p_null`, the cascodes `guard_ring_p_casc` and `guard_ring_n_casc`,
+the PMOS and NMOS in series with it, `guard_ring_p_null` and `guard_ring_n_null`, the cascodes `guard_ring_p_casc` and `guard_ring_n_casc`,
 and their bias diodes `guard_ring_p_cbias` and `guard_ring_n_cbias`), and they are built, checked and signed off like every other cell. `make
 cells` copies the schematic into `build/<kit>/spice`.
 

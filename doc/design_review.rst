@@ -723,25 +723,25 @@ it, each with one ngspice run of the ``settle`` bench.
 
 A Miller capacitor from the gate of a common-source stage to its output leaves a right-half-plane
 zero at gm_out / Cc, which takes phase from the follower's loop. A resistor in series with the
-capacitor moves that zero into the left half-plane. The schematic now has, in each half, a PMOS in
-triode between GP and the Miller capacitor's gate (``xnull_p GP VSS MP GP guard_ring_p_null``). Its
-gate is on VSS and its well on GP, so it carries no DC current and has no body effect. Its size
-``null`` is the block's own, 2 by 1 um with two fingers on SKY130, and it is placed in the bottom row
-of each half. The PMOS of 1 by 1 um and of
-0.42 by 0.5 um left the follower with X open oscillating at ss, because their resistance there is
-well above the 12 kohm that the ideal resistor tolerated. With the series PMOS the extracted block
-settles within 139 ns on every row at every corner (``signoff run signoff/divvy_sky130.toml`` at
-commit fb7bdda).
+capacitor moves that zero into the left half-plane. At commit fb7bdda the schematic had, in each
+half, a PMOS in triode of 2 by 1 um with two fingers between GP and the Miller capacitor's gate
+(``xnull_p GP VSS MP GP guard_ring_p_null``), its gate on VSS and its well on GP, so that it carries
+no DC current and has no body effect. The PMOS of 1 by 1 um and of 0.42 by 0.5 um left the follower
+with X open oscillating at ss, because their resistance there is well above the 12 kohm that the
+ideal resistor tolerated. With the series PMOS the extracted block settled within 139 ns on every
+row at every corner (``signoff run signoff/divvy_sky130.toml`` at commit fb7bdda). The series
+element is now that PMOS and an NMOS in parallel (section Crossing of slow devices, -40 C and
+3.0 V).
 
 The same PMOS on SG13G2 (``guard_ring_p_m`` there, 2 by 1 um with two fingers) took the SG13G2
 schematic's ``settle_i_x_r`` to 211 to 215 ns at tt, ss and ff, where it had been met with the
 Miller capacitor alone, and the crossing at ff, 125 C and 3.0 V to 230 ns. Its ideal stand-ins gave
 203 to 215 ns at 4 kohm and 256 to 273 ns at 8 kohm, and a short gave 167 ns at worst, so the SG13G2
-schematic settles best with little resistance. The size ``null`` is therefore 4 by 1 um with four
-fingers on SG13G2, which gave 167 to 168 ns at worst on the schematic at tt, ss and ff. Whether the
-extracted SG13G2 block wants more resistance, as the SKY130 one does, waits for its layout. The hand analysis leaves the series
-PMOS out of the margins and of the DC conductance at GP, as ``test_resistors_of_the_block_are_left_out_of_the_margins_and_of_the_gate_conductance``
-holds.
+schematic settles best with little resistance. A PMOS of 4 by 1 um with four fingers gave 167 to
+168 ns at worst on the SG13G2 schematic at tt, ss and ff, before the SG13G2 layout took the SKY130
+sizes (section Review of the SG13G2 block). The hand analysis leaves the series devices out of the
+margins and of the DC conductance at GP, as
+``test_resistors_of_the_block_are_left_out_of_the_margins_and_of_the_gate_conductance`` holds.
 
 Review of the SG13G2 block
 --------------------------
@@ -838,3 +838,18 @@ with every regulating transistor at 0.3 um keeps Rz+ of 5.69, 5.96 and 8.77 Mohm
 against 5.69, 5.96 and 8.78 Mohm predicted from the schematic's own operating point, as the section
 on the Z outputs above works out for the shrunk P IAFCCM of SG13G2. The IAFCCM is not resized for
 the fault, which stands as ``divvy_sg13g2:faults:iafccm_shrink``.
+
+Crossing of slow devices, -40 C and 3.0 V
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 30 25
+
+   * - finding
+     - fix
+     - covered by
+   * - At ss, -40 C and 3.0 V the PMOS in series with each Miller capacitor reached 18.8 kohm, and
+       the follower with X open oscillated.
+     - An NMOS with its gate on VDD in parallel (``guard_ring_n_null``).
+     - the rows ``settle_*_open_ss_m40_3v0``

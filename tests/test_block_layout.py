@@ -138,9 +138,9 @@ def test_drawn_area_is_under_its_limit(drawn):
 @pytest.mark.parametrize("name", [
     "sky130",
     pytest.param("sg13g2", marks=pytest.mark.xfail(strict=True, reason=(
-        "miss: the SG13G2 estimate is 18,667 um2, over the 18,000 um2 at which the plan gives the largest "
-        "cells sizes of their own; its widest row is the bottom row of cascodes, load, series PMOS and "
-        "output cascode, which such sizes would not narrow")))])
+        "miss: the SG13G2 estimate is 19,404 um2, over the 18,000 um2 at which the plan gives the largest "
+        "cells sizes of their own; its widest row is the bottom row of cascodes, load, series PMOS and NMOS "
+        "and output cascode, which such sizes would not narrow")))])
 def test_estimate_is_under_the_plans_threshold(name):
     assert under(fdccii.estimate(load_kit(name)), ESTIMATE_LIMIT)
 

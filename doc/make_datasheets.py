@@ -238,7 +238,7 @@ def list_table(title, header, rows, widths=None):
 
 
 PORTS = [
-    ("VDD", "supply", "3.3 V"),
+    ("VDD", "supply", "3.3 V nominal, 3.0 V to 3.3 V, -40 C to 125 C"),
     ("VSS", "supply", "ground and substrate"),
     ("IBIAS", "input", "reference current of 20 uA into the pin, the only bias input"),
     ("Y1, Y2, Y3, Y4", "input", "high-impedance voltage inputs"),
@@ -273,6 +273,12 @@ at 20 uA (``guard_ring_p_cbias`` and ``guard_ring_n_cbias``), and the IAFCCMs' r
 at 5 uA.
 """
 
+RANGE = ("The block is meant to work from 3.0 V to 3.3 V and from -40 C to 125 C. Corner crossings runs the "
+         "schematic's benches at the crossings of that range (ss at -40 C, ff at 125 C and 3.0 V, and ss at -40 C "
+         "and 3.0 V), where every row that is not a stretch row is met on both kits. On the extracted block, "
+         "sign-off holds the four settle rows with X open at ss, -40 C and 3.0 V as rows of their own, and the "
+         "other rows are not run at a crossing.")
+
 
 def render(kit, run, commit, command, hand=HAND, schematic_run=None, schematic_command=None):
     """The datasheet of one kit. Where the kit has a layout, run is the sign-off run of the extracted block
@@ -305,6 +311,7 @@ def render(kit, run, commit, command, hand=HAND, schematic_run=None, schematic_c
                            f"laid-out block, which keeps {parasitics(kit)}. The conditions of each figure are "
                            "those of its bench, and those of the specification's rows are in the row's own text. "
                            "The worst corner is the one at which the extracted block lies nearest its bound.")
+        lines += paragraph(RANGE)
     else:
         lines += paragraph("Every figure below is of the schematic, simulated with the models that sign-off uses, "
                            "at VDD = 3.3 V, 27 C and VCM = 1.65 V with 20 uA into IBIAS. The column of the "

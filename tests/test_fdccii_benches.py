@@ -103,11 +103,11 @@ def test_follower_without_miller_capacitor_fails_settling(tmp_path):
         assert not found[f"settle_i_x_{load}"][0], found[f"settle_i_x_{load}"]
 
 
-
-def test_x_open_follower_settles_on_the_schematic_at_ss_minus_40_c_and_3_v(tmp_path):
-    found = rows(project_copy(tmp_path, "sky130"), "sky130", "settle", corner="ss", temp=-40, vdd=3.0)
+@pytest.mark.parametrize("patch, met", [(None, True), ("drop_series_nmos.patch", False)])
+def test_x_open_follower_at_ss_minus_40_c_and_3_v_needs_the_series_nmos(tmp_path, patch, met):
+    found = rows(project_copy(tmp_path, "sky130", patch), "sky130", "settle", corner="ss", temp=-40, vdd=3.0)
     for name in X_OPEN:
-        assert found[name + CROSSING][0], found[name + CROSSING]
+        assert found[name + CROSSING][0] == met, found[name + CROSSING]
         assert "at ss temp=-40.0 vdd=3.0" in found[name + CROSSING][1]
 
 

@@ -76,8 +76,8 @@ both with the cache that the first set-up left in HOME.
      - 658.1
 
 The spec check is mostly the FDCCII's benches, on the extracted block on both kits. Each configuration runs the ``dc`` bench 33 times (tt, ss and ff, and the 30
-mismatch samples of the offset rows at tt), and the ``zout``, ``ac`` and ``settle`` benches three
-times each. The first table gives one run of each bench at tt on the schematic, timed with
+mismatch samples of the offset rows at tt), the ``zout`` and ``ac`` benches three times each, and
+the ``settle`` bench four times, the fourth at ss, -40 C and 3.0 V for the rows of that crossing. The first table gives one run of each bench at tt on the schematic, timed with
 ``/usr/bin/time signoff sim signoff/divvy_<kit>.toml BENCH --schematic --corner tt --samples 0 -j 1``
 on the working tree of 5483bbf, one run at a time on a core of its own while CI ran on two others.
 The second gives one run on the extracted block, timed with ``/usr/bin/time signoff sim
@@ -106,7 +106,7 @@ models.
      - 3.8
      - 9.3
    * - ``settle``
-     - 3
+     - 4
      - 46.9
      - 61.7
 
@@ -341,7 +341,7 @@ metal 4 are 0.103 ohm a square and a via 20 ohm, which raises these figures by 1
      - 1.00
      - 196.8
      - 9.25
-     - 11.04
+     - 10.66
    * - SKY130
      - VSS
      - 6
@@ -349,7 +349,7 @@ metal 4 are 0.103 ohm a square and a via 20 ohm, which raises these figures by 1
      - 1.00
      - 193.4
      - 9.09
-     - 11.02
+     - 11.25
    * - SKY130
      - XP
      - 1
@@ -357,7 +357,7 @@ metal 4 are 0.103 ohm a square and a via 20 ohm, which raises these figures by 1
      - 0.33
      - 275.6
      - 12.95
-     - 19.57
+     - 19.84
    * - SKY130
      - XN
      - 1
@@ -365,39 +365,39 @@ metal 4 are 0.103 ohm a square and a via 20 ohm, which raises these figures by 1
      - 0.33
      - 275.6
      - 12.95
-     - 19.57
+     - 19.84
    * - SKY130
      - Y1
      - 1
-     - 110.72
+     - 108.14
      - 0.33
-     - 335.5
-     - 15.77
-     - 22.35
+     - 327.7
+     - 15.40
+     - 21.45
    * - SKY130
      - Y2
      - 1
-     - 110.72
+     - 108.14
      - 0.33
-     - 335.5
-     - 15.77
-     - 22.44
+     - 327.7
+     - 15.40
+     - 22.75
    * - SKY130
      - Y3
      - 1
-     - 65.14
+     - 66.00
      - 0.33
-     - 197.4
-     - 9.28
-     - 14.89
+     - 200.0
+     - 9.40
+     - 15.14
    * - SKY130
      - Y4
      - 1
-     - 65.14
+     - 66.00
      - 0.33
-     - 197.4
-     - 9.28
-     - 14.89
+     - 200.0
+     - 9.40
+     - 15.14
    * - SKY130
      - ZP
      - 1
@@ -405,7 +405,7 @@ metal 4 are 0.103 ohm a square and a via 20 ohm, which raises these figures by 1
      - 0.33
      - 35.8
      - 1.68
-     - 8.35
+     - 8.76
    * - SKY130
      - ZN
      - 1
@@ -413,118 +413,118 @@ metal 4 are 0.103 ohm a square and a via 20 ohm, which raises these figures by 1
      - 0.33
      - 35.8
      - 1.68
-     - 8.35
+     - 8.76
    * - SKY130
      - VDD spine
      - 2
-     - 98.23
+     - 101.09
      - 1.00
-     - 98.2
-     - 4.62
+     - 101.1
+     - 4.75
      -
    * - SKY130
      - VSS spine
      - 2
-     - 98.23
+     - 101.09
      - 1.00
-     - 98.2
-     - 4.62
+     - 101.1
+     - 4.75
      -
    * - SG13G2
      - VDD
+     - 6
+     - 205.18
+     - 1.00
+     - 205.2
+     - 18.06
+     - 25.25
+   * - SG13G2
+     - VSS
      - 6
      - 202.34
      - 1.00
      - 202.3
      - 17.81
-     - 26.84
-   * - SG13G2
-     - VSS
-     - 6
-     - 199.50
-     - 1.00
-     - 199.5
-     - 17.56
-     - 25.74
+     - 26.48
    * - SG13G2
      - XP
      - 1
-     - 93.23
+     - 94.65
      - 0.29
-     - 321.5
-     - 28.29
-     - 44.98
+     - 326.4
+     - 28.72
+     - 45.87
    * - SG13G2
      - XN
      - 1
-     - 93.23
+     - 94.65
      - 0.29
-     - 321.5
-     - 28.29
-     - 44.98
+     - 326.4
+     - 28.72
+     - 45.87
    * - SG13G2
      - Y1
      - 1
-     - 111.69
+     - 113.82
      - 0.29
-     - 385.1
-     - 33.89
-     - 48.73
+     - 392.5
+     - 34.54
+     - 49.89
    * - SG13G2
      - Y2
      - 1
-     - 111.69
+     - 113.82
      - 0.29
-     - 385.1
-     - 33.89
-     - 48.89
+     - 392.5
+     - 34.54
+     - 50.04
    * - SG13G2
      - Y3
      - 1
-     - 65.54
+     - 67.67
      - 0.29
-     - 226.0
-     - 19.89
-     - 34.70
+     - 233.3
+     - 20.53
+     - 35.41
    * - SG13G2
      - Y4
      - 1
-     - 65.54
+     - 67.67
      - 0.29
-     - 226.0
-     - 19.89
-     - 34.70
+     - 233.3
+     - 20.53
+     - 35.41
    * - SG13G2
      - ZP
      - 1
-     - 42.82
+     - 44.24
      - 0.29
-     - 147.7
-     - 12.99
-     - 30.65
+     - 152.6
+     - 13.42
+     - 31.94
    * - SG13G2
      - ZN
      - 1
-     - 42.82
+     - 44.24
      - 0.29
-     - 147.7
-     - 12.99
-     - 30.65
+     - 152.6
+     - 13.42
+     - 31.94
    * - SG13G2
      - VDD spine
      - 2
-     - 100.71
+     - 103.52
      - 1.00
-     - 100.7
-     - 8.86
+     - 103.5
+     - 9.11
      -
    * - SG13G2
      - VSS spine
      - 2
-     - 100.71
+     - 103.52
      - 1.00
-     - 100.7
-     - 8.86
+     - 103.5
+     - 9.11
      -
 
 .. list-table:: Supply drop, bound
@@ -538,23 +538,23 @@ metal 4 are 0.103 ohm a square and a via 20 ohm, which raises these figures by 1
    * - SKY130
      - VDD
      - 1.421
-     - 11.04
-     - 15.68
+     - 10.66
+     - 15.15
    * - SKY130
      - VSS
      - 1.421
-     - 11.02
-     - 15.66
+     - 11.25
+     - 15.98
    * - SG13G2
      - VDD
      - 1.244
-     - 26.84
-     - 33.38
+     - 25.25
+     - 31.40
    * - SG13G2
      - VSS
      - 1.244
-     - 25.74
-     - 32.02
+     - 26.48
+     - 32.94
 
 .. list-table:: RC of the X and Z wires against the Iz/Ix bandwidth
    :header-rows: 1
@@ -569,68 +569,68 @@ metal 4 are 0.103 ohm a square and a via 20 ohm, which raises these figures by 1
      - pole / bandwidth
    * - SKY130
      - XP
-     - 19.57
-     - 175.0
-     - 3.424
-     - 46.5
-     - 154.9
-     - 300
+     - 19.84
+     - 175.6
+     - 3.482
+     - 45.7
+     - 148.7
+     - 307
    * - SKY130
      - XN
-     - 19.57
-     - 175.0
-     - 3.424
-     - 46.5
-     - 154.9
-     - 300
+     - 19.84
+     - 175.3
+     - 3.477
+     - 45.8
+     - 148.7
+     - 308
    * - SKY130
      - ZP
-     - 8.35
-     - 55.5
-     - 0.464
-     - 343.3
-     - 154.9
-     - 2217
+     - 8.76
+     - 55.0
+     - 0.482
+     - 330.3
+     - 148.7
+     - 2221
    * - SKY130
      - ZN
-     - 8.35
-     - 55.5
-     - 0.464
-     - 343.3
-     - 154.9
-     - 2217
+     - 8.76
+     - 55.0
+     - 0.482
+     - 330.3
+     - 148.7
+     - 2221
    * - SG13G2
      - XP
-     - 44.98
-     - 157.5
-     - 7.086
-     - 22.5
-     - 177.9
-     - 126
+     - 45.87
+     - 141.3
+     - 6.480
+     - 24.6
+     - 171.4
+     - 143
    * - SG13G2
      - XN
-     - 44.98
-     - 157.4
-     - 7.080
-     - 22.5
-     - 177.9
-     - 126
+     - 45.87
+     - 141.0
+     - 6.468
+     - 24.6
+     - 171.4
+     - 144
    * - SG13G2
      - ZP
-     - 30.65
-     - 60.3
-     - 1.850
-     - 86.0
-     - 177.9
-     - 484
+     - 31.94
+     - 57.0
+     - 1.819
+     - 87.5
+     - 171.4
+     - 511
    * - SG13G2
      - ZN
-     - 30.65
-     - 60.3
-     - 1.850
-     - 86.0
-     - 177.9
-     - 484
+     - 31.94
+     - 57.0
+     - 1.819
+     - 87.5
+     - 171.4
+     - 511
 
 With ``--magic-rc`` the command also runs ``signoff extract`` on a scratch configuration that sets
 ``parasitics = "rc"`` on the block, in a temporary folder where it builds the block, and solves
@@ -638,7 +638,7 @@ Magic's own resistor network of XP, read from the ``.res.ext`` file of that run.
 the one nearest the pin in resistance among its nodes within 3 um of the farthest landing, since
 the others lie past the landing on lower metals. Magic's port node sits at the pin's centre, which
 gives the scale of its coordinates. Z cannot be compared this way, because Magic's nearest node of
-ZP lies 13.8 um from the farthest landing on SKY130 and 15.4 um on SG13G2.
+ZP lies 16.7 um from the farthest landing on SKY130 and 15.4 um on SG13G2.
 
 .. list-table:: Pin to farthest landing, from the squares and from Magic's RC extraction
    :header-rows: 1
@@ -652,20 +652,22 @@ ZP lies 13.8 um from the farthest landing on SKY130 and 15.4 um on SG13G2.
      - difference (%)
    * - SKY130
      - XP
-     - 19.57
-     - 19.18
+     - 19.84
+     - 19.47
      - label0x.n1610
      - 2.38
-     - +2.0
+     - +1.9
    * - SG13G2
      - XP
-     - 44.98
-     - 46.08
+     - 45.87
+     - 46.96
      - label0x.n68
      - 2.49
-     - -2.4
+     - -2.3
 
 Every table of this section was written by ``python3 -m divvy_cells.analysis.wires --magic-rc`` at
-commit 93ade6b, after ``make``, in 56 s on eight cores. ``tests/test_wires.py`` holds XP within
+commit 63cd172, after ``make``, in 59 s on eight cores. The distance from ZP's farthest landing to
+Magic's nearest node was measured on a second such extraction by a scratch script that is not
+committed. ``tests/test_wires.py`` holds XP within
 30 % of Magic on both kits (``test_xp_against_magics_rc_extraction``), the SKY130 XP trunk and the
 SKY130 supply drop and pole against a hand calculation, and took 50 s.

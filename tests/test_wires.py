@@ -68,11 +68,11 @@ def test_supply_drop_and_pole_against_a_hand_calculation(sky130_block):
     netlist = "\n".join(f"C{k} {net} VSS 100f" for k, net in enumerate(wires.RC_NETS))
     report = wires.report("sky130", netlist, "a test netlist", current=1.421e-3, band=154.86e6)
 
-    # 1.421 mA through 11.04 ohm is 15.69 mV; 19.57 ohm and 100 fF make a pole at 81.3 GHz
-    assert report.nets["VDD"].farthest == pytest.approx(11.04, abs=0.01)
-    assert report.drops["VDD"] == pytest.approx(15.69e-3, rel=1e-3)
-    assert report.nets["XP"].farthest == pytest.approx(19.57, abs=0.01)
-    assert report.pole("XP") == pytest.approx(81.3e9, rel=0.002)
+    # 1.421 mA through 10.66 ohm is 15.15 mV; 19.84 ohm and 100 fF make a pole at 80.2 GHz
+    assert report.nets["VDD"].farthest == pytest.approx(10.66, abs=0.01)
+    assert report.drops["VDD"] == pytest.approx(15.15e-3, rel=1e-3)
+    assert report.nets["XP"].farthest == pytest.approx(19.84, abs=0.01)
+    assert report.pole("XP") == pytest.approx(80.2e9, rel=0.002)
 
 
 def test_xp_against_magics_rc_extraction(magic):

@@ -1,16 +1,23 @@
 Timing
 ======
 
-Each step of ``.ci/run`` was timed on a clean clone of commit ca1a609 with ``taskset -c 0,1 env -i
+Each step of ``.ci/run`` was timed on a clean clone of commit 1845f41 with ``taskset -c 0,1 env -i
 PATH=... PDK_ROOT=... PYTHON_EXE=... HOME=EMPTY CI=true bash .ci/run``, so on two cores of an 8-core
-machine, with a copy of the shared folder beside the clone, while ``make`` and the test suite ran
-in the working tree on six of the other cores. The sign-off checks are the ``seconds`` of each
-check in the ``report.json`` of that run. The plan of CI is 45 minutes on a 2-core machine, and
-the run took 36 minutes 27 seconds, against 33 minutes 53 seconds for a919dea. ``.ci/run`` now runs the README's commands alone, so
-the set-up is part of ``make``, which ran with ``PYTHON_EXE`` unset as ``make test`` did. The tests
-grew by 128 s. Among the slowest tests below, the new ones are the two fresh-clone cases of
-``tests/test_make.py`` (46 s together) and the set-up of ``tests/test_wires.py`` that runs Magic's
-RC extraction of the SKY130 block (29 s); the rest of the growth was not split by test.
+machine, with a copy of the shared folder beside the clone, while the test suite ran in the working
+tree on six of the other cores during ``make test``; sign-off ran alone. The sign-off checks are the
+``seconds`` of each check in the ``report.json`` of that run. The plan of CI is 45 minutes on a
+2-core machine, and the run took 48 minutes 11 seconds, over the plan and under the
+specification's 60 minutes, against 36 minutes 27 seconds for ca1a609. ``make`` runs with
+``PYTHON_EXE`` unset, as ``make test`` does.
+
+The tests grew by 165 s, of which the test of the X-open follower at ss, -40 C and 3.0 V with and
+without the series NMOS is 159 s (below). Sign-off grew by 538 s, 534 s of it in the spec check.
+Part of that is the fourth settle run of each configuration, and part the ``dc`` bench, which is
+slower on the block with its series pair; the rest was not split by bench. One ``signoff sim signoff/divvy_sky130.toml dc --corner tt --samples 4 -j 1``
+(tt and four mismatch samples, extracted) took 179 s on commit 1845f41 against 149 s on 8e5623c,
+the two run side by side on this machine, and sign-off runs that bench 33 times a configuration.
+The cause of that 20 % was not found: both logs show the same gmin stepping, and the extracted
+netlists differ by four devices and six capacitors.
 
 .. list-table:: Steps of ``.ci/run``
    :header-rows: 1
@@ -20,16 +27,16 @@ RC extraction of the SKY130 block (29 s); the rest of the growth was not split b
      - time (s)
    * - set-up, cells, layout checks and the SG13G2 kit's LVS deck
      - ``make``
-     - 151
+     - 152
    * - tests
      - ``make test``
-     - 580
+     - 745
    * - sign-off, both configurations
      - ``make signoff``
-     - 1456
+     - 1994
    * - whole run
      - ``bash .ci/run``
-     - 2187
+     - 2891
 
 ``make`` makes the clone's own ``.venv`` and installs the package and its dependencies there from
 PyPI before it builds. With the empty HOME of that run pip had no cache, so the set-up includes
@@ -51,29 +58,29 @@ both with the cache that the first set-up left in HOME.
      - 0.2
      - 0.1
    * - drc
-     - 39.3
-     - 24.4
+     - 43.7
+     - 22.1
    * - lvs
-     - 68.2
-     - 56.6
+     - 82.1
+     - 61.4
    * - pex
-     - 68.1
-     - 56.5
+     - 82.0
+     - 61.3
    * - lef
-     - 3.0
-     - 1.1
-   * - rebuilt
+     - 3.5
      - 1.8
+   * - rebuilt
+     - 0.9
      - 0.6
    * - goals
      - 0.0
      - 0.0
    * - faults
-     - 145.5
-     - 81.0
+     - 134.7
+     - 95.8
    * - spec
-     - 570.5
-     - 658.1
+     - 887.4
+     - 875.2
 
 The spec check is mostly the FDCCII's benches, on the extracted block on both kits. Each configuration runs the ``dc`` bench 33 times (tt, ss and ff, and the 30
 mismatch samples of the offset rows at tt), the ``zout`` and ``ac`` benches three times each, and
@@ -134,12 +141,12 @@ the working tree of 3709969, where CONFIG is a copy of the library table of
 ``signoff/divvy_sky130.toml`` that lists the block alone for ``drc`` and the block with the 14 cells
 that it places for ``lvs`` and ``pex``. The block's DRC in the kit's KLayout deck and Magic's full
 rules took 22.1 s, its LVS 10.8 s and its extraction 8.3 s, each with the checks of the 14 cells
-where they are listed. ``make cells KIT=sky130 CELL=fdccii`` builds the block and its 14 cells. ``time python3 -m
-divvy_cells.build --kit sky130 --cell fdccii`` took 4.7 s, and 4.4 s in a copy with the
-``iafccm_shrink`` patch applied, on the working tree of e6efc50, with the nets routed in the order
-that ``FIRST`` names and no retry. ``time python3 -m divvy_cells.build --kit sg13g2 --cell fdccii``
-took 2.7 s, and 8.2 s in a copy with the ``iafccm_shrink`` patch applied, where the supply VDD finds
-its trunk only with the landings at the track ends, on the working tree of a919dea.
+where they are listed. ``make cells KIT=sky130 CELL=fdccii`` builds the block and the 15 cells that
+it places. ``/usr/bin/time python3 -m divvy_cells.build --kit sky130 --cell fdccii`` took 7.6 s, and
+7.0 s in a copy with the ``iafccm_shrink`` patch applied, on commit 1845f41, with the nets routed in
+the order that ``FIRST`` names and no retry. The same on SG13G2 took 2.4 s, and 9.3 s with the
+patch, where the supply VDD finds its trunk only with the landings at the track ends. Each build ran
+on a core of its own beside the timed CI run and the test suite.
 
 The ``dc`` bench is one ``.op`` and seven three-point sweeps. The ``ac`` bench takes 50 points a
 decade in its short form, and its Iz/Ix peaking lies within 0.001 dB of that of the long form's 200
@@ -164,8 +171,8 @@ used by no row, so sign-off does not run them. The studies that use them are run
 ``python3 -m divvy_cells.analysis.zout --write`` about 14 s for every ``m`` mirror cell at three
 corners on both kits, ``python3 -m divvy_cells.analysis.fdccii --write`` 2 minutes 59 seconds for
 both kits at three corners (the ``fdccii_op`` and ``dc`` benches, one ngspice run at a time, at
-commit dc04335), and ``python3 studies/crossings.py`` about 4 minutes for both kits at two
-crossings. The faults check rebuilds the 51 cells of its own kit, the block among them, and runs the
+commit dc04335), and ``python3 studies/crossings.py`` 9 minutes 21 seconds for both kits at three
+crossings, two runs at a time, beside both sign-off runs at commit 1c1c75a. The faults check rebuilds the 51 cells of its own kit, the block among them, and runs the
 layout check on them, three times, for ``drop_guard_ring``, ``drop_dummies`` and
 ``drop_port_label``, and the last also runs the port label check.
 
@@ -174,32 +181,34 @@ layout check on them, three times, for ``drop_guard_ring``, ``drop_dummies`` and
 
    * - test
      - time
+   * - ``test_x_open_follower_at_ss_minus_40_c_and_3_v_needs_the_series_nmos`` (without the NMOS)
+     - 104.4
    * - ``test_follower_without_miller_capacitor_fails_settling``
-     - 64.5
-   * - ``test_drop_dummies_fails_every_matched_cell_and_leaves_the_ring_cells`` (SKY130)
-     - 36.3
-   * - ``test_drop_guard_ring_fails_every_cell`` (SKY130)
-     - 32.3
-   * - ``test_z_sink_scaled_by_five_percent_fails_the_offset_rows`` (SG13G2)
-     - 30.2
-   * - ``test_xp_against_magics_rc_extraction`` (SKY130, its set-up)
-     - 28.9
+     - 89.8
+   * - ``test_x_open_follower_at_ss_minus_40_c_and_3_v_needs_the_series_nmos`` (the block as it is)
+     - 54.3
    * - ``test_clean_copy_meets_the_slope_rows``
-     - 27.7
+     - 38.5
+   * - ``test_drop_dummies_fails_every_matched_cell_and_leaves_the_ring_cells`` (SKY130)
+     - 35.0
    * - ``test_exchanged_y3_y4_fail_the_slope_rows`` (SG13G2)
-     - 26.8
-   * - ``test_copy_with_another_clones_venv_sets_up_again_and_builds``
-     - 23.3
-   * - ``test_fresh_clone_builds_a_cell_with_make_cells_alone`` (its set-up)
-     - 22.5
+     - 28.9
+   * - ``test_z_sink_scaled_by_five_percent_fails_the_offset_rows`` (SG13G2)
+     - 28.8
+   * - ``test_xp_against_magics_rc_extraction`` (SKY130, its set-up)
+     - 27.4
+   * - ``test_z_sink_scaled_by_five_percent_fails_the_offset_rows`` (SKY130)
+     - 23.1
 
-Five tests of ``tests/test_fdccii_benches.py`` build the block's cells in a copy, three of them
-patched, and run one bench through ``signoff sim`` on its schematic. The whole suite, 1,819 passed
-and 6 expected failures, took 585 s with ``python3 -m pytest -q --durations=15 tests/`` in the
-working tree of ca1a609 on six cores, beside the timed CI run on the other two. The block is built
-once in each of ``tests/test_block_layout.py`` and ``tests/test_layout_check.py``, about 6 s each,
-and the SKY130 set-up of ``tests/test_wires.py`` runs Magic's RC extraction of the block in a
-scratch configuration.
+Six tests of ``tests/test_fdccii_benches.py`` build the block's cells in a copy, four of them
+patched, and run one bench through ``signoff sim`` on its schematic. The settle bench of the
+SKY130 schematic runs at tt for the follower without its Miller capacitors, and at ss, -40 C and
+3.0 V with and without the series NMOS. The copy whose follower keeps oscillating takes about twice
+as long as the one that settles. The whole suite, 1,843 passed and 6 expected failures, took 747 s
+with ``python3 -m pytest -q --durations=15 tests/`` on commit 1845f41 on six cores, beside the
+timed CI run on the other two. The block is built once in each of ``tests/test_block_layout.py``
+and ``tests/test_layout_check.py``, and the SKY130 set-up of ``tests/test_wires.py`` runs Magic's
+RC extraction of the block in a scratch configuration.
 
 
 Wire resistance left out of the extraction

@@ -849,7 +849,8 @@ Crossing of slow devices, -40 C and 3.0 V
    * - finding
      - fix
      - covered by
-   * - At ss, -40 C and 3.0 V the PMOS in series with each Miller capacitor reached 18.8 kohm, and
-       the follower with X open oscillated.
-     - An NMOS with its gate on VDD in parallel (``guard_ring_n_null``).
-     - the rows ``settle_*_open_ss_m40_3v0``
+   * - At ss, -40 C and 3.0 V the PMOS in series with the Miller capacitor had too much
+       resistance, and the follower with X open oscillated.
+     - An NMOS with its gate on VDD beside it (``guard_ring_n_null``).
+     - rows ``settle_*_open_ss_m40_3v0`` and
+       ``test_x_open_follower_at_ss_minus_40_c_and_3_v_needs_the_series_nmos``
